@@ -1,0 +1,1 @@
+"""Measurement code of the Sharloop benches: code extraction, the endpoint fit, the FFT (later)."""

@@ -1,0 +1,352 @@
+"""The `levels` bench: its stimulus (written as the deck benches/levels.sp) and its figures.
+
+Architecture, "Benches" (levels) and "Timing budget"; design review R2, R3, R5, R6; issue case "The 32 levels
+miss every major carry".
+
+One deck, two transients of the whole channel at 40 MS/s (period 25 ns, CLK high 6 ns):
+  pass 1: two settling conversions, the 32 DC levels over 95% of full scale at code centres, in an order that
+          makes each track settle a large step (ends first, alternating sides), then the range points at
+          -0.99, +0.99, -0.97, +0.97 of full scale (R2);
+  pass 2: two settling conversions, then carry inputs at -3, -0.5 and +0.5 LSB from the converter's real
+          thresholds into the mid-scale, quarter-scale and eighth-scale codes (512; 256, 768; 128, 384, 640,
+          896). The thresholds are taken, inside the deck, from the endpoint line of the first and last of
+          the 32 levels of pass 1, so top-plate loading, offset and mismatch are included.
+Each input is applied at the rising CLK that starts its track phase and held for one period.
+
+Figures (printed by `post`, from the waveforms the deck writes):
+  error_lsb        worst |code - endpoint line| over the 32 levels only (rows dc_levels, dc_levels_typical)
+  spare_ns         least time from DONE (tenth decision) to the next rising CLK, over every conversion of
+                   both passes (row decisions_done)
+  carry_error_lsb  worst |code - endpoint line of the 32 levels| over the carry inputs
+  code_slope       raw code slope of the 32 levels, codes per ideal LSB of input (1.0 for an unloaded array)
+  range_fs         largest |input| of the range points, as a fraction of full scale, whose code is not
+                   saturated (0 or 1023) and lies within 2 LSB of the endpoint line extended
+  settle_err_lsb   worst |top-plate differential at a CLKC rise - its value when that decision is made|,
+                   over steps 2 to 10 of every conversion (R5), in LSB at the top plate
+  first_rdy_ns     worst time from CLK falling to the first RDY (R6)
+  start_margin_ns  least time from the later of (RST released at the last register slice, both sampling
+                   switch gates below threshold) to the first CLKC rise (R3)
+  retime_errors    words where D after a rising CLK differs from B 1 ns before it, or VALID is low (R3)
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+from .codes import codes_at
+from .fit import endpoint_errors, endpoint_line, threshold_input
+from .waves import crossings, read_wrdata, value_at
+
+PERIOD = 25e-9
+TRACK = 6e-9
+T_FIRST = 10e-9      # first rising CLK
+EN_RISE = 3e-9       # the bench wakes the channel before the first track phase
+FS = 1.0             # full scale: +/-1.0 V differential (2.0 Vpp)
+LSB = 2 * FS / 1024  # input LSB, 1.953 mV
+SETTLE = 2           # settling conversions at the start of each pass
+CARRY_CODES = [128, 256, 384, 512, 640, 768, 896]
+CARRY_OFFSETS = [-3.0, -0.5, 0.5]  # LSB from the threshold into the code
+RANGE_POINTS = [-0.99, 0.99, -0.97, 0.97]
+SWITCH_VTH = 0.3     # gate-to-source voltage below which a sampling switch counts as off (R3)
+
+
+def level_inputs():
+    """The 32 DC levels: evenly over +/-0.95 of full scale, each moved to the nearest code centre."""
+    out = []
+    for i in range(32):
+        x = -0.95 * FS + i * 1.9 * FS / 31
+        k = round((x + FS) / LSB - 0.5)
+        out.append((k + 0.5) * LSB - FS)
+    return out
+
+
+def level_order():
+    """Indices of the levels in the order applied: 0, 31, 1, 30, ..., so each track settles a large step."""
+    order = []
+    for i in range(16):
+        order += [i, 31 - i]
+    return order
+
+
+def pass1_inputs():
+    levels = level_inputs()
+    return [0.0, 0.5] + [levels[i] for i in level_order()] + [r * FS for r in RANGE_POINTS]
+
+
+def carry_plan():
+    """(code, offset) of each carry input, in the order applied: far thresholds alternate, so steps are large."""
+    thresholds = []
+    lo, hi = 0, len(CARRY_CODES) - 1
+    while lo <= hi:
+        thresholds.append(CARRY_CODES[lo])
+        if hi != lo:
+            thresholds.append(CARRY_CODES[hi])
+        lo, hi = lo + 1, hi - 1
+    return [(c, off) for off in CARRY_OFFSETS for c in thresholds]
+
+
+def slot_start(i):
+    """Rising CLK that starts the track phase of conversion slot i."""
+    return T_FIRST + i * PERIOD
+
+
+# ---------------------------------------------------------------------------------------------------------
+# The deck
+
+
+def write_deck(path):
+    p1 = pass1_inputs()
+    plan = carry_plan()
+    n1 = len(p1)
+    n2 = SETTLE + len(plan)
+    nslots = max(n1, n2)
+    levels = level_inputs()
+    order = level_order()
+    slot_lo = SETTLE + order.index(0)     # slot of the most negative level
+    slot_hi = SETTLE + order.index(31)    # slot of the most positive level
+    t_end1 = slot_start(n1) + 4e-9
+    t_end2 = slot_start(n2) + 4e-9
+    L = []
+    L.append("levels: the channel at 40 MS/s, 32 DC levels, range points and carry inputs (generated by "
+             "measure/levels.py, make benches; do not edit)")
+    L.append("* Architecture, Benches (levels); design review R2, R3, R5, R6. The figures are printed by the")
+    L.append("* bench's post script, python3 -m measure.levels post, from the waveforms written here.")
+    L.append(".include ../cells/channel.spice")
+    L.append("VDD vdd 0 {vdd}")
+    L.append("VREF vref 0 {vref}")
+    L.append(f"VEN en 0 PWL(0 0 {EN_RISE:.4g} 0 {EN_RISE + 50e-12:.4g} {{vdd}})")
+    L.append(f"VCLK clk 0 PULSE(0 {{vdd}} {T_FIRST - 15e-12:.6g} 30p 30p {TRACK - 30e-12:.6g} {PERIOD:.6g})")
+    L.append("* input slot values (differential volts); pass 2 alters them to the carry inputs")
+    for i in range(nslots):
+        v = p1[i] if i < n1 else 0.0
+        L.append(f".param pv{i} = {v:.9f}")
+    pts = []
+    for i in range(nslots):
+        t0 = slot_start(i) + 20e-12
+        t1 = slot_start(i + 1) - 20e-12 if i + 1 < nslots else slot_start(i + 1) + 10e-9
+        pts.append((t0, f"pv{i}"))
+        pts.append((t1, f"pv{i}"))
+    for side, sign in (("vinp", "+"), ("vinn", "-")):
+        body = " ".join(f"{t:.6g} {{vcm{sign}{p}/2}}" for t, p in pts)
+        L.append(f"V{side.upper()} {side} 0 PWL(0 {{vcm{sign}pv0/2}} {body})")
+    L.append("XCH vinp vinn vref clk en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 "
+             "done vdd 0 sharloop_channel")
+    L.append(".control")
+    L.append("set num_threads=1")
+    L.append("set wr_singlescale")
+    L.append("set wr_vecnames")
+    saves = ["vdd", "clk", "en", "vinp", "vinn", "done", "valid"] + [f"b{j}" for j in range(9, -1, -1)] + \
+            [f"d{j}" for j in range(9, -1, -1)] + \
+            ["xch.topp", "xch.topn", "xch.clkc", "xch.rdy", "xch.rst", "xch.clks",
+             "xch.xreg.x0.rstb", "xch.xsp.vg", "xch.xsn.vg"]
+    L.append("save " + " ".join(f"v({s})" for s in saves))
+    L.append(f"tran 100p {t_end1:.6g}")
+    L.append("wrdata levels_pass1.txt " + " ".join(f"v({s})" for s in saves))
+    # endpoint line from the first and last levels, read from D after their capture edges
+    L.append("let half = {vdd}/2".replace("{vdd}", "v(vdd)[0]"))
+    for tag, slot in (("lo", slot_lo), ("hi", slot_hi)):
+        t_read = slot_start(slot + 1) + 3e-9
+        for j in range(9, -1, -1):
+            L.append(f"meas tran m_{tag}{j} FIND v(d{j}) AT={t_read:.6g}")
+        L.append(f"let q_{tag} = " + " + ".join(f"{2 ** j}*(m_{tag}{j} gt half)" for j in range(9, -1, -1)))
+    x_lo, x_hi = levels[0], levels[31]
+    L.append(f"let slope = (q_hi - q_lo)/({x_hi:.9f} - ({x_lo:.9f}))")
+    L.append(f"let icept = q_lo - slope*({x_lo:.9f})")
+    L.append("echo \"levels pass 1: endpoint codes $&q_lo $&q_hi\"")
+    L.append("* carry inputs: offset (LSB, along the line) from the threshold into each code; settling slots at 0 V")
+    for i in range(SETTLE):
+        L.append(f"alterparam pv{i} = 0")
+    for n, (code, off) in enumerate(plan):
+        slot = SETTLE + n
+        L.append(f"let c{slot} = ({code} - 0.5 + ({off}) - icept)/slope")
+        L.append(f"alterparam pv{slot} = $&c{slot}")
+    for i in range(n2, nslots):
+        L.append(f"alterparam pv{i} = 0")
+    L.append("let carries = vector(%d)" % len(plan))
+    for n in range(len(plan)):
+        L.append(f"let carries[{n}] = c{SETTLE + n}")
+    L.append("wrdata levels_carries.txt carries")
+    L.append("reset")
+    L.append(f"tran 100p {t_end2:.6g}")
+    L.append("wrdata levels_pass2.txt " + " ".join(f"v({s})" for s in saves))
+    L.append(".endc")
+    L.append(".end")
+    with open(path, "w") as f:
+        f.write("\n".join(L) + "\n")
+
+
+# ---------------------------------------------------------------------------------------------------------
+# The figures
+
+
+class Pass:
+    """One transient's waveforms, read from the deck's wrdata file."""
+
+    def __init__(self, path, vdd):
+        w = read_wrdata(path)
+        self.w = w
+        self.t = w["time"]
+        self.vdd = vdd
+
+    def v(self, name):
+        key = f"v({name})"
+        if key not in self.w:
+            raise KeyError(f"node {name} was not written by the deck")
+        return self.w[key]
+
+    def edges(self, name, direction, level=None):
+        return crossings(self.t, self.v(name), self.vdd / 2 if level is None else level, direction)
+
+
+def conversion_figures(ps, nslots, log):
+    """Per-slot timing and codes of one pass; returns a dict of arrays and lists."""
+    vdd = ps.vdd
+    clk_up = ps.edges("clk", +1)
+    clk_dn = ps.edges("clk", -1)
+    done_up = ps.edges("done", +1)
+    rdy_up = ps.edges("xch.rdy", +1)
+    clkc_up = ps.edges("xch.clkc", +1)
+    rst_rel = ps.edges("xch.xreg.x0.rstb", +1)
+    diff = ps.v("xch.topp") - ps.v("xch.topn")
+    gate_off = {}
+    for side in ("p", "n"):
+        vg = ps.v(f"xch.xs{side}.vg")
+        vs = np.minimum(ps.v(f"vin{side}"), ps.v(f"xch.top{side}"))
+        gate_off[side] = crossings(ps.t, vg - vs, SWITCH_VTH, -1)
+    out = {"spare": [], "first_rdy": [], "start_margin": [], "settle": [], "codes_d": [], "retime_err": 0,
+           "undone": []}
+    dbits = [ps.v(f"d{j}") for j in range(9, -1, -1)]
+    bbits = [ps.v(f"b{j}") for j in range(9, -1, -1)]
+    for i in range(nslots):
+        t_trk = slot_start(i)
+        t_smp = t_trk + TRACK
+        t_next = slot_start(i + 1)
+        in_win = lambda e: e[(e > t_smp - 0.5e-9) & (e <= t_next + 0.3e-9)]
+        dn = in_win(done_up)
+        if len(dn) == 0:
+            out["undone"].append(i)
+            out["spare"].append(-99.0)
+            log(f"slot {i}: no DONE before the next track phase")
+        else:
+            out["spare"].append((t_next - dn[0]) * 1e9)
+        cf = clk_dn[(clk_dn > t_trk) & (clk_dn < t_next)]
+        ru = rdy_up[(rdy_up > t_smp - 0.5e-9) & (rdy_up < t_next + 0.3e-9)]
+        cu = clkc_up[(clkc_up > t_smp - 0.5e-9) & (clkc_up < t_next + 0.3e-9)]
+        if len(cf) and len(ru):
+            out["first_rdy"].append((ru[0] - cf[0]) * 1e9)
+        if len(cu):
+            rr = rst_rel[(rst_rel > t_smp - 0.5e-9) & (rst_rel < cu[0] + 1e-9)]
+            go = [g[(g > t_smp - 0.5e-9) & (g < t_next)] for g in gate_off.values()]
+            if len(rr) and all(len(g) for g in go):
+                ready = max(rr[0], *[g[0] for g in go])
+                out["start_margin"].append((cu[0] - ready) * 1e9)
+            else:
+                out["start_margin"].append(-99.0)
+                log(f"slot {i}: RST release or switch turn-off not seen before the first CLKC")
+        # R5: top-plate differential at each CLKC rise after the first, against its value when that
+        # decision is made (the next RDY rise)
+        for k in range(1, min(len(cu), 10)):
+            later = ru[ru > cu[k]]
+            if len(later) == 0:
+                continue
+            v_at = value_at(ps.t, diff, cu[k])[0]
+            v_fin = value_at(ps.t, diff, later[0] - 10e-12)[0]
+            out["settle"].append(abs(v_at - v_fin))
+        # retiming: D after the edge against B 1 ns before it, and VALID (slots after the settling ones)
+        if i >= SETTLE and t_next + 3e-9 <= ps.t[-1]:
+            qd = codes_at(ps.t, dbits, [t_next + 3e-9], vdd)[0]
+            qb = codes_at(ps.t, bbits, [t_next - 1e-9], vdd)[0]
+            valid = value_at(ps.t, ps.v("valid"), t_next + 3e-9)[0] > vdd / 2
+            if qd != qb or not valid:
+                out["retime_err"] += 1
+                log(f"slot {i}: D {qd}, B before the edge {qb}, VALID {int(valid)}")
+            out["codes_d"].append(qd)
+        else:
+            out["codes_d"].append(None)
+    return out
+
+
+def post(run_dir, vdd):
+    lines = []
+    log = lambda s: lines.append("levels: " + s)
+    p1_in = pass1_inputs()
+    plan = carry_plan()
+    ps1 = Pass(os.path.join(run_dir, "levels_pass1.txt"), vdd)
+    ps2 = Pass(os.path.join(run_dir, "levels_pass2.txt"), vdd)
+    carries = np.atleast_1d(np.loadtxt(os.path.join(run_dir, "levels_carries.txt"), ndmin=2)[:, -1])
+    if len(carries) != len(plan):
+        raise ValueError(f"{len(carries)} carry inputs written, {len(plan)} planned")
+    f1 = conversion_figures(ps1, len(p1_in), log)
+    f2 = conversion_figures(ps2, SETTLE + len(plan), log)
+
+    levels = level_inputs()
+    order = level_order()
+    q_levels = np.empty(32)
+    for pos, idx in enumerate(order):
+        q = f1["codes_d"][SETTLE + pos]
+        if q is None:
+            raise ValueError(f"level {idx} has no code")
+        q_levels[idx] = q
+    x_levels = np.array(levels)
+    line = endpoint_line(x_levels, q_levels)
+    err = endpoint_errors(x_levels, q_levels, line)
+    slope_raw = line[0] * LSB  # codes per ideal input LSB
+
+    q_carry = np.array([f2["codes_d"][SETTLE + n] for n in range(len(plan))], dtype=float)
+    err_carry = endpoint_errors(carries, q_carry, line)
+
+    range_ok = []
+    for n, r in enumerate(RANGE_POINTS):
+        q = f1["codes_d"][SETTLE + 32 + n]
+        x = r * FS
+        e = q - (line[0] * x + line[1])
+        if 0 < q < 1023 and abs(e) <= 2.0:
+            range_ok.append(abs(r))
+        log(f"range point {r:+.2f} FS: code {q}, {e:+.2f} LSB from the line")
+    range_fs = max(range_ok) if range_ok else 0.0
+
+    settle = np.array(f1["settle"] + f2["settle"])
+    lsb_top = LSB / slope_raw
+    for n, (code, off) in enumerate(plan):
+        log(f"carry {code} {off:+.1f} LSB: input {carries[n]:+.6f} V, code {int(q_carry[n])}, "
+            f"{err_carry[n]:+.2f} LSB")
+    for i, idx in enumerate(order):
+        pass
+    log("level codes: " + " ".join(str(int(q)) for q in q_levels))
+    log("level errors: " + " ".join(f"{e:+.2f}" for e in err))
+    spares = f1["spare"] + f2["spare"]
+    figures = {
+        "error_lsb": float(np.abs(err).max()),
+        "spare_ns": float(min(spares)),
+        "carry_error_lsb": float(np.abs(err_carry).max()),
+        "code_slope": float(slope_raw),
+        "range_fs": float(range_fs),
+        "settle_err_lsb": float(settle.max() / lsb_top) if len(settle) else float("nan"),
+        "first_rdy_ns": float(max(f1["first_rdy"] + f2["first_rdy"])),
+        "start_margin_ns": float(min(f1["start_margin"] + f2["start_margin"])),
+        "retime_errors": int(f1["retime_err"] + f2["retime_err"]),
+    }
+    for s in lines:
+        print(s)
+    for k, v in figures.items():
+        if isinstance(v, float) and not math.isfinite(v):
+            raise ValueError(f"figure {k} could not be measured")
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+
+
+def main(argv):
+    if len(argv) == 2 and argv[0] == "deck":
+        write_deck(argv[1])
+    elif len(argv) == 1 and argv[0] == "post":
+        run_dir = os.environ.get("SIGNOFF_DIR")
+        vdd = os.environ.get("SIGNOFF_VDD")
+        if not run_dir or not vdd:
+            sys.exit("levels post: SIGNOFF_DIR and SIGNOFF_VDD must be set (signoff runs this after the deck)")
+        post(run_dir, float(vdd))
+    else:
+        sys.exit("usage: python3 -m measure.levels deck PATH | post")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
