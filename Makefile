@@ -1,0 +1,45 @@
+# Sharloop: the map of the project.
+#   make sim        the main job: the whole channel converting at typical (levels bench), codes and errors
+#   make test       what CI runs: the measurement tests, then the sign-off of every row
+#   make netlists   regenerate the array netlist and the retiming gate netlist (both committed)
+#   make benches    regenerate the generated bench decks (committed)
+
+PDK_ROOT ?= /opt/pdk
+STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIB_TYP  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+PYTHON   ?= python3
+CONFIG   := signoff/sharloop.toml
+
+.PHONY: sim test pytest signoff netlists benches clean
+
+sim:
+	signoff sim $(CONFIG) levels --corner tt
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q measure
+
+signoff:
+	signoff run $(CONFIG)
+
+netlists: cells/cdac.spice cells/retime_gates.spice
+
+cells/cdac.spice: cells/gen_cdac.py
+	$(PYTHON) cells/gen_cdac.py
+
+rtl/build/retime_gates.json: rtl/retime.sv rtl/synth.ys
+	mkdir -p rtl/build
+	sed 's#{LIB}#$(LIB_TYP)#g' rtl/synth.ys > rtl/build/synth_run.ys
+	cd rtl && TMPDIR=/tmp yosys -q -l build/synth.log build/synth_run.ys
+
+cells/retime_gates.spice: rtl/build/retime_gates.json rtl/gates2spice.py
+	$(PYTHON) rtl/gates2spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+benches: benches/levels.sp
+
+benches/levels.sp: measure/levels.py
+	$(PYTHON) -m measure.levels deck $@
+
+clean:
+	rm -rf build rtl/build

@@ -1,0 +1,29 @@
+power: the channel at 40 MS/s with a near-Nyquist sine at -1 dBFS, supply plus reference power
+* Architecture, "Power budget"; specification row 6 (power, typical corner). fin = 31/64 x 40 MHz =
+* 19.375 MHz, 0.891 V peak differential (-1 dBFS of the 2.0 Vpp full scale), common mode vcm. Power from VDD
+* and VREF is averaged over eight whole periods after two to settle.
+.include ../cells/channel.spice
+VDD vdd 0 {vdd}
+VREF vref 0 {vref}
+VEN en 0 PWL(0 0 3n 0 3.05n {vdd})
+VCLK clk 0 PULSE(0 {vdd} 9.985n 30p 30p 5.97n 25n)
+VINP vinp 0 SIN({vcm} 0.4456 19.375meg 0 0 0)
+VINN vinn 0 SIN({vcm} -0.4456 19.375meg 0 0 0)
+XCH vinp vinn vref clk en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
++ done vdd 0 sharloop_channel
+.control
+set num_threads=1
+save i(VDD) i(VREF) v(done) v(vdd) v(vref)
+tran 100p 260n
+meas tran t_idd AVG i(VDD) FROM=60n TO=260n
+meas tran t_iref AVG i(VREF) FROM=60n TO=260n
+* every conversion of the window completed (DONE rose once a period)
+meas tran t_done_n WHEN v(done)=0.5 RISE=9
+let p_vdd = -t_idd*v(vdd)[0]*1e3
+let p_ref = -t_iref*v(vref)[0]*1e3
+let total = p_vdd + p_ref
+echo "total_mw = $&total"
+echo "vdd_mw = $&p_vdd"
+echo "vref_mw = $&p_ref"
+.endc
+.end
