@@ -13,7 +13,7 @@ CONFIG   := signoff/sharloop.toml
 .PHONY: sim test pytest signoff netlists benches clean
 
 sim:
-	signoff sim $(CONFIG) levels --corner tt
+	signoff sim $(CONFIG) levels --corner tt --samples 0
 
 test: pytest signoff
 
@@ -36,10 +36,16 @@ rtl/build/retime_gates.json: rtl/retime.sv rtl/synth.ys
 cells/retime_gates.spice: rtl/build/retime_gates.json rtl/gates2spice.py
 	$(PYTHON) rtl/gates2spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
-benches: benches/levels.sp
+benches: benches/levels.sp benches/speed60.sp benches/r1.sp
 
 benches/levels.sp: measure/levels.py
-	$(PYTHON) -m measure.levels deck $@
+	$(PYTHON) -m measure.levels deck $@ levels
+
+benches/speed60.sp: measure/levels.py
+	$(PYTHON) -m measure.levels deck $@ speed60
 
 clean:
 	rm -rf build rtl/build
+
+benches/r1.sp: measure/r1.py
+	$(PYTHON) -m measure.r1 deck $@

@@ -2,6 +2,8 @@ power: the channel at 40 MS/s with a near-Nyquist sine at -1 dBFS, supply plus r
 * Architecture, "Power budget"; specification row 6 (power, typical corner). fin = 31/64 x 40 MHz =
 * 19.375 MHz, 0.891 V peak differential (-1 dBFS of the 2.0 Vpp full scale), common mode vcm. Power from VDD
 * and VREF is averaged over eight whole periods after two to settle.
+* Design review R3: the same run checks the retiming's capture. The post script, python3 -m measure.capture
+* post, compares D after each rising CLK with B 1 ns before it and requires VALID (retime_errors).
 .include ../cells/channel.spice
 VDD vdd 0 {vdd}
 VREF vref 0 {vref}
@@ -13,12 +15,13 @@ XCH vinp vinn vref clk en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid b9 b8 b7 b6 b5 b4 
 + done vdd 0 sharloop_channel
 .control
 set num_threads=1
-save i(VDD) i(VREF) v(done) v(vdd) v(vref)
-tran 100p 260n
+set wr_singlescale
+set wr_vecnames
+save i(VDD) i(VREF) v(done) v(vdd) v(vref) v(clk) v(valid) v(b9) v(b8) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+tran 100p 263n
+wrdata power_capture.txt v(vdd) v(clk) v(valid) v(b9) v(b8) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 meas tran t_idd AVG i(VDD) FROM=60n TO=260n
 meas tran t_iref AVG i(VREF) FROM=60n TO=260n
-* every conversion of the window completed (DONE rose once a period)
-meas tran t_done_n WHEN v(done)=0.5 RISE=9
 let p_vdd = -t_idd*v(vdd)[0]*1e3
 let p_ref = -t_iref*v(vref)[0]*1e3
 let total = p_vdd + p_ref

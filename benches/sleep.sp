@@ -15,14 +15,14 @@ XCH vinp vinn vref clk en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid b9 b8 b7 b6 b5 b4 
 + done vdd 0 sharloop_channel
 .control
 set num_threads=1
-save i(VDD) i(VREF) v(valid) v(xch.rst) v(xch.clks) v(xch.clkc)
+save i(VDD) i(VREF) v(valid) v(xch.xcore.rst) v(xch.xcore.clks) v(xch.xcore.clkc)
 tran 100p 135n
 meas tran t_idd AVG i(VDD) FROM=35n TO=135n
 meas tran t_iref AVG i(VREF) FROM=35n TO=135n
 meas tran t_valid_max MAX v(valid) FROM=1n TO=135n
-meas tran t_rst_min MIN v(xch.rst) FROM=1n TO=135n
-meas tran t_clks_max MAX v(xch.clks) FROM=1n TO=135n
-meas tran t_clkc_max MAX v(xch.clkc) FROM=1n TO=135n
+meas tran t_rst_min MIN v(xch.xcore.rst) FROM=1n TO=135n
+meas tran t_clks_max MAX v(xch.xcore.clks) FROM=1n TO=135n
+meas tran t_clkc_max MAX v(xch.xcore.clkc) FROM=1n TO=135n
 let idd = -(t_idd + t_iref)*1e6
 let iddv = -t_idd*1e6
 let irefv = -t_iref*1e6

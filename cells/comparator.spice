@@ -84,12 +84,17 @@ MA1N outpb lp na1 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 MA2N na1 CLKC VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 MA1P outpb lp VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 MA2P outpb CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+* na1 is emptied in every reset: the last winner's na1 is left near VDD - Vt (charged from outpb while lp
+* is still high), and its fall when CLKC next rises kicked lp down by about 13 mV through MA1N's source
+* overlap, a bias of more than 0.6 mV at the input against the last decision (Design failures, Comparator)
+MA5N na1 clkb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 MO1N OUTP outpb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1       ; 20 fF to VSS in ~30 ps at slow
 MO1P OUTP outpb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2       ; 20 fF to VDD in ~40 ps at slow
 MA3N outnb ln na3 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 MA4N na3 CLKC VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 MA3P outnb ln VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 MA4P outnb CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+MA6N na3 clkb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1       ; as MA5N
 MO2N OUTN outnb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 MO2P OUTN outnb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 

@@ -5,7 +5,8 @@
 * (the comparator's on and off paths split into two loops).
 *
 * Outputs and their timing:
-*  RST  = (CLK and CLK delayed) or not EN. It rises one delay (at least 0.5 ns, at the fast corner) after CLK
+*  RST  = (CLK and CLK delayed) or not EN (with CLK gated by EN, and the release after a wake held until
+*         CLK delayed has caught up). It rises one delay (at least 0.5 ns, at the fast corner) after CLK
 *         rises, so B and DONE hold for the retiming capture (R3), and falls as soon as CLK falls.
 *  CLKS = CLK and EN and RST delayed. The sampling switches turn on only after RST has returned every bottom
 *         plate to VREF, so the returning plates never lift a top plate that the switch is already tracking
@@ -45,26 +46,43 @@ MP Y A VDD VDD sg13_lv_pmos w=0.6u l=1u
 .subckt sharloop_loop CLK EN OUTP OUTN ACK DONE STEP CLKC CLKS RDY RST VDD VSS
 
 * ---- input buffers --------------------------------------------------------------------------------------
-MI1 clkb CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u     ; CLK input: light load on the bench's clock
-MI2 clkb CLK VDD VDD sg13_lv_pmos w=1u l=0.13u
+* CLK is gated by EN at the input: clkb = NOT(CLK and EN). In power-down nothing behind this gate toggles
+* (the delay line and the RST and CLKS gates drew about 2.9 uA at the fast corner with CLK running; sleep
+* bench, Design failures). clki is the gated clock.
+MI1 clkb CLK ci1 VSS sg13_lv_nmos w=1u l=0.13u       ; CLK input: light load on the bench's clock
+MI1E ci1 eni VSS VSS sg13_lv_nmos w=1u l=0.13u       ; series pair: CLK rising is not the timed edge
+MI2 clkb CLK VDD VDD sg13_lv_pmos w=1u l=0.13u       ; CLK falling (the sampling instant) lifts clkb here
+MI2E clkb eni VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 MI3 clki clkb VSS VSS sg13_lv_nmos w=1u l=0.13u      ; drives the RST and CLKS gates and the delay line
 MI4 clki clkb VDD VDD sg13_lv_pmos w=2u l=0.13u
 MI5 enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u       ; EN input
 MI6 enb EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 MI7 eni enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 MI8 eni enb VDD VDD sg13_lv_pmos w=1u l=0.13u
+* EN delayed by three long stages and an inverter (longer than clkdel): enbd = NOT(EN and EN delayed) holds
+* RST high after a wake until clkdel has caught up with the gated clock, so a wake in the middle of a track
+* phase leaves no gap in RST. enbd rises at once when EN falls.
+XD4 eni ed1 VDD VSS sharloop_loop_dlyl
+XD5 ed1 ed2 VDD VSS sharloop_loop_dlyl
+XD6 ed2 ed3 VDD VSS sharloop_loop_dlyl
+MI9 ed4 ed3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u      ; restores the slow edge
+MI10 ed4 ed3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+MI11 enbd eni ci2 VSS sg13_lv_nmos w=0.6u l=0.13u    ; NAND2(eni, ed4)
+MI12 ci2 ed4 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+MI13 enbd eni VDD VDD sg13_lv_pmos w=0.6u l=0.13u    ; EN falling: RST rises at once
+MI14 enbd ed4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * ---- RST = (clki and clkdel) or not EN ------------------------------------------------------------------
 * clkdel: CLK through two long stages, about 0.7 ns at fast (R3 asks at least 0.5 ns) and 1.0 ns at slow
 XD1 clki cd1 VDD VSS sharloop_loop_dlyl
 XD2 cd1 clkdel VDD VSS sharloop_loop_dlyl
-* rstn = AOI21 = NOT((clki and clkdel) or enb); RST = NOT rstn. CLK falling reaches RST in four stages.
+* rstn = AOI21 = NOT((clki and clkdel) or enbd); RST = NOT rstn. CLK falling reaches RST in four stages.
 MR1 rstn clki r1 VSS sg13_lv_nmos w=1.2u l=0.13u     ; clki on top: RST falls right after CLK falls
 MR2 r1 clkdel VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-MR3 rstn enb VSS VSS sg13_lv_nmos w=0.6u l=0.13u     ; EN low: RST high (not timing-critical)
+MR3 rstn enbd VSS VSS sg13_lv_nmos w=0.6u l=0.13u    ; EN low: RST high (not timing-critical)
 MR4 rstn clki r2 VDD sg13_lv_pmos w=2.4u l=0.13u     ; rstn rising = RST falling: the fast edge
 MR5 rstn clkdel r2 VDD sg13_lv_pmos w=2.4u l=0.13u
-MR6 r2 enb VDD VDD sg13_lv_pmos w=2.4u l=0.13u
+MR6 r2 enbd VDD VDD sg13_lv_pmos w=2.4u l=0.13u
 * RST driver: ten slices' reset inverters (0.9u gates) and the first slice's arming inverter, about 20 fF
 * with the wire
 MR7 RST rstn VSS VSS sg13_lv_nmos w=2u l=0.13u
@@ -88,13 +106,19 @@ MS9 CLKS clksb VSS VSS sg13_lv_nmos w=3u l=0.13u     ; falls in about 30 ps into
 MS10 CLKS clksb VDD VDD sg13_lv_pmos w=6u l=0.13u
 
 * ---- sampling-switch turn-off replica (R3) --------------------------------------------------------------
-* grep is charged to VDD while CLKS is high and discharged, when CLKS falls, through a stack like the switch
-* gate's discharge path, into a larger load; goff rises when grep is below threshold. Placeholder sizes until
-* the bootstrap cell's gate discharge path is fixed: see the bootstrap cell.
-MG1 grep clksb VDD VDD sg13_lv_pmos w=0.6u l=0.13u   ; recharge during track
-MG2 grep VDD g1 VSS sg13_lv_nmos w=1u l=0.13u        ; like the switch gate's protection device
-MG3 g1 clksb VSS VSS sg13_lv_nmos w=1u l=0.13u       ; like the switch gate's pull-down
-XCG grep VSS cparasitic c=40f                        ; at least the switch gate's load
+* A quarter-scale copy of the bootstrap cell's gate pull-down, driven from CLKS as that cell is: an inverter
+* like its clkb inverter (MI1P/MI1N), a cascode like MD1 and a switch like MD2, into a quarter of the switch
+* gate's load (about 50 fF). grep starts at VDD (the real gate starts at VIN + VDD and must fall by about the
+* same swing, to VIN plus a threshold); goff rises when grep is below about 0.4 V, after the skewed detector
+* and two inverters, so the first CLKC never comes before the real gate is off. The first placeholder (two
+* 1u devices into 40 fF, from clksb) held the first CLKC 0.9 ns after the real gates were off at the slow
+* corner (Design failures).
+MG0P grb CLKS VDD VDD sg13_lv_pmos w=0.75u l=0.13u   ; as MI1P/4
+MG0N grb CLKS VSS VSS sg13_lv_nmos w=0.4u l=0.13u    ; as MI1N/4
+MG1 grep grb VDD VDD sg13_lv_pmos w=0.6u l=0.13u     ; recharge during track (grb low)
+MG2 grep VDD g1 VSS sg13_lv_nmos w=2u l=0.13u        ; as MD1/4 (cascode, gate at VDD)
+MG3 g1 grb VSS VSS sg13_lv_nmos w=0.75u l=0.13u      ; as MD2/4
+XCG grep VSS cparasitic c=12f                        ; a quarter of the switch gate's load
 MG4 gdet grep VSS VSS sg13_lv_nmos w=1u l=0.13u      ; skewed detector: strong nmos, weak pmos, so gdet
 MG5 gdet grep VDD VDD sg13_lv_pmos w=0.4u l=0.13u    ; rises only once grep is near 0.4 V, below threshold
 MG6 gdb gdet VSS VSS sg13_lv_nmos w=0.3u l=0.13u     ; two inverters restore the detector's slow edge
@@ -176,12 +200,12 @@ MC11 p1 DONE p2 VDD sg13_lv_pmos w=4u l=0.13u        ; and (delayed ACK or first
 MC12 p2 ackdb VDD VDD sg13_lv_pmos w=4u l=0.13u
 MC13 p2 fsb VDD VDD sg13_lv_pmos w=4u l=0.13u
 * keeper on ck, and the CLKC driver (the comparator's CLKC input, about 25 fF with the wire)
-MC14 ckb ck VSS VSS sg13_lv_nmos w=1u l=0.13u
-MC15 ckb ck VDD VDD sg13_lv_pmos w=2u l=0.13u
+MC14 ckb ck VSS VSS sg13_lv_nmos w=2u l=0.13u        ; fan-out of about 4 into the CLKC driver
+MC15 ckb ck VDD VDD sg13_lv_pmos w=4u l=0.13u
 MC16 ck ckb VSS VSS sg13_lv_nmos w=0.15u l=0.5u      ; weak: loses to any pull-up or pull-down above
 MC17 ck ckb VDD VDD sg13_lv_pmos w=0.15u l=0.5u
-MC18 CLKC ckb VSS VSS sg13_lv_nmos w=3u l=0.13u
-MC19 CLKC ckb VDD VDD sg13_lv_pmos w=6u l=0.13u
+MC18 CLKC ckb VSS VSS sg13_lv_nmos w=5u l=0.13u       ; CLKC falling (reset) is on the off-path
+MC19 CLKC ckb VDD VDD sg13_lv_pmos w=8u l=0.13u
 
 * wire loads until the loop is drawn
 XCW1 ACK VSS cparasitic c=3f

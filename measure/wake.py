@@ -1,0 +1,103 @@
+"""Figures of the wake bench (benches/wake.sp), from the waveforms it writes.
+
+Architecture, "Wake and power-down"; design review R4. The deck raises EN three times (just before a track
+edge, mid-track, mid-conversion) and drops it twice, once just before a capture edge and once just after a
+rising CLK edge. Printed:
+
+  first_error_lsb  largest difference between the first code flagged valid after each wake and the settled
+                   code of the same constant input (D after the capture edge at 110 ns, three conversions
+                   after wake 1)
+  valid_ns         longest time from an EN rise to the next VALID rise
+  valid_off_max_v  highest VALID while EN is low (after the first 1 ns); VALID must stay cleared (R4)
+  stale_valid      captures while EN is low, or before a wake's first complete conversion, that show VALID high
+  top_headroom_v   VDD less the highest top plate, either side, over the run (issue case on the late
+                   bottom-plate return: no device across the top plate sees more than VDD)
+"""
+import os
+import sys
+
+import numpy as np
+
+from .codes import codes_at
+from .waves import crossings, read_wrdata, value_at
+
+PERIOD = 25e-9
+FIRST_EDGE = 10e-9
+STEADY_EDGE = 110e-9  # the capture edge whose code is the settled one
+WAKES = 3
+
+
+def post(run_dir, vdd):
+    w = read_wrdata(os.path.join(run_dir, "wake.txt"))
+    t = w["time"]
+    v = lambda n: w[f"v({n})"]
+    half = vdd / 2
+    en_up = crossings(t, v("en"), half, +1)
+    en_dn = crossings(t, v("en"), half, -1)
+    valid_up = crossings(t, v("valid"), half, +1)
+    if len(en_up) != WAKES or len(en_dn) != WAKES - 1:
+        raise ValueError(f"EN rises {len(en_up)} and falls {len(en_dn)} times; the deck plans {WAKES} and {WAKES - 1}")
+    dbits = [v(f"d{j}") for j in range(9, -1, -1)]
+    steady = int(codes_at(t, dbits, [STEADY_EDGE + 3e-9], vdd)[0])
+    lines = [f"wake: settled code {steady} (D after the capture edge at {STEADY_EDGE * 1e9:.0f} ns)"]
+
+    first_err = []
+    valid_ns = []
+    for k, tu in enumerate(en_up):
+        end = en_dn[k] if k < len(en_dn) else t[-1]
+        vu = valid_up[(valid_up > tu) & (valid_up < end)]
+        if len(vu) == 0:
+            raise ValueError(f"wake {k + 1}: VALID never rose between EN rising at {tu * 1e9:.2f} ns and {end * 1e9:.2f} ns")
+        q = int(codes_at(t, dbits, [vu[0] + 2e-9], vdd)[0])
+        first_err.append(abs(q - steady))
+        valid_ns.append((vu[0] - tu) * 1e9)
+        lines.append(f"wake: wake {k + 1}: EN up {tu * 1e9:.2f} ns, VALID up {vu[0] * 1e9:.2f} ns "
+                     f"({valid_ns[-1]:.2f} ns), first flagged code {q} ({q - steady:+d} LSB)")
+
+    # VALID while EN is low: from 1 ns (after the operating point) to each EN rise, and after each EN fall
+    off = np.zeros_like(t, dtype=bool)
+    edges = [(1e-9, en_up[0])] + [(en_dn[k], en_up[k + 1]) for k in range(len(en_dn))]
+    for a, b in edges:
+        off |= (t >= a + 1e-9) & (t <= b)
+    valid_off_max = float(v("valid")[off].max())
+
+    # captures that must not be flagged: every rising CLK edge while EN is low and the first edge after each
+    # wake (its conversion began before EN rose, or EN had not yet been synchronised)
+    stale = 0
+    clk_up = crossings(t, v("clk"), half, +1)
+    for tc in clk_up:
+        if tc + 2e-9 > t[-1]:
+            continue
+        was_on = [tu for tu in en_up if tu < tc]
+        low_now = any(a <= tc <= b for a, b in edges)
+        just_woke = was_on and (tc - max(was_on)) < PERIOD
+        if low_now or just_woke:
+            if value_at(t, v("valid"), tc + 2e-9)[0] > half:
+                stale += 1
+                lines.append(f"wake: VALID high after the edge at {tc * 1e9:.2f} ns, which must not be flagged")
+
+    topp, topn = v("xch.xcore.topp"), v("xch.xcore.topn")
+    top_max = max(float(topp.max()), float(topn.max()))
+    lines.append(f"wake: highest top plate {top_max:.4f} V, lowest {min(topp.min(), topn.min()):.4f} V")
+    for s in lines:
+        print(s)
+    print(f"first_error_lsb = {max(first_err)}")
+    print(f"valid_ns = {max(valid_ns):.6g}")
+    print(f"valid_off_max_v = {valid_off_max:.6g}")
+    print(f"stale_valid = {stale}")
+    print(f"top_headroom_v = {vdd - top_max:.6g}")
+
+
+def main(argv):
+    if argv == ["post"]:
+        run_dir = os.environ.get("SIGNOFF_DIR")
+        vdd = os.environ.get("SIGNOFF_VDD")
+        if not run_dir or not vdd:
+            sys.exit("wake post: SIGNOFF_DIR and SIGNOFF_VDD must be set (signoff runs this after the deck)")
+        post(run_dir, float(vdd))
+    else:
+        sys.exit("usage: python3 -m measure.wake post")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -48,33 +48,9 @@ capacitor's bottom plate) and the CLKS driver are not in it.
 - Clock-node kicks: clkbd (long-L inverter) is kicked above VDD and below VSS through MCN by cb (MI3N/MI3P
   1.42 to 1.57 V); X is kicked below VSS with cb at track start at cold (MXU 1.4 to 1.5 V).
 
-## Failures met on the way (symptom, cause, fix, run)
-1. Every `meas` failed. `{vdd}` is not known inside `.control`. Fix: `.csparam vdd={vdd}`. Run: first
-   `bootstrap` at cold.
-2. Ron instances started at 5.2 V / -0.47 V. The +/-20 uA sources drove the top plates of switches that were
-   off at the operating point. Fix: the test currents ramp in after CLKS has risen. Run: first `bootstrap`
-   at cold.
-3. Second rising step tracked to 0.11 V only (track_error 455 LSB), power 38 uW. First topology held MT's gate
-   X with a cross-coupled pmos (MXP, gate vg); at hold start MT stayed on while the pull-down drained the
-   gate, cb floated below VSS, X followed it to -0.34 V and the circuit latched with ct at 0.4 V, so the boost
-   was lost and MCP fought MT for the whole hold. Fix: X held at VDD in hold by MXU (X stays within VSS..VDD).
-   Run: `bootstrap` at cold, second version.
-4. cb dipped to -0.41 V at track start (MXN2 gate-source 1.5 V). MT was turned on directly from CLKS while the
-   pull-down was still on (for one inverter delay): ct was drained and the floating cb followed. Fix: MXN2 on
-   clk2 (after clkb has turned the pull-down off), MCN released late on clkbd. Run: `bootstrap` at cold.
-5. A latch in the boosted domain, flipped by a capacitive kick on X from clkb, did not open the switch at
-   VIN = 1.0 V at cold for 0.2 ns (gate stayed at 2.0 V, then the VSS pull-down took it with 1.6 V across
-   MD1). The kick gave X only 0.75 V over cb, and the nmos that was to take the gate to cb has its bulk at
-   VSS (VSB = 1.0 V). A 60 fF kick capacitor on X also made X lag cb in track. Abandoned. Run: `bootstrap`
-   at cold, latch versions.
-6. A pmos pull-up of X driven by a node Z kicked from CLKS: with Z's keeper weak the switch fell back into
-   hold in the middle of a track (the keeper could not drag Z up with ct; track error 230 to 510 LSB); with
-   it strong the kick was undone before X rose (gate fell only 0.25 ns after CLKS). The device that pulls X
-   to cb also saw VIN + VDD from drain to gate. Abandoned. Run: `bootstrap` at cold, Z versions.
-7. The mid node of a series pair (X to cb on CLKS and clk2) floated to -0.22 V after hold start (1.30 V
-   across one device). Fix: one device, MXN2 on clk2. Run: `bootstrap` at cold.
-8. X was kicked to 1.375 V at track start by CLKS through the gate overlaps of MXU and MXN2 (MT gate-drain
-   1.41 V). Fix: 6 fF MIM from X to cb (X also follows cb better), MXU 0.5u. Run: `bootstrap` at cold.
+## Failures met on the way
+
+In the project's failure notes (Design failures, section Bootstrapped switch).
 
 ## Open (for the next cut)
 - MD1 transient stress: boost the cascode gate at hold start (a third stacked device or a gate driven from the

@@ -117,30 +117,4 @@ Off leakage at ff, 1.32 V, 85 C: 1.88 nA/um (NMOS) and 4.25 nA/um (PMOS), which 
 
 ## Failures met on the way
 
-1. **The ac analysis read the switch as open.**
-   - Symptom: ctop_pf = 2.3e-16 and carray_pf = 9.8e-13 (factor 1e-12 low) on the first runs at tt.
-   - Cause: ngspice's `sw` element is open in .ac whatever its control voltage (checked on a two-element
-     deck, with and without `on` and hysteresis).
-   - Fix: the ideal switch is a behavioural conductance, linear in its control (10 ohm closed, 1e13 ohm open).
-   - Run: `signoff sim signoff/dev/cdac.toml cdac --corner tt`, bench cdac, first version.
-2. **First-cut drivers missed D7 and D6 at slow.**
-   - Symptom: sizes were half of today's (D8 6/16 um, second buffer 1.5/4 um, D5 unbuffered).
-     - slow: settle_ns_7 0.837 (allowance 0.831), settle_ns_6 0.805 (allowance 0.763),
-       settle_worst_margin_ns -0.042, reset_ns 0.779.
-     - cold: margin -0.002.
-   - Cause: the final stage slewed. At slow, g8 reached 50% 141 ps after the D edge and b8 165 ps after that:
-     1.3 mA into 325 fF. The PMOS holding the plates of unswitched bits added its resistance in series, which
-     is why "none switched" was the slow case.
-   - Fix: final stages about doubled (D8 12/36), second buffer inverters widened, D5 buffered.
-   - Run: `signoff sim signoff/dev/cdac.toml cdac --corner slow` and `--corner cold`.
-3. **Reset of D5 was over 0.5 ns at slow.**
-   - Symptom: after D5 got its buffer, reset_ns was 0.52 to 0.56 ns (on the D5-alone reset).
-   - Cause: the second buffer NMOS was 0.5 um, slow to turn the final PMOS on, and the PMOS was only 5 um.
-   - Fix: buffer NMOS 0.8 um, final PMOS 6.5 um. reset_ns is now 0.482 ns (D8 alone).
-   - Run: `signoff sim signoff/dev/cdac.toml cdac --corner slow`.
-4. **Bench-language slips.** Each showed as a voided run: "ngspice: Error" in the signoff summary at tt.
-   - Vectors from the op and ac plots are not visible after `tran`, so those figures are now printed right
-     after their own analysis.
-   - `v(vref)` is not saved, so the supply values come from `@vsref[dc]` and `@vsdd[dc]`.
-   - A `meas` that finds no event prints "Error", which voids the run. The settling meas is now only run when
-     the step leaves the band, and the reset time comes from vector arithmetic, not meas.
+In the project's failure notes (Design failures, section Capacitor array).

@@ -83,15 +83,4 @@ plus this share until a transient-noise check exists.
 
 ## Design failures met on the way
 
-| # | symptom | cause | fix | run that showed it |
-|---|---|---|---|---|
-| 1 | ngspice "Misplaced operator" on the input sources | parameter named `sgn`, which is an ngspice function | renamed to `pol` | comparator, tt, first run |
-| 2 | "no such vector as v(inp)-v(inn)" in meas; kickback read 0 | `meas find` takes a vector, not an expression | `let vtop = v(inp)-v(inn)`, then meas on vtop | comparator, tt/slow |
-| 3 | first latch (each side supplied through a PMOS gated by its own x node, reset to VSS): 0.47 ns at tt and 0.84 ns at slow, reset 0.26 to 0.4 ns | preamplifier (16u tail) too fast at low common mode (gain about 2), so the latch is metastable at mid-rail; in reset the stage-2 NMOS (gates still high) fight the x precharge | stage-2 foot switch; outputs gated by CLKC (NAND); double-tail latch | comparator tt/slow/cold, cell v1 |
-| 4 | shared latch supply from two PMOS gated by xp/xn: no decision or the wrong one at cold | the release devices turn off before the supply turns on (Vtn close to VDD - \|Vtp\| at 1.08 V), and the x-node fall couples through Cgd with the wrong sign | supply switched by clkb (double-tail latch) | scratch transient, cold, 0.55 V |
-| 5 | cross-coupled PMOS on xp/xn: energy 0.59 pJ at tt | static fight between the losing x node's PMOS and its NMOS for all of the compare phase | removed | comparator tt |
-| 6 | noise bench v1: vtrip 0.9 V, A 0.4, reset term about 1 LSB at 0 V | the end of integration was taken at x = VDD/2, after the pair had left saturation (its gain collapses) | integration ends at the earlier of x = VDD/2 and the peak of \|ap-an\| | noise, slow |
-| 7 | C1 printed as about 1.8 uF | AC formula inverted, and the AC response was driven by the noise input source (ac 1) | C = Im(1/v)/omega, and `alter vnp ac = 0` during the AC step | noise, slow |
-| 8 | noise 0.46 LSB at slow, 0 V (over the 0.4 limit) with a 12u pair | A x C1 too small at 0 V: the pair is in strong inversion, A = 3.2, C1 = 11 fF | pair 20u: 0.353 LSB; cold decision 0.99 ns; input capacitance 17 fF. A 16u pair plus a 3 fF MIM gave 0.364 LSB but 1.11 ns at cold | noise slow, comparator cold |
-| 9 | reset 0.25 ns at slow | the CLKC PMOS of the output NAND (0.7u) was too weak to charge the output inverter's gates | 2u: 0.168 ns at slow | comparator slow |
-| 10 | start of integration late by about 20 to 80 ps | the clkb edge couples through the reset devices' Cgd and kicks ap/an below VSS (-85 mV with 1u) | reset devices cut to 0.6u; clkb inverter 4u/6u | scratch transients, slow/cold |
+In the project's failure notes (Design failures, section Comparator).

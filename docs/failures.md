@@ -1,0 +1,132 @@
+# Design failures
+
+Each design failure met on the way: symptom, cause, fix, and the run that showed it. Runs named
+`signoff sim CONFIG BENCH --corner C` used either the project's configuration (signoff/sharloop.toml) or a
+block's development configuration with the same corners and options, kept outside the repository; a run named
+by a bench alone is that bench in the project's configuration.
+
+## Channel, loop and register
+
+1. **RST of the wrong polarity.**
+   - Symptom: with an ideal comparator, the register never left reset and no CLKC pulse came after CLK fell.
+   - Cause: the AOI21 that makes RST was followed by no inverter: its output is NOT((CLK and CLK delayed) or
+     not EN), which is low exactly when the register is to be reset.
+   - Fix: a driver inverter after the AOI21 (MR7/MR8 in the loop cell).
+   - Run: the loop and register with an ideal comparator (benches/loopreg_ideal.sp) at tt.
+2. **The switch turn-off detector fired at once.**
+   - Symptom: the first CLKC came right after CLK fell, before the sampling switch's gate had fallen.
+   - Cause: the skewed detector on the replica node was skewed the wrong way (weak NMOS, strong PMOS), so it
+     switched while the replica was still near VDD.
+   - Fix: strong NMOS, weak PMOS (MG4/MG5), so goff rises only when the replica is near 0.4 V.
+   - Run: benches/loopreg_ideal.sp at tt.
+3. **The ideal comparator of the loop bench did not hold its decision.**
+   - Symptom: codes with bits that flipped after capture; ACK pulses that ended early.
+   - Cause: the bench's behavioural comparator followed its inputs while CLKC was high, so its outputs moved
+     when the array stepped, unlike the latch it stands for.
+   - Fix: the ideal comparator latches its decision at the CLKC rise and resets while CLKC is low.
+   - Run: benches/loopreg_ideal.sp at tt.
+4. **Operating point of the channel failed; transient op gave NaN.**
+   - Symptom: "Transient op failed" or NaN node voltages at the start of every channel transient.
+   - Cause: each top plate, held behind an off switch, is a floating node of 1.09 pF with 512 capacitors to
+     the bottom plates: the DC matrix is singular there. Found by removing blocks in turn from a copy: the run
+     passed with the arrays removed.
+   - Fix: `rshunt=1e12` in the sign-off options (1 Tohm from every node to ground), which moves a held sample
+     by about 10 nV over a conversion.
+   - Run: levels at tt (project configuration), before the option.
+5. **Trapezoidal integration gave a wrong code.**
+   - Symptom: a different code from the same channel transient with gear integration.
+   - Cause: trapezoidal ringing on the stiff top-plate and latch nodes.
+   - Fix: `method=gear` stays in the sign-off options.
+   - Run: a three-conversion channel transient at tt, with method=trap and method=gear.
+6. **Late bottom-plate return lifted a tracking top plate (issue case "Late bottom-plate return lifts the top
+   plate well above VDD").**
+   - Symptom (by analysis of the first loop, where CLKS was CLK and EN): the switch closes on a top plate near
+     0 V, RST follows at least 0.5 ns later and lifts up to 511 units by VREF; with EN falling in that gap the
+     top plate floats near 1.6 V in power-down.
+   - Cause: CLKS rose before RST had returned the bottom plates.
+   - Fix: CLKS = CLK and EN and (RST delayed by the array's reset time): the switch closes only after the plates
+     are back at VREF. The wake bench drops EN just after CLK rises and prints the top-plate headroom
+     (row top_plate_stress).
+   - Run: wake at every corner.
+7. **Whole-channel transients too slow for CI (design review R7).**
+   - Symptom: 185 s of CPU for a three-conversion channel transient at tt (about 53 s a 25 ns period), so one
+     levels run (61 periods) near 54 minutes.
+   - Cause: reltol 1e-4, and the retiming block's 12 flip-flops, whose devices outnumber the converter's.
+   - Fix: reltol 1e-3 with gear (same codes, DONE within 80 ps, 91 s), and the levels and speed60 benches
+     simulate the converter core (sharloop_core) and read B just before each capture edge; the benches that
+     judge D and VALID (wake, power, sleep) keep the whole channel. Core alone: 46 s for the same transient.
+   - Run: a three-conversion channel transient at tt with each option set, one at a time.
+
+## Comparator
+
+| # | symptom | cause | fix | run that showed it |
+|---|---|---|---|---|
+| 1 | ngspice "Misplaced operator" on the input sources | parameter named `sgn`, which is an ngspice function | renamed to `pol` | comparator, tt, first run |
+| 2 | "no such vector as v(inp)-v(inn)" in meas; kickback read 0 | `meas find` takes a vector, not an expression | `let vtop = v(inp)-v(inn)`, then meas on vtop | comparator, tt/slow |
+| 3 | first latch (each side supplied through a PMOS gated by its own x node, reset to VSS): 0.47 ns at tt and 0.84 ns at slow, reset 0.26 to 0.4 ns | preamplifier (16u tail) too fast at low common mode (gain about 2), so the latch is metastable at mid-rail; in reset the stage-2 NMOS (gates still high) fight the x precharge | stage-2 foot switch; outputs gated by CLKC (NAND); double-tail latch | comparator tt/slow/cold, cell v1 |
+| 4 | shared latch supply from two PMOS gated by xp/xn: no decision or the wrong one at cold | the release devices turn off before the supply turns on (Vtn close to VDD - \|Vtp\| at 1.08 V), and the x-node fall couples through Cgd with the wrong sign | supply switched by clkb (double-tail latch) | scratch transient, cold, 0.55 V |
+| 5 | cross-coupled PMOS on xp/xn: energy 0.59 pJ at tt | static fight between the losing x node's PMOS and its NMOS for all of the compare phase | removed | comparator tt |
+| 6 | noise bench v1: vtrip 0.9 V, A 0.4, reset term about 1 LSB at 0 V | the end of integration was taken at x = VDD/2, after the pair had left saturation (its gain collapses) | integration ends at the earlier of x = VDD/2 and the peak of \|ap-an\| | noise, slow |
+| 7 | C1 printed as about 1.8 uF | AC formula inverted, and the AC response was driven by the noise input source (ac 1) | C = Im(1/v)/omega, and `alter vnp ac = 0` during the AC step | noise, slow |
+| 8 | noise 0.46 LSB at slow, 0 V (over the 0.4 limit) with a 12u pair | A x C1 too small at 0 V: the pair is in strong inversion, A = 3.2, C1 = 11 fF | pair 20u: 0.353 LSB; cold decision 0.99 ns; input capacitance 17 fF. A 16u pair plus a 3 fF MIM gave 0.364 LSB but 1.11 ns at cold | noise slow, comparator cold |
+| 9 | reset 0.25 ns at slow | the CLKC PMOS of the output NAND (0.7u) was too weak to charge the output inverter's gates | 2u: 0.168 ns at slow | comparator slow |
+| 10 | start of integration late by about 20 to 80 ps | the clkb edge couples through the reset devices' Cgd and kicks ap/an below VSS (-85 mV with 1u) | reset devices cut to 0.6u; clkb inverter 4u/6u | scratch transients, slow/cold |
+
+## Bootstrapped switch
+
+1. Every `meas` failed. `{vdd}` is not known inside `.control`. Fix: `.csparam vdd={vdd}`. Run: first
+   `bootstrap` at cold.
+2. Ron instances started at 5.2 V / -0.47 V. The +/-20 uA sources drove the top plates of switches that were
+   off at the operating point. Fix: the test currents ramp in after CLKS has risen. Run: first `bootstrap`
+   at cold.
+3. Second rising step tracked to 0.11 V only (track_error 455 LSB), power 38 uW. First topology held MT's gate
+   X with a cross-coupled pmos (MXP, gate vg); at hold start MT stayed on while the pull-down drained the
+   gate, cb floated below VSS, X followed it to -0.34 V and the circuit latched with ct at 0.4 V, so the boost
+   was lost and MCP fought MT for the whole hold. Fix: X held at VDD in hold by MXU (X stays within VSS..VDD).
+   Run: `bootstrap` at cold, second version.
+4. cb dipped to -0.41 V at track start (MXN2 gate-source 1.5 V). MT was turned on directly from CLKS while the
+   pull-down was still on (for one inverter delay): ct was drained and the floating cb followed. Fix: MXN2 on
+   clk2 (after clkb has turned the pull-down off), MCN released late on clkbd. Run: `bootstrap` at cold.
+5. A latch in the boosted domain, flipped by a capacitive kick on X from clkb, did not open the switch at
+   VIN = 1.0 V at cold for 0.2 ns (gate stayed at 2.0 V, then the VSS pull-down took it with 1.6 V across
+   MD1). The kick gave X only 0.75 V over cb, and the nmos that was to take the gate to cb has its bulk at
+   VSS (VSB = 1.0 V). A 60 fF kick capacitor on X also made X lag cb in track. Abandoned. Run: `bootstrap`
+   at cold, latch versions.
+6. A pmos pull-up of X driven by a node Z kicked from CLKS: with Z's keeper weak the switch fell back into
+   hold in the middle of a track (the keeper could not drag Z up with ct; track error 230 to 510 LSB); with
+   it strong the kick was undone before X rose (gate fell only 0.25 ns after CLKS). The device that pulls X
+   to cb also saw VIN + VDD from drain to gate. Abandoned. Run: `bootstrap` at cold, Z versions.
+7. The mid node of a series pair (X to cb on CLKS and clk2) floated to -0.22 V after hold start (1.30 V
+   across one device). Fix: one device, MXN2 on clk2. Run: `bootstrap` at cold.
+8. X was kicked to 1.375 V at track start by CLKS through the gate overlaps of MXU and MXN2 (MT gate-drain
+   1.41 V). Fix: 6 fF MIM from X to cb (X also follows cb better), MXU 0.5u. Run: `bootstrap` at cold.
+
+## Capacitor array
+
+1. **The ac analysis read the switch as open.**
+   - Symptom: ctop_pf = 2.3e-16 and carray_pf = 9.8e-13 (factor 1e-12 low) on the first runs at tt.
+   - Cause: ngspice's `sw` element is open in .ac whatever its control voltage (checked on a two-element
+     deck, with and without `on` and hysteresis).
+   - Fix: the ideal switch is a behavioural conductance, linear in its control (10 ohm closed, 1e13 ohm open).
+   - Run: `signoff sim signoff/dev/cdac.toml cdac --corner tt`, bench cdac, first version.
+2. **First-cut drivers missed D7 and D6 at slow.**
+   - Symptom: sizes were half of today's (D8 6/16 um, second buffer 1.5/4 um, D5 unbuffered).
+     - slow: settle_ns_7 0.837 (allowance 0.831), settle_ns_6 0.805 (allowance 0.763),
+       settle_worst_margin_ns -0.042, reset_ns 0.779.
+     - cold: margin -0.002.
+   - Cause: the final stage slewed. At slow, g8 reached 50% 141 ps after the D edge and b8 165 ps after that:
+     1.3 mA into 325 fF. The PMOS holding the plates of unswitched bits added its resistance in series, which
+     is why "none switched" was the slow case.
+   - Fix: final stages about doubled (D8 12/36), second buffer inverters widened, D5 buffered.
+   - Run: `signoff sim signoff/dev/cdac.toml cdac --corner slow` and `--corner cold`.
+3. **Reset of D5 was over 0.5 ns at slow.**
+   - Symptom: after D5 got its buffer, reset_ns was 0.52 to 0.56 ns (on the D5-alone reset).
+   - Cause: the second buffer NMOS was 0.5 um, slow to turn the final PMOS on, and the PMOS was only 5 um.
+   - Fix: buffer NMOS 0.8 um, final PMOS 6.5 um. reset_ns is now 0.482 ns (D8 alone).
+   - Run: `signoff sim signoff/dev/cdac.toml cdac --corner slow`.
+4. **Bench-language slips.** Each showed as a voided run: "ngspice: Error" in the signoff summary at tt.
+   - Vectors from the op and ac plots are not visible after `tran`, so those figures are now printed right
+     after their own analysis.
+   - `v(vref)` is not saved, so the supply values come from `@vsref[dc]` and `@vsdd[dc]`.
+   - A `meas` that finds no event prints "Error", which voids the run. The settling meas is now only run when
+     the step leaves the band, and the reset time comes from vector arithmetic, not meas.
