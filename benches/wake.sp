@@ -21,6 +21,10 @@ VINP vinp 0 {vcm+0.45}
 VINN vinn 0 {vcm-0.45}
 XCH vinp vinn vref clk en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 done vdd 0
 + sharloop_channel
+* 10 Gohm from each top plate to ground: it defines the operating point of the held plates (a floating
+* 1.09 pF node with only leakage), and moves a held sample by under 1 uV over a conversion
+RHP xch.xcore.topp 0 1e10
+RHN xch.xcore.topn 0 1e10
 .control
 set num_threads=1
 set wr_singlescale

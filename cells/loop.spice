@@ -51,10 +51,10 @@ MP Y A VDD VDD sg13_lv_pmos w=0.6u l=1u
 * bench, Design failures). clki is the gated clock.
 MI1 clkb CLK ci1 VSS sg13_lv_nmos w=1u l=0.13u       ; CLK input: light load on the bench's clock
 MI1E ci1 eni VSS VSS sg13_lv_nmos w=1u l=0.13u       ; series pair: CLK rising is not the timed edge
-MI2 clkb CLK VDD VDD sg13_lv_pmos w=1u l=0.13u       ; CLK falling (the sampling instant) lifts clkb here
+MI2 clkb CLK VDD VDD sg13_lv_pmos w=2u l=0.13u       ; CLK falling (the sampling instant) lifts clkb here
 MI2E clkb eni VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-MI3 clki clkb VSS VSS sg13_lv_nmos w=1u l=0.13u      ; drives the RST and CLKS gates and the delay line
-MI4 clki clkb VDD VDD sg13_lv_pmos w=2u l=0.13u
+MI3 clki clkb VSS VSS sg13_lv_nmos w=2u l=0.13u      ; drives the RST and CLKS gates and the delay line
+MI4 clki clkb VDD VDD sg13_lv_pmos w=4u l=0.13u      ; (about 25 fF): CLKS fell 0.43 ns after CLK at slow
 MI5 enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u       ; EN input
 MI6 enb EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 MI7 eni enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -109,8 +109,8 @@ MS10 CLKS clksb VDD VDD sg13_lv_pmos w=6u l=0.13u
 * A quarter-scale copy of the bootstrap cell's gate pull-down, driven from CLKS as that cell is: an inverter
 * like its clkb inverter (MI1P/MI1N), a cascode like MD1 and a switch like MD2, into a quarter of the switch
 * gate's load (about 50 fF). grep starts at VDD (the real gate starts at VIN + VDD and must fall by about the
-* same swing, to VIN plus a threshold); goff rises when grep is below about 0.4 V, after the skewed detector
-* and two inverters, so the first CLKC never comes before the real gate is off. The first placeholder (two
+* same swing, to VIN plus a threshold); goff rises when grep is below about 0.4 V (a skewed detector), so
+* the first CLKC never comes before the real gate is off. The first placeholder (two
 * 1u devices into 40 fF, from clksb) held the first CLKC 0.9 ns after the real gates were off at the slow
 * corner (Design failures).
 MG0P grb CLKS VDD VDD sg13_lv_pmos w=0.75u l=0.13u   ; as MI1P/4
@@ -119,12 +119,9 @@ MG1 grep grb VDD VDD sg13_lv_pmos w=0.6u l=0.13u     ; recharge during track (gr
 MG2 grep VDD g1 VSS sg13_lv_nmos w=2u l=0.13u        ; as MD1/4 (cascode, gate at VDD)
 MG3 g1 grb VSS VSS sg13_lv_nmos w=0.75u l=0.13u      ; as MD2/4
 XCG grep VSS cparasitic c=12f                        ; a quarter of the switch gate's load
-MG4 gdet grep VSS VSS sg13_lv_nmos w=1u l=0.13u      ; skewed detector: strong nmos, weak pmos, so gdet
-MG5 gdet grep VDD VDD sg13_lv_pmos w=0.4u l=0.13u    ; rises only once grep is near 0.4 V, below threshold
-MG6 gdb gdet VSS VSS sg13_lv_nmos w=0.3u l=0.13u     ; two inverters restore the detector's slow edge
-MG7 gdb gdet VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-MG8 goff gdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-MG9 goff gdb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+MG4 goff grep VSS VSS sg13_lv_nmos w=1u l=0.13u      ; skewed detector: strong nmos, weak pmos, so goff
+MG5 goff grep VDD VDD sg13_lv_pmos w=0.6u l=0.13u    ; rises only once grep is near 0.4 V, below threshold;
+*                                                      it drives only the two goff gates of fsb (1.5u)
 
 * ---- ready detection: RDY = OUTP or OUTN --------------------------------------------------------------------
 MY1 rdyb OUTP VSS VSS sg13_lv_nmos w=1.5u l=0.13u    ; NOR2: either output rising pulls rdyb low fast
@@ -195,10 +192,10 @@ MC6 rsta eni VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 MC7 ck ACK c3 VSS sg13_lv_nmos w=3u l=0.13u          ; off-path: two stages from the capture
 MC8 c3 RDY VSS VSS sg13_lv_nmos w=3u l=0.13u
 MC9 ck rsta VSS VSS sg13_lv_nmos w=1u l=0.13u        ; held in reset by RST, CLK, not EN
-MC10 ck RDY p1 VDD sg13_lv_pmos w=4u l=0.13u         ; on-path stack: RDY low, DONE low,
-MC11 p1 DONE p2 VDD sg13_lv_pmos w=4u l=0.13u        ; and (delayed ACK or first decision)
-MC12 p2 ackdb VDD VDD sg13_lv_pmos w=4u l=0.13u
-MC13 p2 fsb VDD VDD sg13_lv_pmos w=4u l=0.13u
+MC10 ck RDY p1 VDD sg13_lv_pmos w=6u l=0.13u         ; on-path stack: RDY low, DONE low,
+MC11 p1 DONE p2 VDD sg13_lv_pmos w=6u l=0.13u        ; and (delayed ACK or first decision)
+MC12 p2 ackdb VDD VDD sg13_lv_pmos w=6u l=0.13u
+MC13 p2 fsb VDD VDD sg13_lv_pmos w=6u l=0.13u
 * keeper on ck, and the CLKC driver (the comparator's CLKC input, about 25 fF with the wire)
 MC14 ckb ck VSS VSS sg13_lv_nmos w=2u l=0.13u        ; fan-out of about 4 into the CLKC driver
 MC15 ckb ck VDD VDD sg13_lv_pmos w=4u l=0.13u

@@ -24,8 +24,10 @@ Figures (printed by `post`, from the waveforms the deck writes):
   code_slope       raw code slope of the 32 levels, codes per ideal LSB of input (1.0 for an unloaded array)
   range_fs         largest |input| of the range points, as a fraction of full scale, whose code is not
                    saturated (0 or 1023) and lies within 2 LSB of the endpoint line extended
-  settle_err_lsb   worst |top-plate differential at a CLKC rise - its value when that decision is made|,
-                   over steps 2 to 10 of every conversion (R5), in LSB at the top plate
+  settle_margin_ns least time, over steps 2 to 10 of every conversion (R5), from the array driver input edge
+                   of the step just switched (DP or DN at VDD/2) to the next CLKC rise, less that step's
+                   settling time to 0.25 LSB from the driver input edge in the array's block bench at the
+                   slow corner (SETTLE_SLOW_NS; the slowest corner's figure is used at every corner)
   first_rdy_ns     worst time from CLK falling to the first RDY (R6)
   start_margin_ns  least time from the later of (RST released at the last register slice, both sampling
                    switch gates below threshold) to the first CLKC rise (R3)
@@ -52,6 +54,9 @@ SETTLE = 2           # settling conversions at the start of each pass
 CARRY_CODES = [128, 256, 384, 512, 640, 768, 896]
 CARRY_OFFSETS = [-3.0, -0.5, 0.5]  # LSB from the threshold into the code
 RANGE_POINTS = [-0.99, 0.99, -0.97, 0.97]
+# settling of each step (D8 .. D0) to 0.25 LSB from its driver input edge, array block bench, slow corner
+# (the block's design notes, table "Settling"); the worst of the three phases of that bench
+SETTLE_SLOW_NS = {8: 0.497, 7: 0.553, 6: 0.522, 5: 0.466, 4: 0.231, 3: 0.251, 2: 0.196, 1: 0.113, 0: 0.036}
 READ_BEFORE = 50e-12  # codes are read from B this long before the capture edge
 SWITCH_VTH = 0.3     # gate-to-source voltage below which a sampling switch counts as off (R3)
 
@@ -168,13 +173,18 @@ def write_deck(path):
         body = " ".join(f"{t:.6g} {{vcm{sign}{p}/2}}" for t, p in pts)
         L.append(f"V{side.upper()} {side} 0 PWL(0 {{vcm{sign}pv0/2}} {body})")
     L.append("XCH vinp vinn vref clk en b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 done vdd 0 sharloop_core")
+    L.append("* 10 Gohm from each top plate to ground: it defines the operating point of the held plates (a floating")
+    L.append("* 1.09 pF node with only leakage), and moves a held sample by under 1 uV over a conversion")
+    L.append("RHP xch.topp 0 1e10")
+    L.append("RHN xch.topn 0 1e10")
     L.append(".control")
     L.append("set num_threads=1")
     L.append("set wr_singlescale")
     L.append("set wr_vecnames")
     saves = ["vdd", "clk", "en", "vinp", "vinn", "done"] + [f"b{j}" for j in range(9, -1, -1)] + \
             ["xch.topp", "xch.topn", "xch.clkc", "xch.rdy", "xch.ack", "xch.rst", "xch.clks",
-             "xch.xreg.x0.rstb", "xch.xsp.vg", "xch.xsn.vg"]
+             "xch.xreg.x0.rstb", "xch.xsp.vg", "xch.xsn.vg"] + \
+            [f"xch.d{side}{b}" for side in ("p", "n") for b in range(8, -1, -1)]
     L.append("save " + " ".join(f"v({s})" for s in saves))
     L.append(f"tran 100p {t_end1:.6g}")
     L.append("wrdata levels_pass1.txt " + " ".join(f"v({s})" for s in saves))
@@ -241,7 +251,7 @@ def conversion_figures(ps, nslots, log):
     rdy_up = ps.edges("xch.rdy", +1)
     clkc_up = ps.edges("xch.clkc", +1)
     rst_rel = ps.edges("xch.xreg.x0.rstb", +1)
-    diff = ps.v("xch.topp") - ps.v("xch.topn")
+    dpn_up = {side: {b: ps.edges(f"xch.d{side}{b}", +1) for b in range(9)} for side in ("p", "n")}
     gate_off = {}
     for side in ("p", "n"):
         vg = ps.v(f"xch.xs{side}.vg")
@@ -287,15 +297,15 @@ def conversion_figures(ps, nslots, log):
             else:
                 out["start_margin"].append(-99.0)
                 log(f"slot {i}: RST release or switch turn-off not seen before the first CLKC")
-        # R5: top-plate differential at each CLKC rise after the first, against its value when that
-        # decision is made (the next RDY rise)
+        # R5: each step's driver input edge to the next CLKC rise, less the step's settling time
         for k in range(1, min(len(cu), 10)):
-            later = ru[ru > cu[k]]
-            if len(later) == 0:
+            bit = 9 - k  # DP/DN index switched by decision k - 1
+            edges = [e for side in ("p", "n") for e in dpn_up[side][bit] if cu[k - 1] < e < cu[k]]
+            if not edges:
+                log(f"slot {i}: no driver edge of step {bit} between CLKC rises {k} and {k + 1}")
+                out["settle"].append(-99.0)
                 continue
-            v_at = value_at(ps.t, diff, cu[k])[0]
-            v_fin = value_at(ps.t, diff, later[0] - 10e-12)[0]
-            out["settle"].append(abs(v_at - v_fin))
+            out["settle"].append((cu[k] - min(edges)) * 1e9 - SETTLE_SLOW_NS[bit])
         # the code, as the retiming captures it at the next rising CLK
         if i >= SETTLE and t_next <= ps.t[-1]:
             out["codes"].append(int(codes_at(ps.t, bbits, [t_next - READ_BEFORE], vdd)[0]))
@@ -346,7 +356,6 @@ def post(run_dir, vdd):
     range_fs = max(range_ok) if range_ok else 0.0
 
     settle = np.array(f1["settle"] + f2["settle"])
-    lsb_top = LSB / slope_raw
     for n, (code, off) in enumerate(plan):
         log(f"carry {code} {off:+.1f} LSB: input {carries[n]:+.6f} V, code {int(q_carry[n])}, "
             f"{err_carry[n]:+.2f} LSB")
@@ -360,7 +369,7 @@ def post(run_dir, vdd):
         "carry_error_lsb": float(np.abs(err_carry).max()),
         "code_slope": float(slope_raw),
         "range_fs": float(range_fs),
-        "settle_err_lsb": float(settle.max() / lsb_top) if len(settle) else float("nan"),
+        "settle_margin_ns": float(settle.min()) if len(settle) else float("nan"),
         "first_rdy_ns": float(max(f1["first_rdy"] + f2["first_rdy"])),
         "start_margin_ns": float(min(f1["start_margin"] + f2["start_margin"])),
     }

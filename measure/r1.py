@@ -49,6 +49,9 @@ def write_deck(path):
          ".include ../cells/comparator.spice",
          ".include ../cells/loop.spice",
          ".include ../cells/sarreg.spice",
+         "* The sweep steps are 0.02 LSB, 39 uV: the sign-off options' reltol of 1e-3 allows errors of that",
+         "* order on nodes near 0.5 V, so this deck tightens it (its run is short)",
+         ".options reltol=1e-5",
          "VDD vdd 0 {vdd}",
          "VEN en 0 PWL(0 0 3n 0 3.05n {vdd})",
          f"VCLK clk 0 PULSE(0 {{vdd}} {T_FIRST - 15e-12:.6g} 30p 30p {TRACK - 30e-12:.6g} {PERIOD:.6g})"]

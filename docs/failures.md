@@ -26,13 +26,15 @@ by a bench alone is that bench in the project's configuration.
    - Fix: the ideal comparator latches its decision at the CLKC rise and resets while CLKC is low.
    - Run: benches/loopreg_ideal.sp at tt.
 4. **Operating point of the channel failed; transient op gave NaN.**
-   - Symptom: "Transient op failed" or NaN node voltages at the start of every channel transient.
+   - Symptom: "Transient op failed" or NaN node voltages at the start of channel transients (levels, then
+     power).
    - Cause: each top plate, held behind an off switch, is a floating node of 1.09 pF with 512 capacitors to
-     the bottom plates: the DC matrix is singular there. Found by removing blocks in turn from a copy: the run
-     passed with the arrays removed.
-   - Fix: `rshunt=1e12` in the sign-off options (1 Tohm from every node to ground), which moves a held sample
-     by about 10 nV over a conversion.
-   - Run: levels at tt (project configuration), before the option.
+     the bottom plates and only leakage to define its DC voltage. Found by removing blocks in turn from a
+     copy: the run passed with the arrays removed.
+   - Fix: first `rshunt=1e12` in the sign-off options, which was not enough for the power bench; then
+     `rshunt=1e10`, which item 8 replaced: each channel deck now gives the two top plates a 10 Gohm path to
+     ground of their own (under 1 uV on a held sample over a conversion).
+   - Run: levels at tt, then power at tt (op failed with rshunt=1e12; passed with the top-plate paths).
 5. **Trapezoidal integration gave a wrong code.**
    - Symptom: a different code from the same channel transient with gear integration.
    - Cause: trapezoidal ringing on the stiff top-plate and latch nodes.
@@ -57,6 +59,32 @@ by a bench alone is that bench in the project's configuration.
      judge D and VALID (wake, power, sleep) keep the whole channel. Core alone: 46 s for the same transient.
    - Run: a three-conversion channel transient at tt with each option set, one at a time.
 
+8. **rshunt slowed the comparator.**
+   - Symptom: the comparator bench read decision 1 at cold, 0.55 V common mode, as 1.049 ns (over the
+     architecture's 1.0 ns) where the block's design runs had read 0.988 ns; the comparator as it was
+     before the fix of item 11 of its section read the same, so that fix was not the cause.
+   - Cause: ngspice's rshunt puts its resistor on every node, the PSP models' internal nodes included;
+     10 Gohm there moved the near-threshold decision.
+   - Fix: no rshunt; the top-plate paths of item 4. The comparator bench reads 0.989 ns again.
+   - Run: comparator at cold with rshunt=1e10, with reltol 1e-3 and 1e-4, and without rshunt.
+9. **Decisions too slow at the slow corner (row decisions_done).**
+   - Symptom: at the slow corner the tenth decision did not come before the next track phase: nine
+     decisions in 19 ns, 1.9 to 2.0 ns a decision, first RDY 2.3 ns after CLK fell (levels at slow). The
+     budget is 1.2 ns a decision and 0.9 ns to the first RDY.
+   - Cause, per decision at slow (levels at slow, slot 5): comparator 0.50 to 0.68 ns; RDY to CLKC falling
+     0.53 ns (capture, ACK domino, ACK, CLKC node, two buffer stages); CLKC falling to RDY falling 0.35 ns;
+     RDY falling to CLKC rising 0.36 ns (0.60 ns on the long tap). At the start: CLKS fell 0.43 ns after CLK,
+     and the first CLKC came 0.9 ns after the switch gates were off, held by the placeholder replica.
+   - Attempt 1: a quarter-scale replica of the switch's gate pull-down, and a stronger CLKC buffer (ckb
+     2u/4u, driver 5u/8u): spare -0.89 ns became -0.66 ns, first RDY 2.27 ns became 2.36 ns (levels at
+     slow, with rshunt=1e10).
+   - Attempt 2: the detector's two restoring inverters removed (goff straight from the skewed detector),
+     the CLK input gate and clki inverter doubled, the CLKC node's pull-up stack 4u to 6u: see the review
+     table for its run.
+   - Still open: the row stays on the pending list with its best figure. The next step is a shorter
+     off-path (the ACK domino nodes setting the CLKC buffer's input directly, two stages fewer a decision)
+     and a faster comparator at the slow corner.
+
 ## Comparator
 
 | # | symptom | cause | fix | run that showed it |
@@ -71,6 +99,20 @@ by a bench alone is that bench in the project's configuration.
 | 8 | noise 0.46 LSB at slow, 0 V (over the 0.4 limit) with a 12u pair | A x C1 too small at 0 V: the pair is in strong inversion, A = 3.2, C1 = 11 fF | pair 20u: 0.353 LSB; cold decision 0.99 ns; input capacitance 17 fF. A 16u pair plus a 3 fF MIM gave 0.364 LSB but 1.11 ns at cold | noise slow, comparator cold |
 | 9 | reset 0.25 ns at slow | the CLKC PMOS of the output NAND (0.7u) was too weak to charge the output inverter's gates | 2u: 0.168 ns at slow | comparator slow |
 | 10 | start of integration late by about 20 to 80 ps | the clkb edge couples through the reset devices' Cgd and kicks ap/an below VSS (-85 mV with 1u) | reset devices cut to 0.6u; clkb inverter 4u/6u | scratch transients, slow/cold |
+
+11. **The comparator's decision leaned against its last one (found in the channel).**
+   - Symptom: levels at tt gave error_lsb 1.76 (the row allows 1.0): wrong decisions at residues up to
+     1.1 mV, always against the previous decision. On the block alone with 1.09 pF top plates, after a
+     +20 mV decision the next decision went low for every input up to +0.66 mV, and after a -20 mV one high
+     down to -0.66 mV; with stiff inputs (10 ohm sources) it was right.
+   - Cause: the output NAND's series node (na1, between the lp and CLKC devices) of the last winner was
+     left near VDD - Vt, charged from outpb while lp was still high in reset. When CLKC next rose, that node
+     fell and kicked lp down by about 13 mV through MA1N's source overlap (lp and ln 13 mV apart at the
+     start of the next decision).
+   - Fix: MA5N/MA6N, 0.3u, empty na1 and na3 in every reset (gate clkb). The same block test then decides
+     right for +/-0.24 mV after either sign, and levels at tt gave error_lsb 0.76.
+   - Run: levels at tt (before and after); a two-decision block deck of the development configuration.
+
 
 ## Bootstrapped switch
 
