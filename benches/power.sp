@@ -17,6 +17,8 @@ XCH vinp vinn vref clk en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid b9 b8 b7 b6 b5 b4 
 * 1.09 pF node with only leakage), and moves a held sample by under 1 uV over a conversion
 RHP xch.xcore.topp 0 1e10
 RHN xch.xcore.topn 0 1e10
+* and the operating point starts them at the common mode (at the fast corner it failed without)
+.ic v(xch.xcore.topp)={vcm} v(xch.xcore.topn)={vcm}
 .control
 set num_threads=1
 set wr_singlescale

@@ -6,7 +6,10 @@ miss every major carry".
 One deck, two transients of the whole channel at 40 MS/s (period 25 ns, CLK high 6 ns):
   pass 1: two settling conversions, the 32 DC levels over 95% of full scale at code centres, in an order that
           makes each track settle a large step (ends first, alternating sides), then the range points at
-          -0.99, +0.99, -0.97, +0.97 of full scale (R2);
+          -0.99, +0.99, -0.97, +0.97 of full scale (R2), then five inputs a quarter LSB apart about the first
+          and about the last level, which locate the converter's transitions there: the endpoint fit runs
+          through those transitions (a line through the quantized end codes can lean by half an LSB at
+          each end, so a perfect quantizer could read 1 LSB off it);
   pass 2: two settling conversions, then carry inputs at -3, -0.5 and +0.5 LSB from the converter's real
           thresholds into the mid-scale, quarter-scale and eighth-scale codes (512; 256, 768; 128, 384, 640,
           896). The thresholds are taken, inside the deck, from the endpoint line of the first and last of
@@ -42,7 +45,7 @@ import sys
 
 import numpy as np
 
-from .codes import codes_at
+from .codes import bits_to_code, codes_at
 from .fit import endpoint_errors, endpoint_line, threshold_input
 from .waves import crossings, read_wrdata, value_at
 
@@ -54,6 +57,7 @@ SETTLE = 2           # settling conversions at the start of each pass
 CARRY_CODES = [128, 256, 384, 512, 640, 768, 896]
 CARRY_OFFSETS = [-3.0, -0.5, 0.5]  # LSB from the threshold into the code
 RANGE_POINTS = [-0.99, 0.99, -0.97, 0.97]
+FINE_STEPS = [-0.5, -0.25, 0.0, 0.25, 0.5]  # LSB about the first and last level: locate the end transitions
 # settling of each step (D8 .. D0) to 0.25 LSB from its driver input edge, array block bench, slow corner
 # (the block's design notes, table "Settling"); the worst of the three phases of that bench
 SETTLE_SLOW_NS = {8: 0.497, 7: 0.553, 6: 0.522, 5: 0.466, 4: 0.231, 3: 0.251, 2: 0.196, 1: 0.113, 0: 0.036}
@@ -69,7 +73,8 @@ class Bench:
     (0, 31, 4, 27, 8, 23, 12, 19), the first two of which set the endpoint line for the carry inputs.
     """
 
-    def __init__(self, name, period, track, level_idx, range_points):
+    def __init__(self, name, period, track, level_idx, range_points, fine):
+        self.fine = fine
         self.name = name
         self.period = period
         self.track = track
@@ -85,8 +90,8 @@ def _all_levels_order():
 
 
 BENCHES = {
-    "levels": Bench("levels", 25e-9, 6e-9, _all_levels_order(), RANGE_POINTS),
-    "speed60": Bench("speed60", 50e-9 / 3, 4e-9, [0, 31, 4, 27, 8, 23, 12, 19], []),
+    "levels": Bench("levels", 25e-9, 6e-9, _all_levels_order(), RANGE_POINTS, True),
+    "speed60": Bench("speed60", 50e-9 / 3, 4e-9, [0, 31, 4, 27, 8, 23, 12, 19], [], False),
 }
 B = BENCHES["levels"]
 
@@ -106,9 +111,18 @@ def level_order():
     return list(B.level_idx)
 
 
+def fine_inputs():
+    """Inputs about the first and last level, a quarter LSB apart, that locate the converter's transitions
+    there (the endpoints of the fit); empty for a bench without them."""
+    if not B.fine:
+        return []
+    levels = level_inputs()
+    return [levels[end] + d * LSB for end in (0, 31) for d in FINE_STEPS]
+
+
 def pass1_inputs():
     levels = level_inputs()
-    return [0.0, 0.5] + [levels[i] for i in level_order()] + [r * FS for r in B.range_points]
+    return [0.0, 0.5] + [levels[i] for i in level_order()] + [r * FS for r in B.range_points] + fine_inputs()
 
 
 def carry_plan():
@@ -177,6 +191,8 @@ def write_deck(path):
     L.append("* 1.09 pF node with only leakage), and moves a held sample by under 1 uV over a conversion")
     L.append("RHP xch.topp 0 1e10")
     L.append("RHN xch.topn 0 1e10")
+    L.append("* and the operating point starts them at the common mode (at the fast corner it failed without)")
+    L.append(".ic v(xch.topp)={vcm} v(xch.topn)={vcm}")
     L.append(".control")
     L.append("set num_threads=1")
     L.append("set wr_singlescale")
@@ -306,12 +322,55 @@ def conversion_figures(ps, nslots, log):
                 out["settle"].append(-99.0)
                 continue
             out["settle"].append((cu[k] - min(edges)) * 1e9 - SETTLE_SLOW_NS[bit])
-        # the code, as the retiming captures it at the next rising CLK
+        # the code, as the retiming captures it at the next rising CLK; a bit still moving at that instant
+        # (a conversion that ends at the edge) is read both ways, and the worse reading counts
         if i >= SETTLE and t_next <= ps.t[-1]:
-            out["codes"].append(int(codes_at(ps.t, bbits, [t_next - READ_BEFORE], vdd)[0]))
+            try:
+                q = int(codes_at(ps.t, bbits, [t_next - READ_BEFORE], vdd)[0])
+                out["codes"].append((q, q))
+            except ValueError as e:
+                lv = [value_at(ps.t, b, t_next - READ_BEFORE)[0] for b in bbits]
+                q_lo = bits_to_code([x > 0.7 * vdd for x in lv])
+                q_hi = bits_to_code([x > 0.3 * vdd for x in lv])
+                log(f"slot {i}: {e}; read as {q_lo} and {q_hi}")
+                out["codes"].append((q_lo, q_hi))
         else:
             out["codes"].append(None)
     return out
+
+
+def transition_line(f1, nlev, fallback, log):
+    """The endpoint line through the converter's own transitions next to the first and last level.
+
+    Each fine sweep (five inputs a quarter LSB apart about an end level) holds a code step; the transition into
+    the higher code k is taken midway between the two inputs that straddle it, and the line passes k - 0.5
+    there (Measurement, fit: the continuous transfer crosses k - 0.5 at the threshold into k). A perfect
+    quantizer then reads within 0.5 LSB of the line at every level, and a line through quantized end codes,
+    which can lean by half an LSB at each end, is not used. A sweep with no step keeps the fallback line.
+    """
+    base = SETTLE + nlev + len(B.range_points)
+    fine = fine_inputs()
+    levels = level_inputs()
+    pts = []
+    for e, end in enumerate((0, 31)):
+        xs = fine[e * len(FINE_STEPS):(e + 1) * len(FINE_STEPS)]
+        qs = [f1["codes"][base + e * len(FINE_STEPS) + n] for n in range(len(FINE_STEPS))]
+        if any(q is None or q[0] != q[1] for q in qs):
+            log(f"fine sweep at level {end}: a code is missing or was read two ways; endpoint line of the codes kept")
+            return fallback
+        qv = [q[0] for q in qs]
+        steps = [n for n in range(len(qv) - 1) if qv[n + 1] > qv[n]]
+        if not steps:
+            log(f"fine sweep at level {end}: codes {qv}, no transition; endpoint line of the codes kept")
+            return fallback
+        n = min(steps, key=lambda n: abs((xs[n] + xs[n + 1]) / 2 - levels[end]))
+        t_in = (xs[n] + xs[n + 1]) / 2
+        pts.append((t_in, qv[n + 1] - 0.5))
+        log(f"fine sweep at level {end}: codes {qv}; transition into {qv[n + 1]} at {t_in:+.6f} V "
+            f"(+/-{LSB / 8 * 1e3:.3f} mV)")
+    (x0, k0), (x1, k1) = pts
+    slope = (k1 - k0) / (x1 - x0)
+    return slope, k0 - slope * x0
 
 
 def post(run_dir, vdd):
@@ -326,40 +385,53 @@ def post(run_dir, vdd):
 
     levels = level_inputs()
     order = level_order()
-    # the levels sorted by input, so the endpoint line runs through the most negative and most positive
+    # the levels sorted by input, so the endpoint line runs through the most negative and most positive;
+    # a level read two ways (a bit moving at the capture edge) is fitted at its mean and judged at its worse
     ranked = sorted(range(len(order)), key=lambda pos: order[pos])
-    q_levels = np.empty(len(order))
-    for n, pos in enumerate(ranked):
+    q_pairs = []
+    for pos in ranked:
         q = f1["codes"][SETTLE + pos]
         if q is None:
             raise ValueError(f"level {order[pos]} has no code")
-        q_levels[n] = q
+        q_pairs.append(q)
+    q_lo = np.array([a for a, b in q_pairs], dtype=float)
+    q_hi = np.array([b for a, b in q_pairs], dtype=float)
+    q_levels = (q_lo + q_hi) / 2
     x_levels = np.array([levels[order[pos]] for pos in ranked])
     line = endpoint_line(x_levels, q_levels)
-    err = endpoint_errors(x_levels, q_levels, line)
+    if B.fine:
+        line = transition_line(f1, len(order), line, log)
+    e_lo = endpoint_errors(x_levels, q_lo, line)
+    e_hi = endpoint_errors(x_levels, q_hi, line)
+    err = np.where(np.abs(e_lo) > np.abs(e_hi), e_lo, e_hi)
     slope_raw = line[0] * LSB  # codes per ideal input LSB
 
     # the carry inputs as applied: the differential input of pass 2 in the middle of each track phase
     carries = np.array([value_at(ps2.t, ps2.v("vinp") - ps2.v("vinn"), slot_start(SETTLE + n) + B.track / 2)[0]
                         for n in range(len(plan))])
-    q_carry = np.array([f2["codes"][SETTLE + n] for n in range(len(plan))], dtype=float)
-    err_carry = endpoint_errors(carries, q_carry, line)
+    c_pairs = [f2["codes"][SETTLE + n] for n in range(len(plan))]
+    if any(c is None for c in c_pairs):
+        raise ValueError("a carry input has no code")
+    ec_lo = endpoint_errors(carries, np.array([a for a, b in c_pairs], dtype=float), line)
+    ec_hi = endpoint_errors(carries, np.array([b for a, b in c_pairs], dtype=float), line)
+    err_carry = np.where(np.abs(ec_lo) > np.abs(ec_hi), ec_lo, ec_hi)
+    q_carry = np.array([(a + b) / 2 for a, b in c_pairs])
 
     range_ok = []
     for n, r in enumerate(B.range_points):
-        q = f1["codes"][SETTLE + 32 + n]
+        qa, qb = f1["codes"][SETTLE + len(order) + n]
         x = r * FS
-        e = q - (line[0] * x + line[1])
-        if 0 < q < 1023 and abs(e) <= 2.0:
+        ea, eb = (q - (line[0] * x + line[1]) for q in (qa, qb))
+        if all(0 < q < 1023 for q in (qa, qb)) and max(abs(ea), abs(eb)) <= 2.0:
             range_ok.append(abs(r))
-        log(f"range point {r:+.2f} FS: code {q}, {e:+.2f} LSB from the line")
+        log(f"range point {r:+.2f} FS: code {qa}" + (f"/{qb}" if qb != qa else "") + f", {ea:+.2f} LSB from the line")
     range_fs = max(range_ok) if range_ok else 0.0
 
     settle = np.array(f1["settle"] + f2["settle"])
     for n, (code, off) in enumerate(plan):
         log(f"carry {code} {off:+.1f} LSB: input {carries[n]:+.6f} V, code {int(q_carry[n])}, "
             f"{err_carry[n]:+.2f} LSB")
-    log("level codes, by input: " + " ".join(str(int(q)) for q in q_levels))
+    log("level codes, by input: " + " ".join(f"{a}" if a == b else f"{a}/{b}" for a, b in q_pairs))
     log("level errors, by input: " + " ".join(f"{e:+.2f}" for e in err))
     spares = f1["spare"] + f2["spare"]
     figures = {

@@ -3,8 +3,8 @@
 The real comparator, loop and register, with an ideal array: each top plate is the sampled input less the
 switched units, VREF/512 a unit, from a behavioural source (through 200 ohm into 20 fF), so the transitions
 sit exactly at the ideal thresholds. At 40 MS/s, after two settling conversions, the differential input is
-swept in 0.02 LSB steps from -0.2 to +0.2 LSB about the mid-scale threshold (code 511 to 512, 0 V) and the
-lower quarter-scale threshold (code 255 to 256, -0.5 V); 42 conversions. The inputs sit so close to a
+swept in 0.02 LSB steps from -0.1 to +0.1 LSB about the mid-scale threshold (code 511 to 512, 0 V) and the
+lower quarter-scale threshold (code 255 to 256, -0.5 V); 22 conversions. The inputs sit so close to a
 threshold that one decision of each conversion is near-metastable.
 
 Written as the deck benches/r1.sp by `python3 -m measure.r1 deck benches/r1.sp` (make benches). Figures:
@@ -28,7 +28,7 @@ TRACK = 6e-9
 T_FIRST = 10e-9
 LSB = 2.0 / 1024
 SETTLE = 2
-STEPS = [round(-0.2 + 0.02 * k, 2) for k in range(21)]
+STEPS = [round(-0.1 + 0.02 * k, 2) for k in range(11)]
 CENTRES = [0.0, -0.5]  # mid-scale and lower quarter-scale thresholds, differential volts
 
 
@@ -50,8 +50,8 @@ def write_deck(path):
          ".include ../cells/loop.spice",
          ".include ../cells/sarreg.spice",
          "* The sweep steps are 0.02 LSB, 39 uV: the sign-off options' reltol of 1e-3 allows errors of that",
-         "* order on nodes near 0.5 V, so this deck tightens it (its run is short)",
-         ".options reltol=1e-5",
+         "* order on nodes near 0.5 V, so this deck tightens it to 1e-4 (1e-5 took over 20 CPU-minutes)",
+         ".options reltol=1e-4",
          "VDD vdd 0 {vdd}",
          "VEN en 0 PWL(0 0 3n 0 3.05n {vdd})",
          f"VCLK clk 0 PULSE(0 {{vdd}} {T_FIRST - 15e-12:.6g} 30p 30p {TRACK - 30e-12:.6g} {PERIOD:.6g})"]

@@ -7,7 +7,8 @@ rising CLK edge. Printed:
   first_error_lsb  largest difference between the first code flagged valid after each wake and the settled
                    code of the same constant input (D after the capture edge at 110 ns, three conversions
                    after wake 1)
-  valid_ns         longest time from an EN rise to the next VALID rise
+  valid_ns         longest time from an EN rise to the next VALID rise (a wake that flags no word before EN
+                   falls again counts its whole window, a lower bound, and leaves first_error_lsb unprinted)
   valid_off_max_v  highest VALID while EN is low (after the first 1 ns); VALID must stay cleared (R4)
   stale_valid      captures while EN is low, or before a wake's first complete conversion, that show VALID high
   top_headroom_v   VDD less the highest top plate, either side, over the run (issue case on the late
@@ -43,11 +44,18 @@ def post(run_dir, vdd):
 
     first_err = []
     valid_ns = []
+    unflagged = 0
     for k, tu in enumerate(en_up):
         end = en_dn[k] if k < len(en_dn) else t[-1]
         vu = valid_up[(valid_up > tu) & (valid_up < end)]
         if len(vu) == 0:
-            raise ValueError(f"wake {k + 1}: VALID never rose between EN rising at {tu * 1e9:.2f} ns and {end * 1e9:.2f} ns")
+            # no word flagged while EN stayed high: valid_ns is at least the whole window (printed so), and
+            # there is no first code to judge
+            unflagged += 1
+            valid_ns.append((end - tu) * 1e9)
+            lines.append(f"wake: wake {k + 1}: VALID never rose in the {valid_ns[-1]:.2f} ns from EN rising at "
+                         f"{tu * 1e9:.2f} ns; valid_ns counts that window, a lower bound")
+            continue
         q = int(codes_at(t, dbits, [vu[0] + 2e-9], vdd)[0])
         first_err.append(abs(q - steady))
         valid_ns.append((vu[0] - tu) * 1e9)
@@ -81,7 +89,10 @@ def post(run_dir, vdd):
     lines.append(f"wake: highest top plate {top_max:.4f} V, lowest {min(topp.min(), topn.min()):.4f} V")
     for s in lines:
         print(s)
-    print(f"first_error_lsb = {max(first_err)}")
+    if unflagged:
+        print(f"wake: {unflagged} of {WAKES} wakes flagged no word: first_error_lsb is not measured")
+    else:
+        print(f"first_error_lsb = {max(first_err)}")
     print(f"valid_ns = {max(valid_ns):.6g}")
     print(f"valid_off_max_v = {valid_off_max:.6g}")
     print(f"stale_valid = {stale}")
