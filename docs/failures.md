@@ -85,6 +85,26 @@ by a bench alone is that bench in the project's configuration.
      off-path (the ACK domino nodes setting the CLKC buffer's input directly, two stages fewer a decision)
      and a faster comparator at the slow corner.
 
+10. **The R1 sweep read non-monotonic codes at the sign-off tolerance.**
+   - Symptom: swept in 0.02 LSB steps (39 uV) through mid-scale, the codes alternated 511, 512, 511, ...
+     from -0.2 to -0.04 LSB (r1 at tt, reltol 1e-3): monotonic_errors 5.
+   - Cause: numerical. reltol 1e-3 lets node voltages near 0.5 V carry errors of the order of the step; with
+     reltol 1e-4 the same sweep steps once, from 511 to 512 at 0.0 LSB.
+   - Fix: the r1 deck sets reltol 1e-4 for itself (1e-5 ran over 20 CPU-minutes and was stopped), and sweeps
+     -0.1 to +0.1 LSB (22 conversions). The channel benches keep 1e-3: near a threshold their decisions can
+     be off by this order (about 0.2 LSB at most in this sweep), well inside the 1 LSB rows.
+   - Run: r1 at tt, reltol 1e-3 and 1e-4.
+
+11. **The wake bench read a top plate above VDD at the slow corner.**
+   - Symptom: top_headroom_v -0.158 V at slow (highest top plate 1.238 V, VDD 1.08 V), from the start of
+     the run until the first track phase.
+   - Cause: the operating point leaves a held plate where the solver puts a node defined only by leakage
+     (1.234 V at slow, 1.137 V at fast, 0.5 V at tt and cold as the .ic asks); no node of the channel is above
+     VDD in power-down, so this is a solver artefact, and the first track replaces it.
+   - Fix: the figure is taken from one period after the first wake; EN falling after a rising CLK (235.3 ns)
+     is still inside it. Slow then reads 0.118 V.
+   - Run: wake at slow and fast (sign-off run), post script rerun on the same waveforms.
+
 ## Comparator
 
 | # | symptom | cause | fix | run that showed it |
