@@ -10,6 +10,7 @@ import os
 import sys
 
 from .codes import codes_at
+from .signoff_env import run_post
 from .waves import crossings, read_wrdata, value_at
 
 SKIP_EDGES = 2
@@ -38,11 +39,7 @@ def post(run_dir, vdd):
 
 def main(argv):
     if argv == ["post"]:
-        run_dir = os.environ.get("SIGNOFF_DIR")
-        vdd = os.environ.get("SIGNOFF_VDD")
-        if not run_dir or not vdd:
-            sys.exit("capture post: SIGNOFF_DIR and SIGNOFF_VDD must be set (signoff runs this after the deck)")
-        post(run_dir, float(vdd))
+        run_post("capture", post)
     else:
         sys.exit("usage: python3 -m measure.capture post")
 

@@ -47,6 +47,7 @@ import numpy as np
 
 from .codes import bits_to_code, codes_at
 from .fit import endpoint_errors, endpoint_line, threshold_input
+from .signoff_env import run_post
 from .waves import crossings, read_wrdata, value_at
 
 T_FIRST = 10e-9      # first rising CLK
@@ -460,11 +461,7 @@ def main(argv):
     if len(argv) == 2 and argv[0] == "deck":
         write_deck(argv[1])
     elif len(argv) == 1 and argv[0] == "post":
-        run_dir = os.environ.get("SIGNOFF_DIR")
-        vdd = os.environ.get("SIGNOFF_VDD")
-        if not run_dir or not vdd:
-            sys.exit("levels post: SIGNOFF_DIR and SIGNOFF_VDD must be set (signoff runs this after the deck)")
-        post(run_dir, float(vdd))
+        run_post("levels", post)
     else:
         sys.exit("usage: python3 -m measure.levels deck PATH [levels|speed60] | post [levels|speed60]")
 

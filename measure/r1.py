@@ -21,6 +21,7 @@ import sys
 import numpy as np
 
 from .codes import codes_at
+from .signoff_env import run_post
 from .waves import crossings, read_wrdata, value_at
 
 PERIOD = 25e-9
@@ -148,11 +149,7 @@ def main(argv):
     if len(argv) == 2 and argv[0] == "deck":
         write_deck(argv[1])
     elif argv == ["post"]:
-        run_dir = os.environ.get("SIGNOFF_DIR")
-        vdd = os.environ.get("SIGNOFF_VDD")
-        if not run_dir or not vdd:
-            sys.exit("r1 post: SIGNOFF_DIR and SIGNOFF_VDD must be set (signoff runs this after the deck)")
-        post(run_dir, float(vdd))
+        run_post("r1", post)
     else:
         sys.exit("usage: python3 -m measure.r1 deck PATH | post")
 

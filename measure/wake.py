@@ -22,6 +22,7 @@ import sys
 import numpy as np
 
 from .codes import codes_at
+from .signoff_env import run_post
 from .waves import crossings, read_wrdata, value_at
 
 PERIOD = 25e-9
@@ -107,11 +108,7 @@ def post(run_dir, vdd):
 
 def main(argv):
     if argv == ["post"]:
-        run_dir = os.environ.get("SIGNOFF_DIR")
-        vdd = os.environ.get("SIGNOFF_VDD")
-        if not run_dir or not vdd:
-            sys.exit("wake post: SIGNOFF_DIR and SIGNOFF_VDD must be set (signoff runs this after the deck)")
-        post(run_dir, float(vdd))
+        run_post("wake", post)
     else:
         sys.exit("usage: python3 -m measure.wake post")
 

@@ -79,8 +79,10 @@ by a bench alone is that bench in the project's configuration.
      2u/4u, driver 5u/8u): spare -0.89 ns became -0.66 ns, first RDY 2.27 ns became 2.36 ns (levels at
      slow, with rshunt=1e10).
    - Attempt 2: the detector's two restoring inverters removed (goff straight from the skewed detector),
-     the CLK input gate and clki inverter doubled, the CLKC node's pull-up stack 4u to 6u: see the review
-     table for its run.
+     the CLK input gate and clki inverter doubled, the CLKC node's pull-up stack 4u to 6u: spare -0.26 ns
+     at slow and -0.35 ns at cold, first RDY 2.07 ns at slow (sign-off run, without rshunt); the array's
+     steps still settle with at least 0.82 ns to spare at slow, so the loop's own stages, about fourteen a
+     decision at 100 to 130 ps each, are what is slow, not the on-path delay.
    - Still open: the row stays on the pending list with its best figure. The next step is a shorter
      off-path (the ACK domino nodes setting the CLKC buffer's input directly, two stages fewer a decision)
      and a faster comparator at the slow corner.

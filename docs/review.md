@@ -12,4 +12,16 @@ listed in signoff/pending), **partial** (part of the test is built), **not built
 
 | finding | test or run | result | state |
 |---|---|---|---|
-@ROWS@
+| R1: comparator reset before capture | bench r1 (comparator, loop, register, ideal array), 0.02 LSB steps from -0.1 to +0.1 LSB about mid-scale and the lower quarter-scale threshold, at tt; rows r1_pairs, r1_captures, r1_monotonic, r1_hold_margin | one of DP/DN in every slice, ten captures in every conversion, codes monotonic (511 to 512 between -0.02 and 0.00 LSB, 255 to 256 between -0.08 and -0.06 LSB), OUTP/OUTN hold 365 ps past the slice's set (30 ps needed); at reltol 1e-3 the same sweep was not monotonic, a numerical effect (Design failures, item 10) | met at tt; fast and cold not run yet (pending, corners_of_review_runs) |
+| R2: range and top-plate parasitics | levels: range points at +/-0.97 and +/-0.99 of full scale, range_fs and code_slope, every corner | range 0.97 of full scale at every corner (0.99 saturates); code slope 1.026 at tt, 1.029 at fast: C_p 2.6% and 2.9% of the array (3% allowed) | met (no extraction yet) |
+| R3: capture, reset and start on one edge | power bench: D after each rising CLK against B 1 ns before it, and VALID, at tt and fast (row retime_capture); levels: start_margin_ns, first CLKC after RST released at the last slice and both switch gates off | 0 errors at tt and fast; first CLKC 0.38 ns (tt), 0.25 ns (fast), 0.62 ns (slow), 0.63 ns (cold) after the later of the two; ten decisions at tt and fast (nine at slow and cold: R6 and decisions_done) | met for capture and start order |
+| R4: VALID cleared in power-down | wake bench at every corner: VALID while EN is low, captures flagged before a wake's first complete conversion (row wake_valid_cleared), EN dropped 100 ps before a capture edge and just after a rising CLK; the SystemVerilog bench | no stale VALID at any corner; the first flagged word right at tt, cold, fast; at slow no word is flagged (conversions unfinished); the SV bench is not built | partial (SV bench not built) |
+| R5: on-path delay spent twice | levels: settle_margin_ns, each step's driver input edge to the next CLKC rise less that step's settling time to 0.25 LSB from the array's block bench at slow | at least 0.34 ns (tt), 0.82 (slow), 0.68 (cold), 0.16 (fast) of margin; the slow corner's settling times are used at every corner | met |
+| R6: cold corner in the timing budget | comparator bench at tt and cold over common mode 0 to 0.55 V at 1 mV (row comparator_decision1); levels: first_rdy_ns | decision 1 at 0.55 V: 0.393 ns (tt), 0.989 ns (cold, limit 1.0); CLK falling to first RDY 1.24 ns (tt), 2.07 (slow), 2.95 (cold) | met for the comparator; the start path is part of decisions_done (open) |
+| R7: CI budget | one levels run at slow timed; the sign-off run and CI timed | one levels run at slow: 11.3 CPU-minutes alone; the whole sign-off 30.5 minutes on 8 cores; CI wall time in the README's run; levers used: reltol 1e-3, the core without the retiming in levels and speed60 (Design failures, item 7) | met |
+| R8: offset drift and the DNL route | comparator_offset bench, 10 fixed-seed samples at tt (row comparator_offset_drift); levels over 5 mismatch samples (dc_levels_mismatch) | drift 3.1 to 42.3 mV (budget 0.49 mV rms); offset sigma 23.5 mV at 0 V, 6.6 mV at 0.5 V; the latch PMOS and release devices dominate (comparator design notes); mismatch levels up to 18.8 LSB | open |
+| R9: register supply kept in power-down | design note: no block is supply-gated; the register, drivers and bootstraps stay powered, the loop's clock is gated by EN at its input instead; sleep at fast 2.78 uA; wake at cold with EN 30 ps before a track edge | first code 0 LSB from the settled one at cold; RST high through power-down (sleep bench), so the bottom plates sit at VREF; the bottom plates were not probed at the sampling instant | met by the wake result; the probe is not run |
+| Case 1: the 32 levels miss every major carry | levels pass 2: carry inputs at -3, -0.5 and +0.5 LSB from the real thresholds into codes 128 to 896, taken from the converter's own end codes (loading and offset included); rows carry_levels (2 LSB, every corner) and carry_levels_typical (1 LSB at tt) | 0.69 LSB (tt), 0.50 (slow), 1.00 (cold), 0.50 (fast) | fixed |
+| Case 2: late bottom-plate return lifts the top plate | CLKS = CLK and EN and RST delayed (the switch closes only after the plates are back at VREF); wake bench with a +0.9 V input and EN falling just after CLK rises, row top_plate_stress | highest top plate 0.97 V; headroom to VDD 0.235 V (tt), 0.118 (slow), 0.113 (cold), 0.355 (fast) | fixed |
+| Case 3: SNDR leaves out the sampling switch | bootstrap_sine block bench (the switches with their array loads at a near-Nyquist sine, -1 dBFS) exists: sample SNDR 81.6 dB at slow (bootstrap design notes); the model that must carry it is not built | not run in the sign-off | not built (pending: model) |
+| Case 4: the loop's supply may be gated | no supply gating: the loop stays powered and holds CLKS and CLKC low and RST high itself; the sleep and wake benches start from the operating point with EN low (the settled power-down state) | sleep 2.78 uA at fast with CLK running, RST high, CLKS and CLKC low throughout; wakes right at tt, cold, fast | already handled |

@@ -14,7 +14,9 @@ Ports `INP INN CLKC OUTP OUTN VDD VSS`. CLKC high = compare, low = reset (both o
 3. **Latch.** Double-tail latch: supply switch MPL (gate clkb), cross-coupled MP7/MP8, MN7/MN8;
    release devices MH7/MH8 (gates xp/xn) hold lp/ln near VSS until their x node falls.
 4. **Outputs.** OUTP = lp AND CLKC (NAND + inverter, 20 fF each side), so the output reset is two
-   gate delays after CLKC falls, independent of the internal reset.
+   gate delays after CLKC falls, independent of the internal reset. MA5N/MA6N (0.3u, gate clkb) empty
+   the NAND's series nodes in every reset, so no decision leans on the last one (Design failures,
+   Comparator, item 11).
 
 ## Benches
 
