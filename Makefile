@@ -14,6 +14,8 @@ CONFIG   := signoff/sharloop.toml
 
 sim:
 	signoff sim $(CONFIG) levels --corner tt --samples 0
+	@echo "== codes and errors of each level and carry input (the bench's post script):"
+	@cat build/signoff/sharloop.sim.levels/spec/levels/tt/post.log
 
 test: pytest signoff
 

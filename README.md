@@ -41,12 +41,10 @@ retiming block on sg13g2_stdcell.
 
 ## Results
 
-Schematic with wire loads (nothing is drawn yet), from the sign-off run `signoff run signoff/sharloop.toml`
-of 2026-12-23 on commit e2eb67e (30.5 minutes on 8 cores). Figures marked * come after it: the wake
-bench's post script rerun on that run's waveforms after its top-plate figure was fixed (Design failures, item
-11), and the comparator's offset and history benches run with `signoff sim` on commit 7a136b3. The power
-figure at fast is the same bench run for R3 (the power row is judged at tt). **Unmet** rows are on `signoff/pending` with their
-reasons; the channel is not signed off.
+Schematic with wire loads (nothing is drawn yet), from CI: `.ci/run` on a clean clone of commit 7a136b3,
+2026-12-23 (`make test`: the tests and `signoff run signoff/sharloop.toml`, 24 minutes 19 seconds of wall
+time on 8 cores; SIGNOFF OPEN). The power figure at fast is the same bench run for R3 (the power row is
+judged at tt). **Unmet** rows are on `signoff/pending` with their reasons; the channel is not signed off.
 
 | row (specification) | limit | tt | slow | cold | fast | state |
 |---|---|---|---|---|---|---|
@@ -68,12 +66,12 @@ reasons; the channel is not signed off.
 |---|---|---|---|---|---|---|
 | carry_levels (carries at -3, -0.5, +0.5 LSB of the real 1/8-scale thresholds) | <= 2 LSB; 1 at tt | 0.69 | 0.50 | 1.00 | 0.50 | met |
 | wake_valid_cleared (R4) | 0 | 0 | 0 | 0 | 0 | met |
-| top_plate_stress: VDD less the highest top plate (issue case 2) | >= 0 V | 0.235 | 0.118* | 0.113 | 0.355* | met* |
+| top_plate_stress: VDD less the highest top plate (issue case 2) | >= 0 V | 0.235 | 0.118 | 0.113 | 0.355 | met |
 | retime_capture: D against B, VALID (R3) | 0 errors | 0 | | | 0 | met |
 | r1_pairs, r1_captures, r1_monotonic, r1_hold_margin (R1) | 0, 10, 0, >= 30 ps | 0, 10, 0, 365 ps | | | | met |
 | comparator_decision1 (R6), 1 mV at 0.55 V | <= 1.0 ns | 0.393 | | 0.989 | | met |
-| comparator_history (no lean on the last decision) | 0 wrong | 0* | 0* | 0* | | met* |
-| comparator_offset_drift (R8), 10 samples | <= 0.49 mV | **3.1 to 42.3** * | | | | **unmet** |
+| comparator_history (no lean on the last decision) | 0 wrong | 0 | 0 | 0 | | met |
+| comparator_offset_drift (R8), 10 samples | <= 0.49 mV | **3.1 to 42.3** | | | | **unmet** |
 
 Other figures of the same runs: code slope 1.026 at tt (top-plate parasitic 2.6% of the array; 2.9% at
 fast), range 0.97 of full scale at every corner (R2), first RDY 1.24 ns after CLK falls at tt and 2.07 /
@@ -81,7 +79,8 @@ fast), range 0.97 of full scale at every corner (R2), first RDY 1.24 ns after CL
 ns at fast, 0.63 ns at cold (R3), every step's driver edge to the next CLKC at least 0.16 ns longer than
 its settling time from the array bench (R5). One levels run at slow took 11.3 CPU-minutes alone (`signoff sim ...
 levels --corner slow`, before the last loop changes); in the sign-off run, eight at once on 8 cores, each
-levels run took 14 to 18 minutes of wall time, from its deck written to its last waveform (R7).
+levels run took 14 to 18 minutes of wall time, from its deck written to its last waveform (R7, in the local
+sign-off run of commit e2eb67e, which gave the same figures as CI).
 
 
 ## Commands
@@ -92,7 +91,7 @@ inputs at the typical corner (about 13 CPU-minutes), printing its codes and erro
     make sim
 
 Run the tests, as CI does: the measurement tests (pytest), then the sign-off of every row at its corners
-and mismatch samples (about 40 minutes on 8 cores):
+and mismatch samples (about 25 minutes on 8 cores):
 
     make test
 

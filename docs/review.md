@@ -5,8 +5,8 @@ review (issue "Cases from a second review of the plan", cases 1 to 4), with the 
 result and its state. The issue asked for the cases in a file doc/design_review.rst; the project keeps one
 review table, this one, so they are entered here, each in our own words.
 
-Runs: "CI run" is `signoff run signoff/sharloop.toml` as `.ci/run` runs it (its figures are in the README's
-table of results); a bench named with a corner is `signoff sim signoff/sharloop.toml BENCH --corner C
+Runs: the figures are those of CI, `.ci/run` on a clean clone of commit 7a136b3 (the README's table of
+results), unless a run is named; a bench named with a corner is `signoff sim signoff/sharloop.toml BENCH --corner C
 --samples 0` on the same sources. States: **met** (the test ran and holds), **open** (the test ran and misses;
 listed in signoff/pending), **partial** (part of the test is built), **not built** (listed in signoff/pending).
 
@@ -18,7 +18,7 @@ listed in signoff/pending), **partial** (part of the test is built), **not built
 | R4: VALID cleared in power-down | wake bench at every corner: VALID while EN is low, captures flagged before a wake's first complete conversion (row wake_valid_cleared), EN dropped 100 ps before a capture edge and just after a rising CLK; the SystemVerilog bench | no stale VALID at any corner; the first flagged word right at tt, cold, fast; at slow no word is flagged (conversions unfinished); the SV bench is not built | partial (SV bench not built) |
 | R5: on-path delay spent twice | levels: settle_margin_ns, each step's driver input edge to the next CLKC rise less that step's settling time to 0.25 LSB from the array's block bench at slow | at least 0.34 ns (tt), 0.82 (slow), 0.68 (cold), 0.16 (fast) of margin; the slow corner's settling times are used at every corner | met |
 | R6: cold corner in the timing budget | comparator bench at tt and cold over common mode 0 to 0.55 V at 1 mV (row comparator_decision1); levels: first_rdy_ns | decision 1 at 0.55 V: 0.393 ns (tt), 0.989 ns (cold, limit 1.0); CLK falling to first RDY 1.24 ns (tt), 2.07 (slow), 2.95 (cold) | met for the comparator; the start path is part of decisions_done (open) |
-| R7: CI budget | one levels run at slow timed; the sign-off run and CI timed | one levels run at slow: 11.3 CPU-minutes alone; the whole sign-off 30.5 minutes on 8 cores; CI wall time in the README's run; levers used: reltol 1e-3, the core without the retiming in levels and speed60 (Design failures, item 7) | met |
+| R7: CI budget | one levels run at slow timed; the sign-off run and CI timed | one levels run at slow: 11.3 CPU-minutes alone; the whole sign-off 30.5 minutes on 8 cores (local run of commit e2eb67e); CI (.ci/run on a clean clone of commit 7a136b3) 24 minutes 19 seconds of wall time for make test; levers used: reltol 1e-3, the core without the retiming in levels and speed60 (Design failures, item 7) | met |
 | R8: offset drift and the DNL route | comparator_offset bench, 10 fixed-seed samples at tt (row comparator_offset_drift); levels over 5 mismatch samples (dc_levels_mismatch) | drift 3.1 to 42.3 mV (budget 0.49 mV rms); offset sigma 23.5 mV at 0 V, 6.6 mV at 0.5 V; the latch PMOS and release devices dominate (comparator design notes); mismatch levels up to 18.8 LSB | open |
 | R9: register supply kept in power-down | design note: no block is supply-gated; the register, drivers and bootstraps stay powered, the loop's clock is gated by EN at its input instead; sleep at fast 2.78 uA; wake at cold with EN 30 ps before a track edge | first code 0 LSB from the settled one at cold; RST high through power-down (sleep bench), so the bottom plates sit at VREF; the bottom plates were not probed at the sampling instant | met by the wake result; the probe is not run |
 | Case 1: the 32 levels miss every major carry | levels pass 2: carry inputs at -3, -0.5 and +0.5 LSB from the real thresholds into codes 128 to 896, taken from the converter's own end codes (loading and offset included); rows carry_levels (2 LSB, every corner) and carry_levels_typical (1 LSB at tt) | 0.69 LSB (tt), 0.50 (slow), 1.00 (cold), 0.50 (fast) | fixed |
