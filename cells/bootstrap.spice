@@ -47,14 +47,14 @@ MXN1 X vg cb VSS sg13_lv_nmos w=1u l=0.13u                ; track: X = cb (follo
 XCX X cb cap_cmim w=2u l=2u                               ; ~ 6 fF: X follows cb, clock edges kick X less
 * Track start: X to cb (held at VSS then) once clk2 is high, i.e. after the pull-down has let go.
 * Single device (no floating mid node); at hold start it overlaps MXU for two inverter delays only.
-MXN2 X clk2 cb VSS sg13_lv_nmos w=1u l=0.13u
+MXN2 X clk2 cb VSS sg13_lv_nmos w=1u l=0.13u         ; one device: no floating mid node
 
 * Recharge of CB in hold. Small: only the charge given to the gate side is replaced, over 19 ns of hold.
 MCP VDD vg ct ct sg13_lv_pmos w=0.5u l=0.13u             ; ct to VDD while vg is low
 * cb to VSS from clkbd: released late at track start (cb held while MT starts charging the gate; cb still
 * dips ~ 0.2 V below VSS at cold before MI takes it), engaged late at hold start (after the gate is down and
 * MI is off: no path from VIN to VSS).
-MCN cb clkbd VSS VSS sg13_lv_nmos w=2u l=0.13u
+MCN cb clkbd VSS VSS sg13_lv_nmos w=2u l=0.13u       ; 2u: takes cb to VSS early in the hold
 
 * Gate pull-down (sets the sampling instant). MD1, gate at VDD, takes the part of vg above VDD; MDP holds n1
 * at VDD in track so that MD1 then sees only VIN across drain and source.
@@ -64,15 +64,15 @@ MDP n1 clkb VDD VDD sg13_lv_pmos w=0.5u l=0.13u           ; n1 at VDD in track
 
 * Clock: clkb turns the pull-down on/off; clk2 then starts the track; clkbd releases and engages cb.
 MI1P clkb CLKS VDD VDD sg13_lv_pmos w=3u l=0.13u          ; drives MD2 and MDP (~ 8 fF) fast
-MI1N clkb CLKS VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-MI2P clk2 clkb VDD VDD sg13_lv_pmos w=1u l=0.13u
-MI2N clk2 clkb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+MI1N clkb CLKS VSS VSS sg13_lv_nmos w=1.5u l=0.13u   ; half the PMOS: clkb rising (hold start) is the timed edge
+MI2P clk2 clkb VDD VDD sg13_lv_pmos w=1u l=0.13u     ; small: clk2 only drives MXN2 and MI3
+MI2N clk2 clkb VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; half the PMOS
 MI3P clkbd clk2 VDD VDD sg13_lv_pmos w=2u l=0.5u          ; long L: clkbd well after clk2, so
 MI3N clkbd clk2 VSS VSS sg13_lv_nmos w=1.2u l=0.5u        ; cb is let go only once vg is up
 
 * Wire loads until the block is drawn.
-XPVG vg VSS cparasitic c=4f
-XPCT ct VSS cparasitic c=3f
+XPVG vg VSS cparasitic c=4f                          ; gate wiring until drawn
+XPCT ct VSS cparasitic c=3f                          ; ct wiring until drawn
 XPCB cb VSS cparasitic c=8f                               ; includes the MIM bottom plate to substrate
 
 .ends sharloop_bootstrap

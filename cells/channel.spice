@@ -41,7 +41,7 @@ XREG outp outn rdy rst dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 d
 + B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 ack DONE step VDD VSS sharloop_sarreg
 * wire loads between the blocks until the core is drawn
 XCW1 topp VSS cparasitic c=3f                        ; switch, array and comparator input, about 30 um
-XCW2 topn VSS cparasitic c=3f
+XCW2 topn VSS cparasitic c=3f                        ; as XCW1
 XCW3 clkc VSS cparasitic c=3f                        ; loop to comparator
 XCW4 clks VSS cparasitic c=6f                        ; loop to the two switches
 .ends sharloop_core
