@@ -10,7 +10,7 @@ import os
 import sys
 
 from .codes import codes_at
-from .signoff_env import run_post
+from .deck import main
 from .waves import crossings, read_wrdata, value_at
 
 SKIP_EDGES = 2
@@ -37,12 +37,5 @@ def post(run_dir, vdd):
     print(f"retime_edges = {len(edges)}")
 
 
-def main(argv):
-    if argv == ["post"]:
-        run_post("capture", post)
-    else:
-        sys.exit("usage: python3 -m measure.capture post")
-
-
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    main(sys.argv[1:], "capture", post)

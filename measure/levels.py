@@ -47,7 +47,7 @@ import numpy as np
 
 from .codes import bits_to_code, codes_at
 from .fit import endpoint_errors, endpoint_line, threshold_input
-from .signoff_env import run_post
+from .deck import CONTROL_START, run_post, vectors, write_lines
 from .waves import crossings, read_wrdata, value_at
 
 T_FIRST = 10e-9      # first rising CLK
@@ -194,17 +194,14 @@ def write_deck(path):
     L.append("RHN xch.topn 0 1e10")
     L.append("* and the operating point starts them at the common mode (at the fast corner it failed without)")
     L.append(".ic v(xch.topp)={vcm} v(xch.topn)={vcm}")
-    L.append(".control")
-    L.append("set num_threads=1")
-    L.append("set wr_singlescale")
-    L.append("set wr_vecnames")
+    L += CONTROL_START
     saves = ["vdd", "clk", "en", "vinp", "vinn", "done"] + [f"b{j}" for j in range(9, -1, -1)] + \
             ["xch.topp", "xch.topn", "xch.clkc", "xch.rdy", "xch.ack", "xch.rst", "xch.clks",
              "xch.xreg.x0.rstb", "xch.xsp.vg", "xch.xsn.vg"] + \
             [f"xch.d{side}{b}" for side in ("p", "n") for b in range(8, -1, -1)]
-    L.append("save " + " ".join(f"v({s})" for s in saves))
+    L.append("save " + vectors(saves))
     L.append(f"tran 100p {t_end1:.6g}")
-    L.append("wrdata levels_pass1.txt " + " ".join(f"v({s})" for s in saves))
+    L.append("wrdata levels_pass1.txt " + vectors(saves))
     # endpoint line from the first and last levels, read from B just before their capture edges
     L.append("let half = {vdd}/2".replace("{vdd}", "v(vdd)[0]"))
     for tag, slot in (("lo", slot_lo), ("hi", slot_hi)):
@@ -229,11 +226,10 @@ def write_deck(path):
         L.append(f"echo \"levels carry input {n}: $&c{SETTLE + n}\"")
     L.append("reset")
     L.append(f"tran 100p {t_end2:.6g}")
-    L.append("wrdata levels_pass2.txt " + " ".join(f"v({s})" for s in saves))
+    L.append("wrdata levels_pass2.txt " + vectors(saves))
     L.append(".endc")
     L.append(".end")
-    with open(path, "w") as f:
-        f.write("\n".join(L) + "\n")
+    write_lines(path, L)
 
 
 # ---------------------------------------------------------------------------------------------------------

@@ -21,7 +21,7 @@ import sys
 import numpy as np
 
 from .codes import codes_at
-from .signoff_env import run_post
+from .deck import CONTROL_START, main, vectors, write_lines
 from .waves import crossings, read_wrdata, value_at
 
 PERIOD = 25e-9
@@ -83,19 +83,15 @@ def write_deck(path):
         L.append(f"CLP{k} dp{k} 0 6f")
         L.append(f"CLN{k} dn{k} 0 6f")
     L.append("CLS clks 0 60f")
-    L.append(".control")
-    L.append("set num_threads=1")
-    L.append("set wr_singlescale")
-    L.append("set wr_vecnames")
+    L += CONTROL_START
     saves = ["vdd", "clk", "outp", "outn", "ack", "done"] + [f"b{j}" for j in range(9, -1, -1)] + \
             [f"xreg.x{j}.{q}" for j in range(9, -1, -1) for q in ("qpb", "qnb")]
-    L.append("save " + " ".join(f"v({s})" for s in saves))
+    L.append("save " + vectors(saves))
     L.append(f"tran 100p {slot_start(n) + 1e-9:.6g}")
-    L.append("wrdata r1.txt " + " ".join(f"v({s})" for s in saves))
+    L.append("wrdata r1.txt " + vectors(saves))
     L.append(".endc")
     L.append(".end")
-    with open(path, "w") as f:
-        f.write("\n".join(L) + "\n")
+    write_lines(path, L)
 
 
 def post(run_dir, vdd):
@@ -145,14 +141,5 @@ def post(run_dir, vdd):
     print(f"hold_margin_ps = {min(margins):.6g}")
 
 
-def main(argv):
-    if len(argv) == 2 and argv[0] == "deck":
-        write_deck(argv[1])
-    elif argv == ["post"]:
-        run_post("r1", post)
-    else:
-        sys.exit("usage: python3 -m measure.r1 deck PATH | post")
-
-
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    main(sys.argv[1:], "r1", post, write_deck)

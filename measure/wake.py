@@ -22,7 +22,7 @@ import sys
 import numpy as np
 
 from .codes import codes_at
-from .signoff_env import run_post
+from .deck import main
 from .waves import crossings, read_wrdata, value_at
 
 PERIOD = 25e-9
@@ -106,12 +106,5 @@ def post(run_dir, vdd):
     print(f"top_headroom_v = {vdd - top_max:.6g}")
 
 
-def main(argv):
-    if argv == ["post"]:
-        run_post("wake", post)
-    else:
-        sys.exit("usage: python3 -m measure.wake post")
-
-
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    main(sys.argv[1:], "wake", post)
