@@ -194,3 +194,30 @@ by a bench alone is that bench in the project's configuration.
    - `v(vref)` is not saved, so the supply values come from `@vsref[dc]` and `@vsdd[dc]`.
    - A `meas` that finds no event prints "Error", which voids the run. The settling meas is now only run when
      the step leaves the band, and the reset time comes from vector arithmetic, not meas.
+
+## CI time and the benches' numerics
+
+1. **No cheaper levels run that gives the same figures (design review L6).**
+   - Symptom: every cut of the levels deck tried for CPU time moved codes. Baseline: levels at tt on the cells
+     of commit fdb5ee8, 13.2 CPU-minutes, error_lsb 0.605, spare_ns 6.73, level 31 at code 1011.
+     - trtol 14 (default 7): 27% less CPU on a three-conversion deck; the full run: error_lsb 1.46, codes of
+       several levels moved by one, the fine sweep about level 0 not monotonic.
+     - chgtol 1e-13: a third of the timepoints on the short deck; the full run stopped with "timestep too
+       small" at 168 ns.
+     - one settling conversion a pass in place of two, and level 31's own slot as the middle point of its
+       fine sweep (67 periods in place of 71): level 31 read 1010 and the sweep about it went 1010, 1011,
+       1010, 1011, 1011; error_lsb 0.66, every carry moved with the new endpoint line.
+     - the KLU solver, nothing else changed: 8% less CPU on the short deck; the full run gave codes 335, 688
+       and 1010 for levels 10, 21 and 31 (334, 689, 1011 before) and error_lsb 0.88.
+     - bypass, maxord 3, itl4 5: the same iterations and CPU on the short deck (no effect on these models).
+   - Cause: the codes of the levels bench carry numerical noise. At reltol 1e-3 a held top plate near 0.5 V
+     is solved to about 0.5 mV (0.25 LSB), so a level that sits within about 0.3 LSB of a threshold (level 31
+     sits 0.1 to 0.4 LSB above the transition into 1011) reads either code under any change of time grid or
+     solver. The CPU goes into the device models: about 600 PSP transistors take 90% of it (matrix load
+     34.9 s of 38.8 s on the short deck; plain capacitors in place of the 1024 cap_cmim units changed nothing).
+   - Fix: none of these kept. Kept, as they cannot change the solution: only the nodes the figures read are
+     saved, and each pass ends 0.5 ns after its last capture edge (was 4 ns). The levels figures are read
+     with this floor: a level's code can move by one LSB from run to run setup alone, and error_lsb by about
+     0.3 LSB (review table, R7 and L6).
+   - Runs: `signoff sim signoff/sharloop.toml levels --corner tt` and the same run.sp with one option
+     changed, run by hand in a scratch folder (build/prof, not kept).
