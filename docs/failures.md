@@ -164,6 +164,36 @@ by a bench alone is that bench in the project's configuration.
    across one device). Fix: one device, MXN2 on clk2. Run: `bootstrap` at cold.
 8. X was kicked to 1.375 V at track start by CLKS through the gate overlaps of MXU and MXN2 (MT gate-drain
    1.41 V). Fix: 6 fF MIM from X to cb (X also follows cb better), MXU 0.5u. Run: `bootstrap` at cold.
+9. The stress figure, with only the bulk pairs of an inverted nmos left out, read 2.08 / 1.98 / 1.99 / 2.18 V
+   (tt / slow / cold / fast) for the first cut, not 1.61 to 1.74 V. Cause: MD1 is off through the whole track
+   with its drain on the boosted gate, so its drain junction to the p-substrate sees VIN + VDD; the first
+   figure had left out every nmos bulk pair. Fix: MD1 in an isolated p-well (the kit's isolbox) tied to n1.
+   Run: `bootstrap` at the four corners, first cut, with the per-device stress section of this issue.
+10. With the isolbox, the operating point put the isolated p-well n1 at -0.43 V with MD2 on (tt), and the
+   transient at cold stopped at its first step ("timestep too small"). Alone, the isolbox with its p-well
+   tied to ground through 1 kohm sat at -1.6 V (-8.5 V through 1 Mohm), while a dc sweep of the same device
+   reads a few pA at those voltages: ngspice's first operating-point iteration lands on a false solution with
+   the isolbox diodes (it is right with `noopiter` or a nodeset). Fix: `.nodeset v(n1)=0` in the cell; the
+   operating point is then right in hold and in track (n1 at VDD with CLKS high). Run: `bootstrap` at tt and
+   cold, first isolbox version; two-line decks of the isolbox alone.
+11. A slow boost by a weak MI (1u) met 1.65 V at every corner (1.47 to 1.59 V) but bootstrap_sine at slow fell
+   from 81.6 to 77.0 dB, all third harmonic. Cause, from a copy of the sine deck that also saved VIN, VTOP and
+   the gate of both sides: the tracking lag at the gate-off instant grew (cb lagging VIN makes MS's VGS follow
+   the input's slope), and the first cut's larger input-dependent turn-off delay (101 to 120 ps at slow) had
+   cancelled part of that lag, which a faster, more even turn-off (99 to 111 ps) no longer did. Fix: MI back to
+   4u with the boost delayed by a later release of cb instead; boost capacitor 0.39 to 0.66 pF (Ron bends less
+   over the input): 83.6 dB. Run: bootstrap_sine at slow, the variants one at a time.
+12. The first three-stage clkbd chain (MI3N 0.3u/1u) put its slow node d1 0.5 V below VSS at hold start (MI3P and
+   MI4 1.85 V at fast): clk2 falling coupled through MI3N's channel capacitance into a node with almost none of
+   its own. Fix: 12 fF of gate capacitance on d1 (MC1) and a shorter MI3N. Run: `bootstrap` at fast.
+13. A 2u MXU, to take X up fast at hold start, raised the CLKS load by a quarter and, with MCN released while the
+   gate was still rising, let cb and X fall 0.27 V below VSS at track start (MXU 1.60 V at fast). Fix: MXU
+   back to 0.5u; cb released after the gate is up. Run: `bootstrap` at fast.
+14. The larger boost capacitor left ct's recharge tail in the hold-current window (idd_hold 132 nA at cold and
+   217 nA at slow, from 20 and 44). Fix: MCP 0.5u to 1u (19.5 and 43.5 nA). Run: `bootstrap` at cold and slow.
+15. A 6 um isolbox (room for MD1 and its p-well tap) instead of 5 um slowed the turn-off at cold from 97.0 to
+   102.0 ps at VIN = 1.0 V, past the first cut's 97.7 ps: n1 carries the isolated well's junction. Fix: MD2 5u
+   to 6u and MI1P 3u to 3.5u (95.6 ps). Run: `bootstrap` at cold.
 
 ## Capacitor array
 
