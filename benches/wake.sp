@@ -6,7 +6,8 @@ wake: the channel waking from power-down at three enable phases, and EN dropped 
 * EN is low at the operating point, so the transient starts from the fully settled power-down state. CLK runs
 * at 40 MS/s throughout (rising edges at 10 + 25k ns, track 6 ns). A constant input of +0.9 V differential
 * (near full scale, where the top plate of the P side makes its largest excursion) is converted.
-*   wake 1, just before a track edge: EN rises at 34.97 ns, 30 ps before the edge at 35 ns (R9)
+*   wake 1, just before a track edge: EN rises at 34.97 ns, 30 ps before the edge at 35 ns (R9: the bottom
+*   plates of both arrays are probed at the sampling instant that ends this track phase)
 *   EN falls at 134.9 ns, 100 ps before the capture edge at 135 ns (R4)
 *   wake 2, mid-track: EN rises at 163 ns (track phase 160 to 166 ns)
 *   EN falls at 235.3 ns, just after CLK rises at 235 ns (the top-plate case)
@@ -31,8 +32,8 @@ RHN xch.xcore.topn 0 1e10
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(clk) v(en) v(valid) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xch.xcore.topp) v(xch.xcore.topn)
+save v(vdd) v(clk) v(en) v(valid) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xch.xcore.topp) v(xch.xcore.topn) v(vref) v(xch.xcore.xap.b8) v(xch.xcore.xap.b7) v(xch.xcore.xap.b6) v(xch.xcore.xap.b5) v(xch.xcore.xap.b4) v(xch.xcore.xap.b3) v(xch.xcore.xap.b2) v(xch.xcore.xap.b1) v(xch.xcore.xap.b0) v(xch.xcore.xan.b8) v(xch.xcore.xan.b7) v(xch.xcore.xan.b6) v(xch.xcore.xan.b5) v(xch.xcore.xan.b4) v(xch.xcore.xan.b3) v(xch.xcore.xan.b2) v(xch.xcore.xan.b1) v(xch.xcore.xan.b0)
 tran 100p 340n
-wrdata wake.txt v(vdd) v(clk) v(en) v(valid) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xch.xcore.topp) v(xch.xcore.topn)
+wrdata wake.txt v(vdd) v(clk) v(en) v(valid) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xch.xcore.topp) v(xch.xcore.topn) v(vref) v(xch.xcore.xap.b8) v(xch.xcore.xap.b7) v(xch.xcore.xap.b6) v(xch.xcore.xap.b5) v(xch.xcore.xap.b4) v(xch.xcore.xap.b3) v(xch.xcore.xap.b2) v(xch.xcore.xap.b1) v(xch.xcore.xap.b0) v(xch.xcore.xan.b8) v(xch.xcore.xan.b7) v(xch.xcore.xan.b6) v(xch.xcore.xan.b5) v(xch.xcore.xan.b4) v(xch.xcore.xan.b3) v(xch.xcore.xan.b2) v(xch.xcore.xan.b1) v(xch.xcore.xan.b0)
 .endc
 .end

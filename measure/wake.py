@@ -11,6 +11,10 @@ rising CLK edge. Printed:
                    falls again counts its whole window, a lower bound, and leaves first_error_lsb unprinted)
   valid_off_max_v  highest VALID while EN is low (after the first 1 ns); VALID must stay cleared (R4)
   stale_valid      captures while EN is low, or before a wake's first complete conversion, that show VALID high
+  bottom_plate_lsb the bottom plates at the first sampling instant after wake 1 (EN 30 ps before the track
+                   edge, design review R9): the top-plate error their distance from VREF would leave, the sum
+                   over the bits of (V(b_k) - VREF) * units_k / 512, in LSB (2.0 V / 1024) at the input, the
+                   worse side
   top_headroom_v   VDD less the highest top plate, either side, from one period after the first wake to the
                    end of the run
                    (issue case on the late bottom-plate return: no device across the top plate sees more
@@ -87,6 +91,17 @@ def post(run_dir, vdd):
                 stale += 1
                 lines.append(f"wake: VALID high after the edge at {tc * 1e9:.2f} ns, which must not be flagged")
 
+    # R9: the bottom plates at the sampling instant that ends wake 1's first track phase (CLK falling)
+    clk_dn = crossings(t, v("clk"), half, -1)
+    t_smp = clk_dn[clk_dn > en_up[0]][0]
+    vref = value_at(t, v("vref"), t_smp)[0]
+    bp = []
+    for side in ("p", "n"):
+        err = sum((value_at(t, v(f"xch.xcore.xa{side}.b{k}"), t_smp)[0] - vref) * 2 ** k / 512 for k in range(9))
+        bp.append(abs(err) / (2.0 / 1024))
+    lines.append(f"wake: bottom plates at the first sampling instant after wake 1 ({t_smp * 1e9:.2f} ns): top-plate "
+                 f"error {bp[0]:.4f} LSB (P side), {bp[1]:.4f} LSB (N side)")
+
     # from one period after the first wake (after its first track phase): before that, the held plates sit where
     # the operating point left a node that only leakage defines (1.23 V at the slow corner, above VDD, which
     # no node of the channel can drive: a solver artefact, not a stress), until the first track replaces it
@@ -103,6 +118,7 @@ def post(run_dir, vdd):
     print(f"valid_ns = {max(valid_ns):.6g}")
     print(f"valid_off_max_v = {valid_off_max:.6g}")
     print(f"stale_valid = {stale}")
+    print(f"bottom_plate_lsb = {max(bp):.6g}")
     print(f"top_headroom_v = {vdd - top_max:.6g}")
 
 
