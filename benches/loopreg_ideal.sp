@@ -53,6 +53,6 @@ meas tran c0 FIND v(b0) AT=50.9n
 let code = 512*(c9 gt half)+256*(c8 gt half)+128*(c7 gt half)+64*(c6 gt half)+32*(c5 gt half)+16*(c4 gt half)+8*(c3 gt half)+4*(c2 gt half)+2*(c1 gt half)+(c0 gt half)
 echo "code = $&code"
 rusage
-wrdata /work/scratch/loopreg.txt v(clk) v(clkc) v(rdy) v(ack) v(rst) v(clks) v(done) v(outp) v(outn) v(step) v(xl.ck) v(xl.goff) v(xl.fsb)
+wrdata loopreg.txt v(clk) v(clkc) v(rdy) v(ack) v(rst) v(clks) v(done) v(outp) v(outn) v(step) v(xl.ckb) v(xl.fs) v(xl.ackd)
 .endc
 .end

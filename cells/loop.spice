@@ -12,24 +12,34 @@
 *         plate to VREF, so the returning plates never lift a top plate that the switch is already tracking
 *         (issue case "Late bottom-plate return lifts the top plate well above VDD"); CLKS falls with CLK,
 *         which is the sampling instant.
-*  RDY  = OUTP or OUTN (ready detection).
-*  CLKC is the node ck, buffered. It is held low (comparator reset) while RST, CLK or not EN. Off-path: ACK
-*         from the register pulls ck low directly (R1: never raw RDY). On-path: ck is pulled high through a
-*         PMOS stack when RDY and DONE are low and either
-*         - ACK delayed by the on-path delay of this step is high (ACK is a pulse from capture to the
-*           comparator's reset; its delayed copy opens a window that begins one delay after the capture), or
-*         - this is the first decision (flag F, set by RST, cleared by the first RDY), CLK is low, RST is
-*           released (sensed on the RST net that reaches the register's slices) and the replica of the
-*           sampling switch's gate has fallen below threshold (R3).
-*         So CLKC rises at the later of (ACK + delay(step)) and the comparator's reset (RDY low), and never
-*         after DONE.
+*  RDY  = OUTP or OUTN (ready detection), for the register's ACK domino and the first-decision flag. The CLKC
+*         node sees the first stage of the ready detection, rdyb = NOR(OUTP, OUTN), one stage before RDY.
+*  CLKC = NOT ckb. ckb is a set/reset node with a keeper:
+*         - off-path (CLKC low, comparator reset): ACK from the register, active low, pulls ckb high while
+*           rdyb is low. ACK is the register's domino node of "the active slice has captured" (R1: never raw
+*           RDY), so the off-path is two stages from it (ckb, the CLKC driver).
+*         - on-path (CLKC high): ckb is pulled low when rdyb is high (the comparator's outputs are reset),
+*           run is high (no DONE, RST, CLK or not EN) and either ackd (ACK delayed by the on-path delay of
+*           this step) is high or fs is: fs marks the first decision (flag F, set by RST, cleared by the first
+*           RDY), CLK low, RST released (sensed on the RST net that reaches the register's slices) and the
+*           replica of the sampling switch's gate below threshold (R3).
+*         So CLKC rises at the later of (ACK + delay(step)) and the comparator's reset, and never after DONE,
+*         in reset or in power-down. The off-path needs rdyb low and the on-path rdyb high: they never
+*         conduct together.
 *  The on-path delay tapers with the step (R5): STEP from the register selects a tap of one delay line: after
-*  bits 9..6 (256..32 units) the long tap, after bits 5..1 (16..1) the short one. Delay stages are inverters with l = 0.4u: their delay moves far less over corners
+*  bits 9..6 (256..32 units) the long tap, after bits 5..1 (16..1) the short one, which adds nothing to the
+*  loop's own path. The long tap's stages are inverters with l = 0.4u, whose delay moves less over corners
 *  (74 ps fast, 82 ps tt, 123 ps slow a stage) than a minimum inverter's (19, 26, 41 ps).
+*
+* Loop path of a decision (design review L2; the loop's design notes give the split at each corner): the
+* comparator's output rises; the slice's latch node falls, act rises, ACK falls, ckb rises, CLKC falls (five
+* stages, two of them in the loop); the comparator's outputs fall; rdyb rises, ckb falls, CLKC rises (three
+* stages). The first cut had fourteen.
 *
 * No supply gating: the loop stays powered in power-down and holds CLKS low, CLKC low and RST high itself
 * (issue case "The loop's supply may be gated, yet it must hold CLKS low and RST high in power-down").
-* Sizes: l = 0.13u unless said; minimum logic is n 0.3u / p 0.6u.
+* Sizes: l = 0.13u unless said; minimum logic is n 0.3u / p 0.6u. Devices of 2u and more on the loop path
+* have two fingers (ng=2): the shared inner drain halves the junction on the node they drive.
 
 .subckt sharloop_loop_dly A Y VDD VSS
 * one delay stage: about 123 ps at slow, 82 ps at tt, 74 ps at fast (fan-out of one like stage)
@@ -42,6 +52,12 @@ MP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.4u            ; twice the NMOS: balanced 
 MN Y A VSS VSS sg13_lv_nmos w=0.3u l=1u              ; l = 1u: about four short stages in two devices
 MP Y A VDD VDD sg13_lv_pmos w=0.6u l=1u              ; twice the NMOS: balanced edges
 .ends sharloop_loop_dlyl
+
+.subckt sharloop_loop_inv1 A Y VDD VSS
+* a minimum inverter
+MN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u           ; minimum logic
+MP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u           ; twice the NMOS
+.ends sharloop_loop_inv1
 
 .subckt sharloop_loop CLK EN OUTP OUTN ACK DONE STEP CLKC CLKS RDY RST VDD VSS
 
@@ -109,8 +125,8 @@ MS10 CLKS clksb VDD VDD sg13_lv_pmos w=6u l=0.13u    ; twice the NMOS: CLKS rise
 * A quarter-scale copy of the bootstrap cell's gate pull-down, driven from CLKS as that cell is: an inverter
 * like its clkb inverter (MI1P/MI1N), a cascode like MD1 and a switch like MD2, into a quarter of the switch
 * gate's load (about 50 fF). grep starts at VDD (the real gate starts at VIN + VDD and must fall by about the
-* same swing, to VIN plus a threshold); goff rises when grep is below about 0.4 V (a skewed detector), so
-* the first CLKC never comes before the real gate is off. The first placeholder (two
+* same swing, to VIN plus a threshold); the start detector fs (below) rises when grep is below about 0.4 V,
+* so the first CLKC never comes before the real gate is off. The first placeholder (two
 * 1u devices into 40 fF, from clksb) held the first CLKC 0.9 ns after the real gates were off at the slow
 * corner (Design failures).
 MG0P grb CLKS VDD VDD sg13_lv_pmos w=0.75u l=0.13u   ; as MI1P/4
@@ -119,17 +135,20 @@ MG1 grep grb VDD VDD sg13_lv_pmos w=0.6u l=0.13u     ; recharge during track (gr
 MG2 grep VDD g1 VSS sg13_lv_nmos w=2u l=0.13u        ; as MD1/4 (cascode, gate at VDD)
 MG3 g1 grb VSS VSS sg13_lv_nmos w=0.75u l=0.13u      ; as MD2/4
 XCG grep VSS cparasitic c=12f                        ; a quarter of the switch gate's load
-MG4 goff grep VSS VSS sg13_lv_nmos w=1u l=0.13u      ; skewed detector: strong nmos, weak pmos, so goff
-MG5 goff grep VDD VDD sg13_lv_pmos w=0.6u l=0.13u    ; rises only once grep is near 0.4 V, below threshold;
-*                                                      it drives only the two goff gates of fsb (1.5u)
-
 * ---- ready detection: RDY = OUTP or OUTN --------------------------------------------------------------------
-MY1 rdyb OUTP VSS VSS sg13_lv_nmos w=1.5u l=0.13u    ; NOR2: either output rising pulls rdyb low fast
-MY2 rdyb OUTN VSS VSS sg13_lv_nmos w=1.5u l=0.13u    ; as MY1
-MY3 rdyb OUTP y1 VDD sg13_lv_pmos w=3u l=0.13u       ; series pull-up: RDY falling starts the next step
-MY4 y1 OUTN VDD VDD sg13_lv_pmos w=3u l=0.13u        ; in the last steps, so it is sized up too
-MY5 RDY rdyb VSS VSS sg13_lv_nmos w=2u l=0.13u       ; RDY drives the register (about 12 fF), F, ck
-MY6 RDY rdyb VDD VDD sg13_lv_pmos w=4u l=0.13u       ; twice the NMOS
+* rdyb, not RDY, is what the CLKC node sees: it rises one stage before RDY falls (the on-path) and it falls one
+* stage before RDY rises (it cuts the on-path stack before the off-path pulls the other way)
+MY1 rdyb OUTP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2      ; NOR2: either output rising pulls rdyb low fast
+MY2 rdyb OUTN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2      ; as MY1
+* The pull-up is two series pairs in opposite order, so OUTP and OUTN see the same load and the same
+* overlap coupling from the switching nodes of the NOR (one pair would put OUTP's gate on rdyb, OUTN's on y1)
+MY3 rdyb OUTP y1 VDD sg13_lv_pmos w=2u l=0.13u ng=2  ; series pull-up: the comparator's reset starts the
+MY4 y1 OUTN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2   ; next step through this edge, so it is sized up
+MY7 rdyb OUTN y2 VDD sg13_lv_pmos w=2u l=0.13u ng=2  ; as MY3, inputs swapped: symmetric loads
+MY8 y2 OUTP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2   ; as MY4
+MY5 RDY rdyb VSS VSS sg13_lv_nmos w=0.5u l=0.13u     ; RDY falling is not timed (the CLKC node sees rdyb)
+MY6 RDY rdyb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2  ; RDY rising frees the ACK domino (6u footer, 2u
+*                                                      precharge, about 15 fF): skewed for that edge
 
 * ---- first-decision flag F: NOR latch, set while RST is high, cleared by the first RDY --------------------
 MK1 rstsb RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u    ; RST as the slices see it, inverted
@@ -144,70 +163,81 @@ MF5 fq RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u       ; NOR latch: minimum logic
 MF6 fq fl VSS VSS sg13_lv_nmos w=0.3u l=0.13u        ; as MF5
 MF7 fq RST f2 VDD sg13_lv_pmos w=0.6u l=0.13u        ; series PMOS: twice the NMOS
 MF8 f2 fl VDD VDD sg13_lv_pmos w=0.6u l=0.13u        ; as MF7
-* fsb = NAND4(F, rstsb, goff, clkb): low when the first decision may start
-MF9 fsb fl f3 VSS sg13_lv_nmos w=1u l=0.13u          ; series of four: 1u each
-MF10 f3 rstsb f4 VSS sg13_lv_nmos w=1u l=0.13u       ; as MF9
-MF11 f4 clkb f5 VSS sg13_lv_nmos w=1u l=0.13u        ; as MF9
-MF12 f5 goff VSS VSS sg13_lv_nmos w=1u l=0.13u       ; goff comes last, at the bottom: one node to discharge
-MF13 fsb fl VDD VDD sg13_lv_pmos w=0.5u l=0.13u      ; parallel PMOS: small, fsb rising is not timed
-MF14 fsb rstsb VDD VDD sg13_lv_pmos w=0.5u l=0.13u   ; as MF13
-MF15 fsb clkb VDD VDD sg13_lv_pmos w=0.5u l=0.13u    ; as MF13
-MF16 fsb goff VDD VDD sg13_lv_pmos w=0.5u l=0.13u    ; as MF13
+* earlyb = NAND3(F, rstsb, clkb): low once RST is released (at the slices' RST net) while CLK is low and
+* before the first decision; all three settle long before the replica has fallen
+MF9 earlyb fl f3 VSS sg13_lv_nmos w=0.6u l=0.13u     ; series of three: not timing-critical
+MF10 f3 rstsb f4 VSS sg13_lv_nmos w=0.6u l=0.13u     ; as MF9
+MF11 f4 clkb VSS VSS sg13_lv_nmos w=0.6u l=0.13u     ; as MF9
+MF13 earlyb fl VDD VDD sg13_lv_pmos w=0.5u l=0.13u   ; parallel PMOS: earlyb rises when RDY clears F
+MF14 earlyb rstsb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; as MF13
+MF15 earlyb clkb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; as MF13
+* Switch-off detector and start: fs = NOR2(grep, earlyb). Its series PMOS make it a skewed detector: fs rises
+* only when grep is near 0.4 V, below threshold (as the inverter it replaces: 1u NMOS, 0.6u PMOS), and the
+* gate is also the start condition, so fs drives the first-decision leg of the CLKC node directly
+MG4 fs grep VSS VSS sg13_lv_nmos w=1u l=0.13u        ; strong NMOS: holds fs low until grep is low
+MG6 fs earlyb VSS VSS sg13_lv_nmos w=0.5u l=0.13u    ; earlyb high (no start): fs low
+MG5 fs grep g5 VDD sg13_lv_pmos w=1.2u l=0.13u       ; grep nearest the output: it is the late input
+MG7 g5 earlyb VDD VDD sg13_lv_pmos w=1.2u l=0.13u    ; in series: 1.2u each is the old detector's 0.6u
 
-* ---- on-path delay line from ACK, two taps ------------------------------------------------------------------
+* ---- on-path delay line from ACK (active low), two taps ---------------------------------------------------
 * Array bench (driver input edge to 0.25 LSB, at slow): steps D8..D5 0.50, 0.55, 0.52, 0.47 ns; D4..D0 0.25 ns
-* and less. The long tap serves the decisions of bits 9..6 (D8..D5), the short one bits 5..1, whose steps
-* settle within the comparator's own reset. Taps after 4 and 2 stages: about 0.49 and 0.25 ns at slow, to
-* which the selection, the set stack and the CLKC buffer add about 0.15 ns.
-XL1 ACK a1 VDD VSS sharloop_loop_dly                 ; one short stage (~0.12 ns at slow)
-XL2 a1 taps VDD VSS sharloop_loop_dly                ; two stages: short tap
-XL3 taps a3 VDD VSS sharloop_loop_dly                ; third stage
-XL4 a3 tapl VDD VSS sharloop_loop_dly                ; four stages: long tap
+* and less. The loop's own path from the driver edge to the next CLKC rise (act, ACK, CLKC falling, the
+* comparator's output reset, rdyb, CLKC rising) covers D4..D0: the short tap adds nothing to it. The long tap
+* serves the decisions of bits 9..6 (D8..D5) and adds about 0.09 ns at slow to that path: the driver edge
+* then leads the next CLKC rise by the step's settling time plus at least 0.19 ns at slow and cold, and by
+* the array's own settling time at fast plus 0.13 ns (r1; the loop's design notes).
+XL1 ACK a1 VDD VSS sharloop_loop_inv1                ; small: ACK is the off-path's node
+XL2 a1 tsb VDD VSS sharloop_loop_inv1                ; short tap (active low): ACK + 2 stages
+XL3 tsb a3 VDD VSS sharloop_loop_dly                 ; long stages (l = 0.4u)
+XL4 a3 tlb VDD VSS sharloop_loop_dly                 ; long tap (active low): ACK + 4 stages
 * tap selection: long while STEP is low
 MT1 sell STEP VSS VSS sg13_lv_nmos w=0.3u l=0.13u    ; sell = NOT STEP
 MT2 sell STEP VDD VDD sg13_lv_pmos w=0.6u l=0.13u    ; twice the NMOS
-* ackdb = NOT((tapl and sell) or (taps and STEP)): AOI22
-MT3 ackdb tapl t2 VSS sg13_lv_nmos w=1u l=0.13u      ; tap on top: the tap edge is the late input
-MT4 t2 sell VSS VSS sg13_lv_nmos w=1u l=0.13u        ; as MT3
-MT5 ackdb taps t3 VSS sg13_lv_nmos w=1u l=0.13u      ; as MT3
-MT6 t3 STEP VSS VSS sg13_lv_nmos w=1u l=0.13u        ; as MT3
-MT7 ackdb tapl t4 VDD sg13_lv_pmos w=1u l=0.13u      ; pull-up: two series groups of parallel pairs
-MT8 ackdb sell t4 VDD sg13_lv_pmos w=1u l=0.13u      ; as MT7
-MT9 t4 taps VDD VDD sg13_lv_pmos w=1u l=0.13u        ; as MT7
-MT10 t4 STEP VDD VDD sg13_lv_pmos w=1u l=0.13u       ; as MT7
+* ackd = NOT((tsb or sell) and (tlb or STEP)): OAI22, high from the selected tap's edge to its end
+MT3 ackd tsb t2 VSS sg13_lv_nmos w=0.5u l=0.13u      ; pull-down: two parallel pairs in series
+MT4 ackd sell t2 VSS sg13_lv_nmos w=0.5u l=0.13u     ; as MT3
+MT5 t2 tlb VSS VSS sg13_lv_nmos w=0.5u l=0.13u       ; as MT3
+MT6 t2 STEP VSS VSS sg13_lv_nmos w=0.5u l=0.13u      ; as MT3
+MT7 ackd tsb t3 VDD sg13_lv_pmos w=2u l=0.13u        ; ackd rising is the timed edge: tap nearest the output
+MT8 t3 sell VDD VDD sg13_lv_pmos w=2u l=0.13u        ; as MT7
+MT9 ackd tlb t4 VDD sg13_lv_pmos w=2u l=0.13u        ; as MT7
+MT10 t4 STEP VDD VDD sg13_lv_pmos w=2u l=0.13u       ; as MT7
 
-* ---- reset of CLKC: rsta = RST or CLK or not EN = NAND3(rstsb, clkb, eni) ----------------------------------
+* ---- run = NOR2(DONE, rsta): the CLKC node may be set; rsta = RST or CLK or not EN = NAND3(rstsb, clkb, eni) --
 MC1 rsta rstsb c1 VSS sg13_lv_nmos w=0.6u l=0.13u    ; series of three: not timing-critical
 MC2 c1 clkb c2 VSS sg13_lv_nmos w=0.6u l=0.13u       ; as MC1
 MC3 c2 eni VSS VSS sg13_lv_nmos w=0.6u l=0.13u       ; as MC1
 MC4 rsta rstsb VDD VDD sg13_lv_pmos w=0.6u l=0.13u   ; rsta rising (a reset) is the edge that matters
 MC5 rsta clkb VDD VDD sg13_lv_pmos w=0.6u l=0.13u    ; as MC4
 MC6 rsta eni VDD VDD sg13_lv_pmos w=0.6u l=0.13u     ; as MC4
+MU1 run DONE VSS VSS sg13_lv_nmos w=1u l=0.13u       ; DONE: run falls within three stages of the tenth
+MU2 run rsta VSS VSS sg13_lv_nmos w=0.5u l=0.13u     ; capture, before the comparator's reset can set ck
+MU3 run DONE u1 VDD sg13_lv_pmos w=2u l=0.13u        ; series PMOS: run rises when RST falls, not timed
+MU4 u1 rsta VDD VDD sg13_lv_pmos w=2u l=0.13u        ; as MU3
 
-* ---- the CLKC node ck ---------------------------------------------------------------------------------------
-* Off-path: ACK pulls ck low while RDY is still high. Once the comparator has been reset (RDY low) the
-* pull-down lets go, and the on-path stack may pull ck high at once: the last steps start again as soon as
-* RDY falls, without waiting for ACK's own fall. Pull-down and pull-up never conduct together: one needs
-* RDY high, the other RDY low.
-MC7 ck ACK c3 VSS sg13_lv_nmos w=3u l=0.13u          ; off-path: two stages from the capture
-MC8 c3 RDY VSS VSS sg13_lv_nmos w=3u l=0.13u         ; as MC7: series with RDY, never on with the pull-up
-MC9 ck rsta VSS VSS sg13_lv_nmos w=1u l=0.13u        ; held in reset by RST, CLK, not EN
-MC10 ck RDY p1 VDD sg13_lv_pmos w=6u l=0.13u         ; on-path stack: RDY low, DONE low,
-MC11 p1 DONE p2 VDD sg13_lv_pmos w=6u l=0.13u        ; and (delayed ACK or first decision)
-MC12 p2 ackdb VDD VDD sg13_lv_pmos w=6u l=0.13u      ; 6u: the on-path stack's third device
-MC13 p2 fsb VDD VDD sg13_lv_pmos w=6u l=0.13u        ; as MC12: first-decision leg
-* keeper on ck, and the CLKC driver (the comparator's CLKC input, about 25 fF with the wire)
-MC14 ckb ck VSS VSS sg13_lv_nmos w=2u l=0.13u        ; fan-out of about 4 into the CLKC driver
-MC15 ckb ck VDD VDD sg13_lv_pmos w=4u l=0.13u        ; twice the NMOS
-MC16 ck ckb VSS VSS sg13_lv_nmos w=0.15u l=0.5u      ; weak: loses to any pull-up or pull-down above
-MC17 ck ckb VDD VDD sg13_lv_pmos w=0.15u l=0.5u      ; as MC16
-MC18 CLKC ckb VSS VSS sg13_lv_nmos w=5u l=0.13u       ; CLKC falling (reset) is on the off-path
-MC19 CLKC ckb VDD VDD sg13_lv_pmos w=8u l=0.13u      ; 8u: 1.6 times the NMOS, CLKC rise into ~35 fF
+* ---- the CLKC node ckb (CLKC = NOT ckb) ------------------------------------------------------------------
+* Off-path: ACK low pulls ckb high (CLKC low) while rdyb is low (RDY high): two stages from the domino node.
+* On-path: ckb is pulled low (CLKC high) when rdyb is high (comparator reset), run is high (no DONE, RST, CLK,
+* EN low) and either the selected tap's window is open (ackd) or this is the first decision (fs). The
+* off-path needs rdyb low and the on-path rdyb high: they never conduct together. run low holds ckb high.
+MC7 ckb ACK c3 VDD sg13_lv_pmos w=4u l=0.13u ng=2    ; off-path: ACK nearest the output, it is the late input
+MC8 c3 rdyb VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2   ; rdyb falls with the decision, before ACK
+MC9 ckb run VDD VDD sg13_lv_pmos w=2u l=0.13u        ; held in reset (RST, CLK, not EN) and after DONE
+MC10 ckb rdyb c4 VSS sg13_lv_nmos w=4.5u l=0.13u ng=2       ; on-path: rdyb (the comparator's reset) is the late input
+MC11 c4 ackd c5 VSS sg13_lv_nmos w=4.5u l=0.13u ng=2 ; the selected tap of the on-path delay
+MC12 c4 fs c5 VSS sg13_lv_nmos w=4.5u l=0.13u ng=2   ; first decision: RST released and the switch is off
+MC13 c5 run VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=2 ; run: no CLKC after DONE, in reset or in power-down
+MC14 ckb CLKC VSS VSS sg13_lv_nmos w=0.15u l=0.5u    ; keeper: loses to any pull-up or pull-down above
+MC15 ckb CLKC VDD VDD sg13_lv_pmos w=0.15u l=0.5u    ; as MC14
+* CLKC driver: the comparator's CLKC input (about 25 fF) and the wire
+MC18 CLKC ckb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 ; CLKC falling (reset) is on the off-path
+MC19 CLKC ckb VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 ; twice the NMOS: CLKC rise into about 35 fF
 
 * wire loads until the loop is drawn
 XCW1 ACK VSS cparasitic c=3f                         ; wire loads until the loop is drawn
-XCW2 ck VSS cparasitic c=1f                          ; as XCW1
+XCW2 ckb VSS cparasitic c=1f                         ; as XCW1
 XCW3 CLKC VSS cparasitic c=4f                        ; as XCW1
 XCW4 CLKS VSS cparasitic c=8f                        ; to both switches
 XCW5 RDY VSS cparasitic c=3f                         ; as XCW1
+XCW6 rdyb VSS cparasitic c=1f                        ; as XCW1
 .ends sharloop_loop

@@ -2,18 +2,52 @@
 
 The real comparator, loop and register, with an ideal array: each top plate is the sampled input less the
 switched units, VREF/512 a unit, from a behavioural source (through 200 ohm into 20 fF), so the transitions
-sit exactly at the ideal thresholds. At 40 MS/s, after two settling conversions, the differential input is
-swept in 0.02 LSB steps from -0.1 to +0.1 LSB about the mid-scale threshold (code 511 to 512, 0 V) and the
-lower quarter-scale threshold (code 255 to 256, -0.5 V); 22 conversions. The inputs sit so close to a
-threshold that one decision of each conversion is near-metastable.
+sit at the ideal thresholds plus the comparator's own lean. At 40 MS/s, after two settling conversions, the
+differential input is swept in 0.02 LSB steps from -0.1 to +0.1 LSB about the mid-scale threshold (code 511
+to 512, 0 V), where decision 1 is the near-metastable one, and about the lower quarter-scale threshold (code
+255 to 256, -0.5 V), where decision 2 is, right after a full-scale decision 1. The comparator's decision
+after a large one leans against it by a fraction of an LSB that depends on how long the loop resets it, so
+the quarter-scale transition is located first: pass 1 holds the mid-scale sweep and a coarse sweep in 0.1 LSB
+steps from -0.7 to +0.3 LSB about -0.5 V; pass 2 sweeps in 0.02 LSB steps over +/-0.1 LSB about the midpoint
+of the coarse step where the code rises to 256 (the deck finds it from pass 1's bits). A coarse sweep that
+does not rise to 256 within its range voids the run. 37 conversions. The inputs sit so close to a threshold
+that one decision of each conversion is near-metastable.
 
-Written as the deck benches/r1.sp by `python3 -m measure.r1 deck benches/r1.sp` (make benches). Figures:
+Written as the deck benches/r1.sp by `python3 -m measure.r1 deck benches/r1.sp` (make benches). Figures, over
+both passes:
   pair_errors      bits (over the ten slices of every conversion) whose latch has neither or both sides set
                    before the next rising CLK
   captures_min     fewest captures (ACK pulses) of a conversion
-  monotonic_errors steps of each sweep where the code falls as the input rises
+  monotonic_errors steps of each sweep (mid-scale, quarter-scale coarse and fine) where the code falls as the
+                   input rises
   hold_margin_ps   least time from a slice's latch node being set (below 20% of VDD) to the comparator's
                    winning output falling below VDD/2 in the following reset (30 ps needed)
+  clkc_after_done  CLKC rises after DONE within a conversion (no CLKC after DONE)
+
+Timing of the loop (architecture, "Timing budget"; design review L2), over every conversion of both passes,
+the settling ones included; each edge at VDD/2, worst case (largest time, smallest margin):
+  comp_ns          CLKC rising to RDY rising (the comparator and the ready detection)
+  rdy_ack_ns       RDY rising to ACK's active edge (capture and the ACK domino; ACK is active low)
+  ack_clkcf_ns     ACK's active edge to CLKC falling (the off-path)
+  clkcf_rdyf_ns    CLKC falling to RDY falling (the comparator's output reset, the ready detection)
+  rdyf_clkcr_long_ns, rdyf_clkcr_short_ns
+                   RDY falling to the next CLKC rising, after the decisions of bits 9..6 (long tap) and of
+                   bits 5..1 (short tap); negative where CLKC rises first (the CLKC node sees the ready
+                   detection's first stage, one stage before RDY)
+  cmp_out_ns, out_ack_ns, clkcf_outf_ns, outf_clkcr_long_ns, outf_clkcr_short_ns
+                   the same split taken at the comparator's outputs (the first of OUTP, OUTN through VDD/2)
+                   in place of RDY
+  decision_ns      RDY rising to the next RDY rising (decisions 2 to 10)
+  start_ns         CLK falling to the first CLKC rising
+  first_rdy_ns     CLK falling to the first RDY rising
+  spare_ns         DONE rising to the next rising CLK (the ideal array's top plates settle at once, so this is
+                   the loop, register and comparator alone)
+  settle_margin_ns least time, over steps 2 to 10, from the array driver input edge of the step just switched
+                   (DP or DN rising through VDD/2) to the next CLKC rise, less that step's settling time to
+                   0.25 LSB at the slow corner (SETTLE_SLOW_NS of measure/levels.py, as the levels bench uses
+                   it at every corner); settle_margin_corner_ns uses the array's own figure at the run's
+                   corner instead (SETTLE_NS below)
+The per-decision split is also logged, decision by decision, as its worst over the conversions.
 """
 import os
 import sys
@@ -22,6 +56,7 @@ import numpy as np
 
 from .codes import codes_at
 from .deck import CONTROL_START, main, vectors, write_lines
+from .levels import SETTLE_SLOW_NS
 from .waves import crossings, read_wrdata, value_at
 
 PERIOD = 25e-9
@@ -29,21 +64,57 @@ TRACK = 6e-9
 T_FIRST = 10e-9
 LSB = 2.0 / 1024
 SETTLE = 2
-STEPS = [round(-0.1 + 0.02 * k, 2) for k in range(11)]
-CENTRES = [0.0, -0.5]  # mid-scale and lower quarter-scale thresholds, differential volts
+SETTLE_IN = [0.3, -0.3]
+STEPS = [round(-0.1 + 0.02 * k, 2) for k in range(11)]   # fine sweep, LSB about a transition
+COARSE = [round(-0.7 + 0.1 * k, 1) for k in range(11)]   # coarse sweep, LSB about the quarter-scale threshold
+MID = 0.0        # mid-scale threshold (code 511 to 512), differential volts
+QUARTER = -0.5   # lower quarter-scale threshold (code 255 to 256)
+QCODE = 256      # the code just above the quarter-scale threshold
+READ_BEFORE = 50e-12  # codes are read from B this long before the capture edge
+ACK_EDGE = -1  # ACK is active low: its falling edge is the capture
+# settling of each step (D8 .. D0) to 0.25 LSB from its driver input edge, at each corner: the array's design
+# notes, table "Figures (bench cdac)", worst of that bench's three phases
+SETTLE_NS = {
+    "slow": SETTLE_SLOW_NS,
+    "cold": {8: 0.438, 7: 0.527, 6: 0.502, 5: 0.461, 4: 0.223, 3: 0.245, 2: 0.194, 1: 0.111, 0: 0.038},
+    "tt": {8: 0.289, 7: 0.358, 6: 0.335, 5: 0.304, 4: 0.164, 3: 0.130, 2: 0.097, 1: 0.055, 0: 0.060},
+    "fast": {8: 0.258, 7: 0.259, 6: 0.235, 5: 0.200, 4: 0.079, 3: 0.084, 2: 0.058, 1: 0.030, 0: 0.040},
+}
 
 
-def inputs():
-    return [0.3, -0.3] + [c + s * LSB for c in CENTRES for s in STEPS]
+def pass1_inputs():
+    """Pass 1: settling conversions, the mid-scale fine sweep, the quarter-scale coarse sweep (volts)."""
+    return SETTLE_IN + [MID + k * LSB for k in STEPS] + [QUARTER + k * LSB for k in COARSE]
+
+
+def quarter_centre(coarse_codes):
+    """Midpoint (LSB about -0.5 V) of the coarse step where the code first reaches QCODE, or None if the
+    coarse sweep never reaches it or starts above it (the same rule as the deck's own)."""
+    below = sum(1 for c in coarse_codes if c < QCODE)
+    if below == 0 or below == len(coarse_codes):
+        return None
+    return COARSE[0] - 0.05 + 0.1 * below
+
+
+def pass2_inputs(centre):
+    """Pass 2: settling conversions and the quarter-scale fine sweep about centre (LSB)."""
+    return SETTLE_IN + [QUARTER + (centre + k) * LSB for k in STEPS]
 
 
 def slot_start(i):
     return T_FIRST + i * PERIOD
 
 
+SAVES = ["vdd", "clk", "outp", "outn", "ack", "done", "rdy", "clkc"] + \
+        [f"b{j}" for j in range(9, -1, -1)] + [f"d{s}{k}" for k in range(8, -1, -1) for s in "pn"] + \
+        [f"xreg.x{j}.{q}" for j in range(9, -1, -1) for q in ("qpb", "qnb")]
+
+
 def write_deck(path):
-    vin = inputs()
-    n = len(vin)
+    vin = pass1_inputs()
+    n1 = len(vin)
+    n2 = len(pass2_inputs(0.0))
+    c0 = SETTLE + len(STEPS)  # first slot of the coarse sweep
     L = ["r1: comparator, loop and register with an ideal array, swept through the mid-scale and a quarter-scale "
          "transition (generated by measure/r1.py, make benches; do not edit)",
          "* Design review R1. The figures are printed by the bench's post script, python3 -m measure.r1 post.",
@@ -55,21 +126,31 @@ def write_deck(path):
          ".options reltol=1e-4",
          "VDD vdd 0 {vdd}",
          "VEN en 0 PWL(0 0 3n 0 3.05n {vdd})",
-         f"VCLK clk 0 PULSE(0 {{vdd}} {T_FIRST - 15e-12:.6g} 30p 30p {TRACK - 30e-12:.6g} {PERIOD:.6g})"]
-    pts = []
+         f"VCLK clk 0 PULSE(0 {{vdd}} {T_FIRST - 15e-12:.6g} 30p 30p {TRACK - 30e-12:.6g} {PERIOD:.6g})",
+         "* input slot values (differential volts); pass 2 alters them to the quarter-scale fine sweep"]
     for i, v in enumerate(vin):
+        L.append(f".param pv{i} = {v:.9f}")
+    pts = []
+    for i in range(n1):
         t0 = slot_start(i) + 20e-12
-        t1 = slot_start(i + 1) - 20e-12 if i + 1 < n else slot_start(i + 1) + 10e-9
-        pts += [f"{t0:.6g} {v:.9f}", f"{t1:.6g} {v:.9f}"]
-    L.append(f"VIND vind 0 PWL(0 {vin[0]:.9f} " + " ".join(pts) + ")")
-    units = " + ".join(f"{2 ** k}*v(dp{k})" for k in range(9))
-    unitsn = " + ".join(f"{2 ** k}*v(dn{k})" for k in range(9))
-    L.append("* ideal array: each top plate is the input, held while CLKS is low, less the units switched to VSS")
+        t1 = slot_start(i + 1) - 20e-12 if i + 1 < n1 else slot_start(i + 1) + 10e-9
+        pts += [f"{t0:.6g} {{pv{i}}}", f"{t1:.6g} {{pv{i}}}"]
+    L.append("VIND vind 0 PWL(0 {pv0} " + " ".join(pts) + ")")
+    # a unit is switched once its driver input is past VDD/2 (a smooth step 20 mV wide): the array's drivers
+    # are inverters, so a glitch of some mV on a driver input that stays low moves no bottom plate
+    step = "(1+tanh((v({0})-{{vdd}}/2)/0.02))/2"
+    units = " + ".join(f"{2 ** k}*" + step.format(f"dp{k}") for k in range(9))
+    unitsn = " + ".join(f"{2 ** k}*" + step.format(f"dn{k}") for k in range(9))
+    L.append("* ideal array: each top plate is the input, held while CLKS is low, less the units switched to VSS.")
+    L.append("* A unit switches when its driver input passes VDD/2 (the drivers are inverters): linear in the")
+    L.append("* driver input, a glitch of 24 mV on a low DN7 moved the top plate by 2 LSB (Design failures)")
+    L.append("* The hold switch is off at 10 Gohm: with 1e14 the operating point failed at the slow corner; the")
+    L.append("* input only changes at the start of a track phase, so the held sample does not move")
     L.append("Shp vind vhold clks 0 swhold")
     L.append("Chold vhold 0 1p")
-    L.append(".model swhold SW(VT={vdd/2} VH=0.01 RON=10 ROFF=1e14)")
-    L.append(f"BTP tps 0 V = {{vcm}} + v(vhold)/2 - {{vref}}/512*({units})/{{vdd}}")
-    L.append(f"BTN tns 0 V = {{vcm}} - v(vhold)/2 - {{vref}}/512*({unitsn})/{{vdd}}")
+    L.append(".model swhold SW(VT={vdd/2} VH=0.01 RON=10 ROFF=1e10)")
+    L.append(f"BTP tps 0 V = {{vcm}} + v(vhold)/2 - {{vref}}/512*({units})")
+    L.append(f"BTN tns 0 V = {{vcm}} - v(vhold)/2 - {{vref}}/512*({unitsn})")
     L.append("RTP tps topp 200")
     L.append("RTN tns topn 200")
     L.append("CTP topp 0 20f")
@@ -84,37 +165,58 @@ def write_deck(path):
         L.append(f"CLN{k} dn{k} 0 6f")
     L.append("CLS clks 0 60f")
     L += CONTROL_START
-    saves = ["vdd", "clk", "outp", "outn", "ack", "done"] + [f"b{j}" for j in range(9, -1, -1)] + \
-            [f"xreg.x{j}.{q}" for j in range(9, -1, -1) for q in ("qpb", "qnb")]
-    L.append("save " + vectors(saves))
-    L.append(f"tran 100p {slot_start(n) + 1e-9:.6g}")
-    L.append("wrdata r1.txt " + vectors(saves))
+    L.append("save " + vectors(SAVES))
+    L.append(f"tran 100p {slot_start(n1) + 1e-9:.6g}")
+    L.append("wrdata r1_pass1.txt " + vectors(SAVES))
+    L.append("* the quarter-scale transition: coarse slots whose code is below 256, read from B before each capture")
+    L.append("let half = v(vdd)[0]/2")
+    L.append("let below = 0")
+    for k in range(len(COARSE)):
+        t_read = slot_start(c0 + k + 1) - READ_BEFORE
+        for j in range(9, -1, -1):
+            L.append(f"meas tran m{k}_{j} FIND v(b{j}) AT={t_read:.6g}")
+        code = " + ".join(f"{2 ** j}*(m{k}_{j} gt half)" for j in range(9, -1, -1))
+        L.append(f"let below = below + (({code}) lt {QCODE})")
+    L.append(f"let centre = {COARSE[0] - 0.05} + 0.1*below")
+    L.append("echo \"r1 pass 1: coarse codes below 256: $&below; fine sweep about $&centre LSB\"")
+    for i in range(SETTLE):
+        L.append(f"alterparam pv{i} = {SETTLE_IN[i]}")
+    for k, st in enumerate(STEPS):
+        L.append(f"let q{k} = {QUARTER} + (centre + ({st}))*{LSB!r}")
+        L.append(f"alterparam pv{SETTLE + k} = $&q{k}")
+    for i in range(n2, n1):
+        L.append(f"alterparam pv{i} = 0")
+    L.append("reset")
+    L.append(f"tran 100p {slot_start(n2) + 1e-9:.6g}")
+    L.append("wrdata r1_pass2.txt " + vectors(SAVES))
     L.append(".endc")
     L.append(".end")
     write_lines(path, L)
 
 
-def post(run_dir, vdd):
-    w = read_wrdata(os.path.join(run_dir, "r1.txt"))
+def conversions(w, vin, vdd, first):
+    """Codes, latch pair errors, capture counts and hold margins of conversions first..len(vin)-1."""
     t = w["time"]
     v = lambda n: w[f"v({n})"]
-    vin = inputs()
     bbits = [v(f"b{j}") for j in range(9, -1, -1)]
-    ack_up = crossings(t, v("ack"), vdd / 2, +1)
+    ack_up = crossings(t, v("ack"), vdd / 2, ACK_EDGE)
     out_dn = {s: crossings(t, v(s), vdd / 2, -1) for s in ("outp", "outn")}
-    pair_errors = 0
-    captures = []
-    margins = []
-    codes = []
-    for i in range(SETTLE, len(vin)):
+    clkc_up = crossings(t, v("clkc"), vdd / 2, +1)
+    done_up = crossings(t, v("done"), vdd / 2, +1)
+    pair_errors, after_done = 0, 0
+    captures, margins, codes = [], [], []
+    for i in range(first, len(vin)):
         t_smp = slot_start(i) + TRACK
         t_next = slot_start(i + 1)
         captures.append(int(((ack_up > t_smp) & (ack_up < t_next)).sum()))
-        codes.append(int(codes_at(t, bbits, [t_next - 50e-12], vdd)[0]))
+        dn = done_up[(done_up > t_smp) & (done_up < t_next)]
+        if len(dn):
+            after_done += int(((clkc_up > dn[0]) & (clkc_up < t_next)).sum())
+        codes.append(int(codes_at(t, bbits, [t_next - READ_BEFORE], vdd)[0]))
         for j in range(9, -1, -1):
             qp, qn = v(f"xreg.x{j}.qpb"), v(f"xreg.x{j}.qnb")
-            lo_p = value_at(t, qp, t_next - 50e-12)[0] < vdd / 2
-            lo_n = value_at(t, qn, t_next - 50e-12)[0] < vdd / 2
+            lo_p = value_at(t, qp, t_next - READ_BEFORE)[0] < vdd / 2
+            lo_n = value_at(t, qn, t_next - READ_BEFORE)[0] < vdd / 2
             if lo_p == lo_n:
                 pair_errors += 1
                 print(f"r1: input {vin[i] / LSB:+.2f} LSB, slice {j}: qpb {'set' if lo_p else 'clear'}, "
@@ -128,17 +230,152 @@ def post(run_dir, vdd):
             rel = out_dn[side][out_dn[side] > ts[0]]
             if len(rel):
                 margins.append((rel[0] - ts[0]) * 1e12)
-    mono = 0
-    for s in range(len(CENTRES)):
-        seg = codes[s * len(STEPS):(s + 1) * len(STEPS)]
-        mono += sum(1 for a, b in zip(seg, seg[1:]) if b < a)
-        print(f"r1: sweep about {CENTRES[s]:+.2f} V: codes " + " ".join(str(c) for c in seg))
+    return codes, pair_errors, captures, margins, after_done
+
+
+def falls(seg):
+    return sum(1 for a, b in zip(seg, seg[1:]) if b < a)
+
+
+def post(run_dir, vdd):
+    w1 = read_wrdata(os.path.join(run_dir, "r1_pass1.txt"))
+    vin1 = pass1_inputs()
+    codes1, pe1, cap1, mar1, ad1 = conversions(w1, vin1, vdd, SETTLE)
+    mid = codes1[:len(STEPS)]
+    coarse = codes1[len(STEPS):]
+    print(f"r1: sweep about {MID:+.2f} V (LSB {STEPS[0]:+.2f} to {STEPS[-1]:+.2f}): codes " + " ".join(map(str, mid)))
+    print(f"r1: coarse sweep about {QUARTER:+.2f} V (LSB {COARSE[0]:+.1f} to {COARSE[-1]:+.1f}): codes "
+          + " ".join(map(str, coarse)))
+    centre = quarter_centre(coarse)
+    if centre is None:
+        raise ValueError(f"the coarse sweep about {QUARTER} V did not locate the transition to code {QCODE}")
+    w2 = read_wrdata(os.path.join(run_dir, "r1_pass2.txt"))
+    vin2 = pass2_inputs(centre)
+    codes2, pe2, cap2, mar2, ad2 = conversions(w2, vin2, vdd, SETTLE)
+    print(f"r1: sweep about {QUARTER:+.2f} V {centre:+.2f} LSB (LSB {centre + STEPS[0]:+.2f} to "
+          f"{centre + STEPS[-1]:+.2f}): codes " + " ".join(map(str, codes2)))
+    for name, seg in (("mid-scale", mid), ("quarter-scale", codes2)):
+        if min(seg) == max(seg):
+            print(f"r1: the {name} fine sweep holds no transition")
+    margins = mar1 + mar2
     if not margins:
         raise ValueError("no slice set was seen")
-    print(f"pair_errors = {pair_errors}")
-    print(f"captures_min = {min(captures)}")
-    print(f"monotonic_errors = {mono}")
+    per1 = timing(w1, vdd, len(vin1))
+    per2 = timing(w2, vdd, len(vin2))
+    print_timing([per1, per2])
+    print(f"pair_errors = {pe1 + pe2}")
+    print(f"captures_min = {min(cap1 + cap2)}")
+    print(f"monotonic_errors = {falls(mid) + falls(coarse) + falls(codes2)}")
     print(f"hold_margin_ps = {min(margins):.6g}")
+    print(f"clkc_after_done = {ad1 + ad2}")
+
+
+TIMING = ["comp", "rdy_ack", "ack_clkcf", "clkcf_rdyf", "rdyf_clkcr", "decision",
+          "cmp_out", "out_ack", "clkcf_outf", "outf_clkcr"]
+
+
+def timing(w, vdd, n, v=None):
+    """The loop's per-stage times (seconds) of conversions 0..n-1 of one transient: a dict of per-decision
+    lists for each name of TIMING, and the lists start, first_rdy, spare, settle, settle_c. v maps a node name
+    to its waveform (default: the wrdata file's own names)."""
+    t = w["time"]
+    if v is None:
+        v = lambda name: w[f"v({name})"]
+    half = vdd / 2
+    edges = {
+        "cr": crossings(t, v("clkc"), half, +1), "cf": crossings(t, v("clkc"), half, -1),
+        "rr": crossings(t, v("rdy"), half, +1), "rf": crossings(t, v("rdy"), half, -1),
+        "aa": crossings(t, v("ack"), half, ACK_EDGE), "dr": crossings(t, v("done"), half, +1),
+        "or": np.sort(np.concatenate([crossings(t, v(o), half, +1) for o in ("outp", "outn")])),
+        "of": np.sort(np.concatenate([crossings(t, v(o), half, -1) for o in ("outp", "outn")])),
+    }
+    drv = {k: np.sort(np.concatenate([crossings(t, v(f"dp{k}"), half, +1), crossings(t, v(f"dn{k}"), half, +1)]))
+           for k in range(9)}
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    settle_here = SETTLE_NS.get(corner)
+    if settle_here is None:
+        raise ValueError(f"no array settling figures for corner '{corner}'")
+    per = {nm: [[] for _ in range(10)] for nm in TIMING}
+    start, first_rdy, spare, settle, settle_c = [], [], [], [], []
+
+    def after(key, t0, t1):
+        e = edges[key]
+        e = e[(e > t0) & (e < t1)]
+        return e[0] if len(e) else None
+
+    for i in range(n):
+        t_fall = slot_start(i) + TRACK
+        t_next = slot_start(i + 1)
+        cr = after("cr", t_fall, t_next)
+        if cr is None:
+            raise ValueError(f"conversion {i}: no CLKC rise after CLK fell")
+        start.append(cr - t_fall)
+        rr_prev = None
+        for k in range(10):
+            # the edges of decision k + 1 in their causal order; RDY falling may come after the next CLKC
+            # rise, since the CLKC node sees the ready detection's first stage, not RDY
+            orr = after("or", cr, t_next)
+            rr = after("rr", cr, t_next)
+            aa = after("aa", orr, t_next) if orr is not None else None
+            cf = after("cf", aa, t_next) if aa is not None else None
+            of = after("of", cf, t_next) if cf is not None else None
+            rf = after("rf", cf, t_next) if cf is not None else None
+            if None in (rr, of, rf):
+                raise ValueError(f"conversion {i}: decision {k + 1} incomplete before the next rising CLK")
+            if k == 0:
+                first_rdy.append(rr - t_fall)
+            else:
+                per["decision"][k].append(rr - rr_prev)
+            per["comp"][k].append(rr - cr)
+            per["rdy_ack"][k].append(aa - rr)
+            per["ack_clkcf"][k].append(cf - aa)
+            per["clkcf_rdyf"][k].append(rf - cf)
+            per["cmp_out"][k].append(orr - cr)
+            per["out_ack"][k].append(aa - orr)
+            per["clkcf_outf"][k].append(of - cf)
+            rr_prev = rr
+            if k == 9:
+                break
+            cr_next = after("cr", of, t_next)
+            if cr_next is None:
+                raise ValueError(f"conversion {i}: no CLKC rise after decision {k + 1}")
+            per["rdyf_clkcr"][k].append(cr_next - rf)
+            per["outf_clkcr"][k].append(cr_next - of)
+            step = 8 - k  # the step switched by decision k + 1 (bit 9 - k) is D(8 - k)
+            te = drv[step][(drv[step] > cr) & (drv[step] < cr_next)]
+            if len(te) != 1:
+                raise ValueError(f"conversion {i}: {len(te)} driver edges of D{step} after decision {k + 1}")
+            settle.append(cr_next - te[0] - SETTLE_SLOW_NS[step] * 1e-9)
+            settle_c.append(cr_next - te[0] - settle_here[step] * 1e-9)
+            cr = cr_next
+        done = after("dr", rr_prev - 0.2e-9, t_next)
+        if done is None:
+            raise ValueError(f"conversion {i}: DONE did not rise before the next rising CLK")
+        spare.append(t_next - done)
+    per.update(start=start, first_rdy=first_rdy, spare=spare, settle=settle, settle_c=settle_c)
+    return per
+
+
+def print_timing(pers):
+    """Print the timing figures, worst over the transients whose timing() results are in pers."""
+    per = {nm: [sum((p[nm][k] for p in pers), []) for k in range(10)] for nm in TIMING}
+    flat = lambda nm: sum((p[nm] for p in pers), [])
+    for k in range(10):
+        parts = " ".join(f"{nm} {max(per[nm][k]) * 1e9:.3f}" for nm in TIMING if per[nm][k])
+        print(f"r1: decision {k + 1} (bit {9 - k}), worst over conversions (ns): {parts}")
+    worst = lambda nm, ks: max(max(per[nm][k]) for k in ks) * 1e9
+    for nm in ("comp", "rdy_ack", "ack_clkcf", "clkcf_rdyf", "cmp_out", "out_ack", "clkcf_outf"):
+        print(f"{nm}_ns = {worst(nm, range(10)):.4g}")
+    print(f"rdyf_clkcr_long_ns = {worst('rdyf_clkcr', range(0, 4)):.4g}")
+    print(f"rdyf_clkcr_short_ns = {worst('rdyf_clkcr', range(4, 9)):.4g}")
+    print(f"outf_clkcr_long_ns = {worst('outf_clkcr', range(0, 4)):.4g}")
+    print(f"outf_clkcr_short_ns = {worst('outf_clkcr', range(4, 9)):.4g}")
+    print(f"decision_ns = {worst('decision', range(1, 10)):.4g}")
+    print(f"start_ns = {max(flat('start')) * 1e9:.4g}")
+    print(f"first_rdy_ns = {max(flat('first_rdy')) * 1e9:.4g}")
+    print(f"spare_ns = {min(flat('spare')) * 1e9:.4g}")
+    print(f"settle_margin_ns = {min(flat('settle')) * 1e9:.4g}")
+    print(f"settle_margin_corner_ns = {min(flat('settle_c')) * 1e9:.4g}")
 
 
 if __name__ == "__main__":

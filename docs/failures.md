@@ -83,9 +83,17 @@ by a bench alone is that bench in the project's configuration.
      at slow and -0.35 ns at cold, first RDY 2.07 ns at slow (sign-off run, without rshunt); the array's
      steps still settle with at least 0.82 ns to spare at slow, so the loop's own stages, about fourteen a
      decision at 100 to 130 ps each, are what is slow, not the on-path delay.
-   - Still open: the row stays on the pending list with its best figure. The next step is a shorter
-     off-path (the ACK domino nodes setting the CLKC buffer's input directly, two stages fewer a decision)
-     and a faster comparator at the slow corner.
+   - Still open after attempt 2: the row stays on the pending list with its best figure. The next step is
+     a shorter off-path (the ACK domino nodes setting the CLKC buffer's input directly, two stages fewer a
+     decision) and a faster comparator at the slow corner.
+   - Attempt 3 (issue 6 part 2; the loop's design notes): ACK became the register's single domino node,
+     active low, with one-device legs gated by a per-slice "captured, token held" gate, and sets the CLKC
+     driver's input (ckb) directly; the on-path is pulled from the first stage of the ready detection
+     (rdyb), not RDY; the start detector and start gate became one NOR; the loop-path devices got two
+     fingers. Five loop stages from the comparator's output to CLKC falling and three from its reset to
+     CLKC rising, where there were about fourteen. With the old comparator, on the converter core over five
+     conversions (scratch deck of the development configuration): spare 4.23 ns at slow and 3.81 ns at
+     cold, first CLKC 0.89 ns after CLK falls. The sign-off figure (levels) is the lead's to run.
 
 10. **The R1 sweep read non-monotonic codes at the sign-off tolerance.**
    - Symptom: swept in 0.02 LSB steps (39 uV) through mid-scale, the codes alternated 511, 512, 511, ...
@@ -106,6 +114,76 @@ by a bench alone is that bench in the project's configuration.
    - Fix: the figure is taken from one period after the first wake; EN falling after a rising CLK (235.3 ns)
      is still inside it. Slow then reads 0.118 V.
    - Run: wake at slow and fast (sign-off run), post script rerun on the same waveforms.
+
+12. **The operating point failed at the slow corner (r1-like deck).**
+   - Symptom: "Transient op failed, timestep too small", every node NaN, after the register's ACK domino was
+     given an OUTP/OUTN footer; other small size changes made it come and go (a five-conversion copy of the
+     r1 deck, development configuration, slow).
+   - Cause: two nodes defined only by leakage at the operating point: the register's shared footer node
+     (footer and every leg off in power-down) and, in the bench, the ideal hold capacitor behind a 1e14 ohm
+     open switch. On the first failing version a 1 Gohm resistor on the footer node made the operating point
+     converge; on a later one (3.5u legs) the footer was held and 1e10 ohm for the open switch did.
+   - Fix: the footer node is held at VSS by a small NMOS while RST is high (MAF3); the r1 bench's hold switch
+     is 1e10 ohm open (the input changes only at the start of a track phase, so the held sample does not
+     move).
+   - Run: the same copy at slow, then ngspice on its run folder with op in place of tran.
+
+13. **Two-device ACK legs loaded ACK with their middle nodes.**
+   - Symptom: ACK falling to CLKC falling grew from 0.26 to 0.32 ns over the ten decisions of a conversion
+     (V on top of each leg), or was 0.41 ns at decision 1 (token on top), at slow.
+   - Cause: the middle node of a leg stays on ACK whenever its top device is on: V is on in every slice
+     that has captured, the token device in every slice that has not. Each adds about 2 fF.
+   - Fix: one device a leg, gated by act = NOT((qpb and qnb) or TO), a single stage from the latch nodes.
+   - Run: five-conversion copy of the r1 deck, slow and cold.
+
+14. **ACK precharged from the comparator's outputs stayed half high.**
+   - Symptom: with the footer and the precharge on OUTP and OUTN (so that the domino does not wait for
+     RDY), ACK reached only 0.59 V between decisions at slow; with an OUTP/OUTN footer and the RDY
+     precharge, ACK falling to CLKC falling was 40 ps slower.
+   - Cause: the active leg stays on until its token passes, so the precharge has to charge the shared
+     footer node through it; with the RDY precharge, precharge and footer overlap at the start of each
+     evaluation.
+   - Fix: footer and precharge both on RDY (6u footer, 2u precharge), and the RDY inverter skewed for its
+     rising edge.
+   - Run: five-conversion copy of the r1 deck, slow.
+
+15. **The token passed while the comparator's output was still high.**
+   - Symptom: DONE rose after nine decisions; the N latch node of the slice after the active one fell to
+     0.72 V while OUTN was still high (five-conversion copy of the r1 deck, slow, 1.5u latch stacks).
+   - Cause: the token latch fires on V and RDYB, with RDYB = NOT RDY three stages after the output; V is two
+     stages after it, so a faster capture half-discharged the active slice's token node before RDYB fell, and
+     the next slice was armed while the output still stood.
+   - Fix: the register's own RDYB is NOR(OUTP, OUTN), one stage after the output.
+   - Run: the same copy at slow, before and after.
+
+16. **The quarter-scale transition left the R1 sweep.**
+   - Symptom: r1 at tt and fast read code 256 at every step of the sweep about -0.5 V (no transition in
+     -0.1 to +0.1 LSB); a scratch sweep at tt put it between -0.2 and -0.3 LSB (the first cut: -0.08 to
+     -0.06 LSB). The mid-scale sweep still stepped at 0.0 LSB. Fixed sweep bounds then test nothing
+     near-metastable at that carry, and the rows still pass.
+   - Cause: first taken for the comparator leaning against its full-scale decision 1 in the shorter reset
+     the new loop gives it (CLKC low about 0.29 ns at tt, 0.5 to 0.7 ns in the first cut); it was the two
+     effects of item 17. With those fixed the transition is within 0.01 LSB of -0.5 V at tt (r1 at tt).
+   - Fix: item 17; and the r1 bench locates the transition first (a coarse sweep of 0.1 LSB steps in pass 1)
+     and sweeps in 0.02 LSB steps about it in pass 2, so that an offset or lean of the comparator cannot
+     move it out of the fine sweep unnoticed; a coarse sweep that does not find it voids the run.
+   - Run: r1 at tt and fast; five-conversion copy of the r1 deck at tt with inputs 0.1 to 0.3 LSB below
+     -0.5 V.
+
+17. **A decision after a full-scale one read 2.5 LSB wrong at fast (r1 bench).**
+   - Symptom: pass 1 of the new r1 at fast found code 256 from -0.7 to +0.3 LSB about -0.5 V; a scratch
+     sweep read 256 down to 2.5 LSB below the threshold (the first cut: within 0.5 LSB).
+   - Cause: two. (1) In the slices not yet armed, the stack's inner nodes (f, xp, xn) float at VSS after
+     the reset and take charge from the latch node at the first output edge: with the 1.5u stacks an unset
+     node drooped to 0.88 V at fast (VDD 1.32 V), and its DP/DN inverter lifted a low output by 24 mV.
+     (2) The bench's ideal array was linear in the driver input voltage, so 24 mV on a low DN7 (128
+     units) moved the top plate by about 4.5 mV; a real driver is an inverter and ignores it.
+   - Fix: f precharged to VDD in reset (MPF, 0.3u; xp and xn follow through the mutual-exclusion devices):
+     unset nodes now stay above 1.07 V at fast and low outputs below 9 mV. The bench switches a unit when
+     its driver input passes VDD/2 (a smooth step 20 mV wide). The transition at fast is then between
+     0.0 and +0.2 LSB (the first cut on the same bench: -0.2 to 0.0); r1 at fast puts it between -0.01 and
+     +0.01 LSB.
+   - Run: r1 at fast; five-conversion copy of the r1 deck at fast, inputs -0.6 to +0.4 LSB about -0.5 V.
 
 ## Comparator
 
