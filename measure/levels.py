@@ -30,7 +30,7 @@ Figures (printed by `post`, from the waveforms the deck writes):
   settle_margin_ns least time, over steps 2 to 10 of every conversion (R5), from the array driver input edge
                    of the step just switched (DP or DN at VDD/2) to the next CLKC rise, less that step's
                    settling time to 0.25 LSB from the driver input edge in the array's block bench at the
-                   slow corner (SETTLE_SLOW_NS; the slowest corner's figure is used at every corner)
+                   run's corner (SETTLE_NS)
   first_rdy_ns     worst time from CLK falling to the first RDY (R6)
   start_margin_ns  least time from the later of (RST released at the last register slice, both sampling
                    switch gates below threshold) to the first CLKC rise (R3)
@@ -59,9 +59,23 @@ CARRY_CODES = [128, 256, 384, 512, 640, 768, 896]
 CARRY_OFFSETS = [-3.0, -0.5, 0.5]  # LSB from the threshold into the code
 RANGE_POINTS = [-0.99, 0.99, -0.97, 0.97]
 FINE_STEPS = [-0.5, -0.25, 0.0, 0.25, 0.5]  # LSB about the first and last level: locate the end transitions
-# settling of each step (D8 .. D0) to 0.25 LSB from its driver input edge, array block bench, slow corner
-# (the block's design notes, table "Settling"); the worst of the three phases of that bench
+# settling of each step (D8 .. D0) to 0.25 LSB from its driver input edge, array block bench, at each corner
+# (the array's design notes, table "Figures (bench cdac)"); the worst of the three phases of that bench
 SETTLE_SLOW_NS = {8: 0.497, 7: 0.553, 6: 0.522, 5: 0.466, 4: 0.231, 3: 0.251, 2: 0.196, 1: 0.113, 0: 0.036}
+SETTLE_NS = {
+    "slow": SETTLE_SLOW_NS,
+    "cold": {8: 0.438, 7: 0.527, 6: 0.502, 5: 0.461, 4: 0.223, 3: 0.245, 2: 0.194, 1: 0.111, 0: 0.038},
+    "tt": {8: 0.289, 7: 0.358, 6: 0.335, 5: 0.304, 4: 0.164, 3: 0.130, 2: 0.097, 1: 0.055, 0: 0.060},
+    "fast": {8: 0.258, 7: 0.259, 6: 0.235, 5: 0.200, 4: 0.079, 3: 0.084, 2: 0.058, 1: 0.030, 0: 0.040},
+}
+
+
+def settle_ns():
+    """The array's settling figures at the corner of the run that signoff has just made."""
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in SETTLE_NS:
+        raise ValueError(f"no array settling figures for corner '{corner}'")
+    return SETTLE_NS[corner]
 READ_BEFORE = 50e-12  # codes are read from B this long before the capture edge
 SWITCH_VTH = 0.3     # gate-to-source voltage below which a sampling switch counts as off (R3)
 
@@ -261,6 +275,7 @@ class Pass:
 def conversion_figures(ps, nslots, log):
     """Per-slot timing and codes of one pass; returns a dict of arrays and lists."""
     vdd = ps.vdd
+    settle = settle_ns()
     clk_up = ps.edges("clk", +1)
     clk_dn = ps.edges("clk", -1)
     done_up = ps.edges("done", +1)
@@ -321,7 +336,7 @@ def conversion_figures(ps, nslots, log):
                 log(f"slot {i}: no driver edge of step {bit} between CLKC rises {k} and {k + 1}")
                 out["settle"].append(-99.0)
                 continue
-            out["settle"].append((cu[k] - min(edges)) * 1e9 - SETTLE_SLOW_NS[bit])
+            out["settle"].append((cu[k] - min(edges)) * 1e9 - settle[bit])
         # the code, as the retiming captures it at the next rising CLK; a bit still moving at that instant
         # (a conversion that ends at the edge) is read both ways, and the worse reading counts
         if i >= SETTLE and t_next <= ps.t[-1]:

@@ -8,10 +8,10 @@ delay of a decision is the loop's or the register's. Printed, worst over the thr
                    after it)
   first_clkc_ns    CLK falling to the first CLKC rise (the start: RST released, the switch-off replica)
   rdy_ns           a comparator output rising (VDD/2) to RDY rising
-  capture_ns       RDY rising to ACK rising (the register's capture and its ACK domino)
-  offpath_ns       ACK rising to CLKC falling (the off-path: the comparator's reset starts)
+  capture_ns       RDY rising to ACK falling (the register's capture and its ACK domino; ACK is active low)
+  offpath_ns       ACK falling to CLKC falling (the off-path: the comparator's reset starts)
   onpath_short_ns  RDY falling to the next CLKC rise, on the short tap (STEP high, steps of 16 units and less)
-  onpath_long_ns   ACK rising to the next CLKC rise, on the long tap (STEP low, steps of 256 to 32 units)
+  onpath_long_ns   ACK falling to the next CLKC rise, on the long tap (STEP low, steps of 256 to 32 units)
   decision_ns      longest time between two CLKC rises of a conversion
   code_errors      conversions whose code is not the ideal one (the ideal comparator makes none)
 """
@@ -57,7 +57,7 @@ def post(run_dir, vdd):
         win = lambda e: e[(e > t_smp - 0.3e-9) & (e < t_next + 5e-9)]
         cu, cd = win(ed["clkc"][0])[:10], win(ed["clkc"][1])
         ru, rd = win(ed["rdy"][0]), win(ed["rdy"][1])
-        au = win(ed["ack"][0])
+        au = win(ed["ack"][1])    # the capture: ACK falls
         du = win(ed["done"][0])
         ou = win(out_up)
         clk_dn = ed["clk"][1][(ed["clk"][1] > t_trk) & (ed["clk"][1] < t_next)]

@@ -3,14 +3,14 @@
 The real comparator, loop and register, with an ideal array: each top plate is the sampled input less the
 switched units, VREF/512 a unit, from a behavioural source (through 200 ohm into 20 fF), so the transitions
 sit at the ideal thresholds plus the comparator's own lean. At 40 MS/s, after two settling conversions, the
-differential input is swept in 0.02 LSB steps from -0.1 to +0.1 LSB about the mid-scale threshold (code 511
+differential input is swept in 0.02 LSB steps from -0.08 to +0.08 LSB about the mid-scale threshold (code 511
 to 512, 0 V), where decision 1 is the near-metastable one, and about the lower quarter-scale threshold (code
 255 to 256, -0.5 V), where decision 2 is, right after a full-scale decision 1. The comparator's decision
 after a large one leans against it by a fraction of an LSB that depends on how long the loop resets it, so
-the quarter-scale transition is located first: pass 1 holds the mid-scale sweep and a coarse sweep in 0.1 LSB
-steps from -0.7 to +0.3 LSB about -0.5 V; pass 2 sweeps in 0.02 LSB steps over +/-0.1 LSB about the midpoint
+the quarter-scale transition is located first: pass 1 holds the mid-scale sweep and a coarse sweep in 0.15 LSB
+steps from -0.6 to +0.3 LSB about -0.5 V; pass 2 sweeps in 0.02 LSB steps over +/-0.08 LSB about the midpoint
 of the coarse step where the code rises to 256 (the deck finds it from pass 1's bits). A coarse sweep that
-does not rise to 256 within its range voids the run. 37 conversions. The inputs sit so close to a threshold
+does not rise to 256 within its range voids the run. 29 conversions. The inputs sit so close to a threshold
 that one decision of each conversion is near-metastable.
 
 Written as the deck benches/r1.sp by `python3 -m measure.r1 deck benches/r1.sp` (make benches). Figures, over
@@ -44,9 +44,9 @@ the settling ones included; each edge at VDD/2, worst case (largest time, smalle
                    the loop, register and comparator alone)
   settle_margin_ns least time, over steps 2 to 10, from the array driver input edge of the step just switched
                    (DP or DN rising through VDD/2) to the next CLKC rise, less that step's settling time to
-                   0.25 LSB at the slow corner (SETTLE_SLOW_NS of measure/levels.py, as the levels bench uses
-                   it at every corner); settle_margin_corner_ns uses the array's own figure at the run's
-                   corner instead (SETTLE_NS below)
+                   0.25 LSB at the slow corner (SETTLE_SLOW_NS of measure/levels.py);
+                   settle_margin_corner_ns uses the array's own figure at the run's corner instead
+                   (SETTLE_NS of measure/levels.py, as the levels bench does)
 The per-decision split is also logged, decision by decision, as its worst over the conversions.
 """
 import os
@@ -56,7 +56,7 @@ import numpy as np
 
 from .codes import codes_at
 from .deck import CONTROL_START, main, vectors, write_lines
-from .levels import SETTLE_SLOW_NS
+from .levels import SETTLE_NS, SETTLE_SLOW_NS
 from .waves import crossings, read_wrdata, value_at
 
 PERIOD = 25e-9
@@ -65,23 +65,17 @@ T_FIRST = 10e-9
 LSB = 2.0 / 1024
 SETTLE = 2
 SETTLE_IN = [0.3, -0.3]
-STEPS = [round(-0.1 + 0.02 * k, 2) for k in range(11)]   # fine sweep, LSB about a transition
-COARSE = [round(-0.7 + 0.1 * k, 1) for k in range(11)]   # coarse sweep, LSB about the quarter-scale threshold
+# fine sweep, LSB about a transition: 0.02 LSB steps over +/-0.08 LSB, which holds the transition wherever the
+# coarse step puts it (within half a coarse step, 0.075 LSB, of that step's midpoint); nine conversions a sweep
+# where the first cut had eleven (design review L6: the bench's CPU time at three corners)
+STEPS = [round(-0.08 + 0.02 * k, 2) for k in range(9)]
+COARSE_STEP = 0.15
+COARSE = [round(-0.6 + COARSE_STEP * k, 2) for k in range(7)]   # coarse sweep, LSB about the quarter-scale threshold
 MID = 0.0        # mid-scale threshold (code 511 to 512), differential volts
 QUARTER = -0.5   # lower quarter-scale threshold (code 255 to 256)
 QCODE = 256      # the code just above the quarter-scale threshold
 READ_BEFORE = 50e-12  # codes are read from B this long before the capture edge
 ACK_EDGE = -1  # ACK is active low: its falling edge is the capture
-# settling of each step (D8 .. D0) to 0.25 LSB from its driver input edge, at each corner: the array's design
-# notes, table "Figures (bench cdac)", worst of that bench's three phases
-SETTLE_NS = {
-    "slow": SETTLE_SLOW_NS,
-    "cold": {8: 0.438, 7: 0.527, 6: 0.502, 5: 0.461, 4: 0.223, 3: 0.245, 2: 0.194, 1: 0.111, 0: 0.038},
-    "tt": {8: 0.289, 7: 0.358, 6: 0.335, 5: 0.304, 4: 0.164, 3: 0.130, 2: 0.097, 1: 0.055, 0: 0.060},
-    "fast": {8: 0.258, 7: 0.259, 6: 0.235, 5: 0.200, 4: 0.079, 3: 0.084, 2: 0.058, 1: 0.030, 0: 0.040},
-}
-
-
 def pass1_inputs():
     """Pass 1: settling conversions, the mid-scale fine sweep, the quarter-scale coarse sweep (volts)."""
     return SETTLE_IN + [MID + k * LSB for k in STEPS] + [QUARTER + k * LSB for k in COARSE]
@@ -93,7 +87,7 @@ def quarter_centre(coarse_codes):
     below = sum(1 for c in coarse_codes if c < QCODE)
     if below == 0 or below == len(coarse_codes):
         return None
-    return COARSE[0] - 0.05 + 0.1 * below
+    return COARSE[0] - COARSE_STEP / 2 + COARSE_STEP * below
 
 
 def pass2_inputs(centre):
@@ -177,7 +171,7 @@ def write_deck(path):
             L.append(f"meas tran m{k}_{j} FIND v(b{j}) AT={t_read:.6g}")
         code = " + ".join(f"{2 ** j}*(m{k}_{j} gt half)" for j in range(9, -1, -1))
         L.append(f"let below = below + (({code}) lt {QCODE})")
-    L.append(f"let centre = {COARSE[0] - 0.05} + 0.1*below")
+    L.append(f"let centre = {COARSE[0] - COARSE_STEP / 2} + {COARSE_STEP}*below")
     L.append("echo \"r1 pass 1: coarse codes below 256: $&below; fine sweep about $&centre LSB\"")
     for i in range(SETTLE):
         L.append(f"alterparam pv{i} = {SETTLE_IN[i]}")
