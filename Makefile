@@ -1,6 +1,9 @@
 # Sharloop: the map of the project.
 #   make sim        the main job: the whole channel converting at typical (levels bench), codes and errors
-#   make test       what CI runs: the measurement tests, then the sign-off of every row
+#   make test       what CI runs: the drawn core's GDS, the measurement tests, the sign-off of every row of the
+#                   channel (signoff/sharloop.toml), then that of the drawn core alone (signoff/core.toml)
+#   make layout     draw the comparator and the loop (layout/core.py): build/layout/*.gds, never committed
+#   make pictures   the PNG of each drawn cell in docs/ (layout/png.py; committed)
 #   make netlists   regenerate the array netlist and the retiming gate netlist (both committed)
 #   make benches    regenerate the generated bench decks (committed)
 
@@ -9,21 +12,32 @@ STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIB_TYP  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON   ?= python3
 CONFIG   := signoff/sharloop.toml
+CORE     := signoff/core.toml
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: sim test pytest signoff netlists benches clean
+.PHONY: sim test pytest layout pictures signoff signoff-core netlists benches clean
 
-sim:
+sim: layout
 	signoff sim $(CONFIG) levels --corner tt --samples 0
 	@echo "== codes and errors of each level and carry input (the bench's post script):"
 	@cat build/signoff/sharloop.sim.levels/spec/levels/tt/post.log
 
-test: pytest signoff
+test: layout pytest signoff signoff-core
 
 pytest:
 	$(PYTHON) -m pytest -q measure
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+
+signoff-core: layout
+	signoff run $(CORE)
+
+layout:
+	$(KLAYOUT) -r layout/core.py
+
+pictures: layout
+	$(KLAYOUT) -r layout/png.py
 
 netlists: cells/cdac.spice cells/retime_gates.spice
 

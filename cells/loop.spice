@@ -134,7 +134,7 @@ MG0N grb CLKS VSS VSS sg13_lv_nmos w=0.4u l=0.13u    ; as MI1N/4
 MG1 grep grb VDD VDD sg13_lv_pmos w=0.6u l=0.13u     ; recharge during track (grb low)
 MG2 grep VDD g1 VSS sg13_lv_nmos w=2u l=0.13u        ; as MD1/4 (cascode, gate at VDD)
 MG3 g1 grb VSS VSS sg13_lv_nmos w=0.75u l=0.13u      ; as MD2/4
-XCG grep VSS cparasitic c=12f                        ; a quarter of the switch gate's load
+XCG grep VSS cap_cmim w=2.8u l=2.8u                 ; a quarter of the switch gate's load: 12 fF, a MIM as drawn
 * ---- ready detection: RDY = OUTP or OUTN --------------------------------------------------------------------
 * rdyb, not RDY, is what the CLKC node sees: it rises one stage before RDY falls (the on-path) and it falls one
 * stage before RDY rises (it cuts the on-path stack before the off-path pulls the other way)
@@ -233,11 +233,4 @@ MC15 ckb CLKC VDD VDD sg13_lv_pmos w=0.15u l=0.5u    ; as MC14
 MC18 CLKC ckb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 ; CLKC falling (reset) is on the off-path
 MC19 CLKC ckb VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 ; twice the NMOS: CLKC rise into about 35 fF
 
-* wire loads until the loop is drawn
-XCW1 ACK VSS cparasitic c=3f                         ; wire loads until the loop is drawn
-XCW2 ckb VSS cparasitic c=1f                         ; as XCW1
-XCW3 CLKC VSS cparasitic c=4f                        ; as XCW1
-XCW4 CLKS VSS cparasitic c=8f                        ; to both switches
-XCW5 RDY VSS cparasitic c=3f                         ; as XCW1
-XCW6 rdyb VSS cparasitic c=1f                        ; as XCW1
 .ends sharloop_loop

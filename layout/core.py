@@ -1,0 +1,688 @@
+"""Sharloop drawn core: the comparator and the dual-loop control, drawn with the kit's PCells.
+
+Architecture, "Drawn core". Run by `make layout`:
+
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+It writes build/layout/<cell>.gds (never committed), one flat cell a block, with its ports labelled on metal.
+
+How a cell is drawn. The devices come from the cell's own schematic (cells/<block>.spice, read here, the
+`cparasitic` wire loads left out), so the layout has exactly the schematic's devices. A plan below each block
+places them by hand: a row of NMOS above the VSS rail, a row of PMOS below the VDD rail, a wiring channel
+between them. In each device the fingers are vertical; the columns of the net on the rail side (the "far"
+net) run to the rail, or to a Metal1 bar and a riser when that net is not a supply; the other source/drain
+net (the "near" net) is strapped on Metal2 across the fingers; the gates are joined by a poly bar with one
+contact. Each terminal that is not a supply rises (NMOS on Metal2, PMOS on Metal4) to its net's Metal3 track
+in the channel. Tracks are given by the plan (matched nets on neighbouring tracks of equal length) or packed
+left to right. Wells: one NWell over the PMOS row, split where a device's body is not VDD; taps along both
+rails (ptap, ntap) keep every device well inside the latch-up distance.
+
+Design rules used (the kit's layout rules; um): Metal1 width 0.16, space 0.18, end enclosure of Cont and
+Via1 0.05; Metal2..4 width 0.20, space 0.21; Via1..3 0.19 square, enclosed 0.005 on the sides and 0.05 at
+the ends by a 0.20 wire; Cont 0.16, enclosed 0.07 by GatPoly, 0.14 from Activ when on poly; GatPoly
+0.07 from Activ; smallest metal area 0.09 (Metal1) and 0.144 (Metal2..4) um^2; NWell 0.31 round pActiv,
+1.8 between wells of different nets.
+"""
+import os
+import re
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "layout")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
+    "Via1": (19, 0), "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
+    "Via2": (29, 0), "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+    "Via3": (49, 0), "Metal4": (50, 0), "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+
+# ---- sizes (um) ---------------------------------------------------------------------------------------------
+W_MX = 0.20       # Metal2..4 wire width (vias 0.19 fit inside with 0.005 a side)
+VIA = 0.19        # Via1..3 edge
+END = 0.05        # metal end enclosure of a via or contact
+PAD = 0.38        # lone metal pad of a via stack: 0.38^2 = 0.144 um^2, the smallest Metal2..4 area
+PITCH = 0.84      # Metal3 track pitch (0.20 wire, 0.64 space: a third of the coupling of the 0.21 minimum)
+RAIL_TOP = -0.65  # a supply rail's edge towards its row's devices (in the row's frame)
+RAIL_W = 0.50     # supply rail width, Metal1 over the tap's Activ
+
+
+def um(v):
+    """um to database units (1 nm), on the 5 nm grid."""
+    return int(round(v * 200)) * 5
+
+
+class Cell:
+    """One flat drawn cell and its few drawing functions."""
+
+    def __init__(self, layout, name):
+        self.ly = layout
+        self.cell = layout.create_cell(name)
+        self.name = name
+        self.li = {k: layout.layer(*v) for k, v in LAYERS.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.shapes(self.li[layer]).insert(db.Box(um(min(x0, x1)), um(min(y0, y1)),
+                                                       um(max(x0, x1)), um(max(y0, y1))))
+
+    def hwire(self, layer, x0, x1, y, w=W_MX):
+        """Horizontal wire of width w centred on y, from x0 to x1 (ends as given)."""
+        self.box(layer, x0, y - w / 2, x1, y + w / 2)
+
+    def vwire(self, layer, x, y0, y1, w=W_MX):
+        self.box(layer, x - w / 2, y0, x + w / 2, y1)
+
+    def via(self, n, x, y):
+        """Via n (1..3) centred on (x, y); the metals around it are the caller's."""
+        self.box(f"Via{n}", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+    def pad(self, layer, x, y, size=PAD):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def stack(self, x, y, lo, hi):
+        """Vias from Metal lo up to Metal hi at (x, y), with a lone pad on each metal strictly between."""
+        for n in range(lo, hi):
+            self.via(n, x, y)
+        for m in range(lo + 1, hi):
+            self.pad(f"Metal{m}", x, y)
+
+    def pcell(self, name, params, x, y, mirror=False):
+        c = self.ly.create_cell(name, "SG13_dev", params)
+        t = db.Trans(0, mirror, um(x), um(y))
+        self.cell.insert(db.CellInstArray(c.cell_index(), t))
+        return c
+
+    def pin(self, metal, net, x0, y0, x1, y1):
+        """A port: a pin shape and its label, on a piece of metal of that net."""
+        self.box(f"{metal}.pin", x0, y0, x1, y1)
+        t = db.Text(net, db.Trans(um((x0 + x1) / 2), um((y0 + y1) / 2)))
+        self.cell.shapes(self.li[f"{metal}.text"]).insert(t)
+
+    def write(self):
+        self.cell.flatten(True)
+        os.makedirs(OUT, exist_ok=True)
+        path = os.path.join(OUT, f"{self.name}.gds")
+        self.ly.write(path)
+        return path
+
+
+# ---- the schematic's devices ---------------------------------------------------------------------------------
+
+class Mos:
+    def __init__(self, name, kind, d, g, s, b, w, l, ng):
+        self.name, self.kind, self.d, self.g, self.s, self.b = name, kind, d, g, s, b
+        self.w, self.l, self.ng = w, l, ng
+
+
+class Mim:
+    """A cap_cmim: top plate (PLUS) and bottom plate (MINUS) nets, w and l in um."""
+
+    def __init__(self, name, top, bottom, w, l):
+        self.name, self.top, self.bottom, self.w, self.l = name, top, bottom, w, l
+        self.kind = "c"
+
+
+def _value(tok):
+    """'2u' or '0.13u' as um."""
+    m = re.fullmatch(r"([0-9.eE+-]+)(u|n)?", tok)
+    if not m:
+        raise ValueError(f"size {tok!r} not understood")
+    v = float(m.group(1))
+    return v * 1e-3 if m.group(2) == "n" else v if m.group(2) == "u" else v * 1e6
+
+
+def read_cell(path, top):
+    """Ports and MOS devices of subcircuit top in path, subcircuits of the same file flattened (names joined
+    with '.', nets of an instance as 'X.net'); `cparasitic` wire loads are left out (they stand for the wire
+    this layout draws)."""
+    subckts = {}
+    cur = None
+    lines = []
+    for raw in open(path):
+        line = raw.split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    for line in lines:
+        tok = line.split()
+        if tok[0].lower() == ".subckt":
+            cur = subckts[tok[1]] = {"ports": tok[2:], "body": []}
+        elif tok[0].lower() == ".ends":
+            cur = None
+        elif cur is not None:
+            cur["body"].append(tok)
+
+    def flatten(name, prefix, netmap, out):
+        sc = subckts[name]
+        for tok in sc["body"]:
+            inst = tok[0]
+            if inst[0] in "Mm":
+                d, g, s, b, model = tok[1:6]
+                par = dict(p.split("=") for p in tok[6:])
+                kind = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}[model]
+                nets = [netmap.get(n, prefix + n) for n in (d, g, s, b)]
+                out.append(Mos(prefix + inst, kind, *nets, _value(par["w"]), _value(par["l"]),
+                               int(par.get("ng", "1"))))
+            elif inst[0] in "Xx":
+                words = [a for a in tok[1:] if "=" not in a]
+                sub, args = words[-1], words[:-1]
+                if sub == "cparasitic":
+                    continue
+                if sub == "cap_cmim":
+                    par = dict(a.split("=") for a in tok[1:] if "=" in a)
+                    nets = [netmap.get(a, prefix + a) for a in args]
+                    out.append(Mim(prefix + inst, nets[0], nets[1], _value(par["w"]), _value(par["l"])))
+                    continue
+                if sub not in subckts:
+                    raise ValueError(f"{inst}: subcircuit {sub} is not in {path}")
+                inner = dict(zip(subckts[sub]["ports"], [netmap.get(a, prefix + a) for a in args]))
+                flatten(sub, prefix + inst + ".", inner, out)
+            else:
+                raise ValueError(f"{inst}: only MOS devices and subcircuits are drawn")
+
+    out = []
+    ports = subckts[top]["ports"]
+    flatten(top, "", {p: p for p in ports}, out)
+    return ports, {m.name: m for m in out}
+
+
+# ---- one device -----------------------------------------------------------------------------------------------
+
+def pcell_geometry(layout, kind, w, l, ng):
+    """The kit's PCell for a device, and its source/drain columns (x0, x1, y0, y1 of each Metal1 column), its
+    gate fingers (x0, x1, top) and its Activ's extent, read from the PCell itself."""
+    c = layout.create_cell({"n": "nmos", "p": "pmos"}[kind], "SG13_dev",
+                           {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)})
+    m1 = layout.layer(*LAYERS["Metal1"])
+    po = layout.layer(*LAYERS["GatPoly"])
+    ac = layout.layer(*LAYERS["Activ"])
+    cols = sorted({(s.bbox().left, s.bbox().right, s.bbox().bottom, s.bbox().top)
+                   for s in c.shapes(m1).each()})
+    gates = sorted({(s.bbox().left, s.bbox().right, s.bbox().top) for s in c.shapes(po).each()})
+    act = max((s.bbox() for s in c.shapes(ac).each()), key=lambda b: b.area())
+    if len(cols) != ng + 1 or len(gates) != ng:
+        raise ValueError(f"{kind} w={w} l={l} ng={ng}: {len(cols)} columns, {len(gates)} gates")
+    return c, [tuple(v / 1e3 for v in col) for col in cols], [tuple(v / 1e3 for v in g) for g in gates], \
+        act.left / 1e3, act.right / 1e3, act.top / 1e3
+
+
+class Device:
+    """One device drawn in its own frame: Activ from x = 0, the rail side below y = 0 (its rail at RAIL_TOP and
+    lower), the channel side above. `ports` are (net, x, y): the points from which a riser goes to the
+    channel (Metal2 is there); `width` its extent in x, `top` its extent towards the channel."""
+
+    def __init__(self, ly, dev, rail, swap=False):
+        self.dev = dev
+        self.cell = Cell(ly, "dev_" + dev.name.replace(".", "_"))
+        c = self.cell
+        pc, cols, gates, ax0, ax1, atop = pcell_geometry(ly, dev.kind, dev.w, dev.l, dev.ng)
+        c.cell.insert(db.CellInstArray(pc.cell_index(), db.Trans(um(-ax0), 0)))
+        dx = -ax0
+        cols = [(a + dx, b + dx, y0, y1) for a, b, y0, y1 in cols]
+        gates = [(a + dx, b + dx, tp) for a, b, tp in gates]
+        ax1 += dx
+        far, near = dev.s, dev.d
+        if dev.d == rail and dev.s != rail or dev.s != rail and swap:
+            far, near = dev.d, dev.s
+        self.far, self.near = far, near
+        self.ports = []
+        cy0 = min(col[2] for col in cols)
+        cy1 = max(col[3] for col in cols)
+        near_cols = cols[1::2]
+        far_cols = cols[0::2]
+        # near net: Via1 at the top of each of its columns, one Metal2 strap to its riser right of the Activ
+        x_np = ax1 + 0.45
+        y_v = max(cy1 - VIA / 2 - END, cy0 + 0.15)     # a short column (a narrow device) gets a taller pad
+        if near != rail:
+            for a, b, _, _ in near_cols:
+                xc = (a + b) / 2
+                c.box("Metal1", xc - 0.15, y_v - 0.15, xc + 0.15, y_v + 0.15)   # 0.09 um^2 on a short column
+                c.via(1, xc, y_v)
+            xf = (near_cols[0][0] + near_cols[0][1]) / 2
+            c.hwire("Metal2", xf - VIA / 2 - END, x_np, y_v)
+            c.pad("Metal2", x_np, y_v)
+            self.ports.append((near, x_np, y_v))
+        # gates: a poly bar above the Activ and one contact above the middle finger
+        gb0, gb1 = atop + 0.08, atop + 0.28
+        yc = atop + 0.40
+        g = gates[len(gates) // 2]
+        x_g = (g[0] + g[1]) / 2
+        for a, b, tp in gates:
+            c.box("GatPoly", a, tp - 0.05, b, gb1)
+        c.box("GatPoly", gates[0][0], gb0, gates[-1][1], gb1)
+        c.box("GatPoly", x_g - 0.15, yc - 0.15, x_g + 0.15, yc + 0.15)
+        c.box("Cont", x_g - 0.08, yc - 0.08, x_g + 0.08, yc + 0.08)
+        c.box("Metal1", x_g - 0.15, yc - 0.15, x_g + 0.15, yc + 0.15)
+        c.via(1, x_g, yc)
+        c.pad("Metal2", x_g, yc)
+        self.ports.append((dev.g, x_g, yc))
+        y_port = yc + 0.45
+        # far net: its columns run to the rail, or to a Metal1 bar below and a riser right of the near one
+        if far == rail:
+            for a, b, y0, _ in far_cols + (near_cols if near == rail else []):
+                c.box("Metal1", a, RAIL_TOP, b, y0 + 0.01)
+            self.width = x_np + PAD / 2
+        else:
+            x_fr = x_np + 0.55
+            yb1 = cy0 - 0.18
+            yb0 = yb1 - 0.22
+            for a, b, y0, _ in far_cols:
+                c.box("Metal1", a, yb1 - 0.01, b, y0 + 0.01)
+            c.box("Metal1", far_cols[0][0], yb0, x_fr + VIA / 2 + END, yb1)
+            c.via(1, x_fr, (yb0 + yb1) / 2)
+            c.vwire("Metal2", x_fr, (yb0 + yb1) / 2 - VIA / 2 - END, y_port)
+            c.pad("Metal2", x_fr, y_port)
+            self.ports.append((far, x_fr, y_port))
+            self.width = x_fr + PAD / 2
+        self.top = y_port + PAD / 2
+
+
+def draw_mim(cell, m, xc, x_t, y_t, y_b):
+    """A cap_cmim whose bottom plate (Metal5) spans from xc, centred on its top net's track at y_t. The top
+    plate (TopMetal1, 1.64 um wide at least) runs right to a TopVia1 on a Metal5 island at x_t, stacked down to
+    the track. The bottom plate runs up or down in Metal5, at its left edge, to y_b, its net's track (stacked
+    down to Metal3) or the VSS rail (stacked down to Metal1)."""
+    y0 = y_t - m.l / 2
+    cell.pcell("cmim", {"w": f"{m.w:g}u", "l": f"{m.l:g}u"}, xc + 0.6, y0)
+    cell.box("TopMetal1", xc + 0.6 + 0.14, y_t - 0.82, x_t + 0.82, y_t + 0.82)
+    cell.pad("Metal5", x_t, y_t, 0.9)
+    cell.box("TopVia1", x_t - 0.21, y_t - 0.21, x_t + 0.21, y_t + 0.21)
+    cell.via(4, x_t, y_t)
+    cell.pad("Metal4", x_t, y_t)
+    cell.via(3, x_t, y_t)
+    cell.box("Metal5", xc, min(y_b - 0.3, y0), xc + 0.6, max(y_b + 0.3, y0 + m.l))
+    if m.bottom == "VSS":
+        cell.stack(xc + 0.3, y_b, 1, 5)
+    else:
+        cell.stack(xc + 0.3, y_b, 3, 5)
+
+
+class Quad:
+    """The preamplifier's input pair as a common-centroid quad (architecture, "Drawn core"): each side's
+    devices are drawn as four equal units, two sub-rows A B B A over B A A B, with a dummy unit at each end of
+    each sub-row (all its terminals on the rail). Drawn in a row's frame (rail below, channel above): the
+    sub-row next to the rail rises on Metal2 and the other comes down on Metal4 into a band of Metal3 tracks
+    between them (source, the two drains, the two gates, and the rail for the dummies, tied to the rail at
+    both ends); each net leaves the band for the channel on a Metal4 lane at the quad's ends, mirrored: A's
+    lanes on the left, B's on the right, the source on both."""
+
+    def __init__(self, ly, devs, a_names, b_names, rail, name="quad"):
+        A = [devs[n] for n in a_names]
+        B = [devs[n] for n in b_names]
+        ref = A[0]
+        for d in A + B:
+            if (d.kind, d.l, d.s, d.b) != (ref.kind, ref.l, ref.s, rail):
+                raise ValueError(f"quad: {d.name} differs from {ref.name} in kind, length, source or body")
+        for side in (A, B):
+            if len({(d.g, d.d) for d in side}) != 1:
+                raise ValueError(f"quad: {[d.name for d in side]} do not share gate and drain")
+        wa, na = sum(d.w for d in A), sum(d.ng for d in A)
+        if abs(wa - sum(d.w for d in B)) > 1e-9 or na != sum(d.ng for d in B) or na % 4:
+            raise ValueError("quad: the two sides differ, or a side's fingers do not split in four")
+        w, ng = wa / 4, na // 4
+        k, l, src = ref.kind, ref.l, ref.s
+        ga, da, gb, db_ = A[0].g, A[0].d, B[0].g, B[0].d
+        unit = {"A": lambda i: Mos(f"{name}A{i}", k, da, ga, src, rail, w, l, ng),
+                "B": lambda i: Mos(f"{name}B{i}", k, db_, gb, src, rail, w, l, ng),
+                "D": lambda i: Mos(f"{name}D{i}", k, rail, rail, rail, rail, w / ng, l, 1)}
+        self.cell = Cell(ly, name)
+        c = self.cell
+        nets = [rail, src, da, db_, ga, gb]
+        lanes_l = [0.2, 0.7, 1.2]                    # Metal4 lanes: source, A's drain, A's gate
+        x = 1.7
+        rows = ("DABBAD", "DBAABD")
+        made = [[], []]
+        for r, order in enumerate(rows):
+            xr = x
+            for i, u in enumerate(order):
+                d = Device(ly, unit[u](f"{r}{i}"), rail if r == 0 else "-")
+                made[r].append((d, xr))
+                xr += d.width + GAP
+            x_end = xr
+        top1 = max(d.top for d, _ in made[0])
+        y_band = top1 + 0.3
+        band = {n: y_band + (i + 0.5) * PITCH for i, n in enumerate(nets)}
+        y2 = y_band + len(nets) * PITCH + 0.75
+        lanes_r = [x_end + 0.3 + 1.0, x_end + 0.3 + 0.5, x_end + 0.3]   # mirror of lanes_l
+        width = x_end + 0.3 + 1.0 + 0.2
+        for n, yb in band.items():
+            c.hwire("Metal3", lanes_l[0] - 0.145, lanes_r[0] + 0.145, yb)
+        # the sub-row next to the rail: Metal2 up into the band
+        for d, xd in made[0]:
+            c.cell.insert(db.CellInstArray(d.cell.cell.cell_index(), db.Trans(um(xd), 0)))
+            for n, px, py in d.ports:
+                c.vwire("Metal2", xd + px, py, band[n] + 0.145)
+                c.via(2, xd + px, band[n])
+        # the other sub-row: Metal4 down into the band from each terminal
+        for d, xd in made[1]:
+            c.cell.insert(db.CellInstArray(d.cell.cell.cell_index(), db.Trans(um(xd), um(y2))))
+            for n, px, py in d.ports:
+                c.via(2, xd + px, y2 + py)
+                c.via(3, xd + px, y2 + py)
+                c.pad("Metal3", xd + px, y2 + py)
+                c.vwire("Metal4", xd + px, band[n] - 0.145, y2 + py + 0.145)
+                c.via(3, xd + px, band[n])
+        self.top = y2 + max(d.top for d, _ in made[1])
+        # the rail's band track tied to the rail at both ends (Metal2, left of the lanes)
+        y_rail = RAIL_TOP - RAIL_W / 2
+        for xt in (lanes_l[0], lanes_r[0]):
+            c.via(1, xt, y_rail)
+            c.vwire("Metal2", xt, y_rail - 0.145, band[rail] + 0.145)
+            c.via(2, xt, band[rail])
+        # lanes from the band to the quad's top, mirrored about the quad's axis
+        self.ports = []
+        for xs, (ns, nd, ng_) in ((lanes_l, (src, da, ga)), (lanes_r, (src, db_, gb))):
+            for xl, n in zip(xs, (ns, nd, ng_)):
+                c.via(3, xl, band[n])
+                c.vwire("Metal4", xl, band[n] - 0.145, self.top)
+                self.ports.append((n, xl, self.top))
+        self.width = width
+        self.m4 = True
+
+
+# ---- a block: NMOS row, channel, PMOS row -----------------------------------------------------------------------
+
+X_RAILS = 0.25       # the Metal5 strap that joins the VSS rails of a block's tiers, at its left edge
+X_TIE = 0.85         # supply ties from a rail to a channel track, left of the devices
+X_START = 1.4        # first device's left edge
+GAP = 0.25           # between neighbouring devices' outermost shapes (Metal2 space 0.21)
+
+
+def place_row(cell, devs, entries, kind, base, x0=X_START):
+    """Place one row's devices left to right: entries are device names, with '<' for a device drawn mirrored
+    left to right, '!' for source and drain exchanged (far and near), or ("gap", um). A NMOS row has its rail
+    below its base and the channel above; a PMOS row the other way. Returns the placed (device, ports in the
+    block's frame) and the row's right end."""
+    rail = {"n": "VSS", "p": "VDD"}[kind]
+    ysign = 1 if kind == "n" else -1
+    x = x0
+    placed = []
+    for e in entries:
+        if isinstance(e, tuple) and e[0] == "gap":
+            x += e[1]
+            continue
+        if isinstance(e, tuple) and e[0] == "quad":
+            d = Quad(cell.ly, devs, e[1], e[2], rail)
+            flip = False
+        else:
+            name = e.rstrip("<!")
+            d = Device(cell.ly, devs[name], rail, swap="!" in e)
+            flip = "<" in e
+        rot = 2 if flip else 0
+        mirror = (kind == "p") != flip
+        cell.cell.insert(db.CellInstArray(d.cell.cell.cell_index(),
+                                          db.Trans(rot, mirror, um(x + d.width if flip else x), um(base))))
+        tag = "Metal4" if getattr(d, "m4", False) else "Metal2"
+        ports = [(n, x + (d.width - px if flip else px), base + ysign * py, tag) for n, px, py in d.ports]
+        placed.append((d, ports))
+        x += d.width + GAP
+    return placed, x
+
+
+def pack_tracks(spans, fixed):
+    """Track index of each net: fixed ones as given; the others packed left to right (left-edge): a net takes
+    the lowest free track whose last span ends 0.6 um before its own begins."""
+    track = dict(fixed)
+    ends = {}
+    for net, k in fixed.items():
+        ends[k] = max(ends.get(k, -1e9), spans[net][1])
+    for net in sorted((n for n in spans if n not in fixed), key=lambda n: spans[n][0]):
+        x0, x1 = spans[net]
+        k = 0
+        while k in ends and (ends[k] > x0 - 0.6 or k in fixed.values()):
+            k += 1
+        track[net] = k
+        ends[k] = x1
+    return track
+
+
+def check_plan(name, devs, tiers):
+    """Every device of the schematic placed exactly once, each in a row of its kind; bodies on the rails."""
+    planned = []
+    for t in tiers:
+        for row, kind in ((t["n"], "n"), (t["p"], "p"), (t.get("caps", ()), "c")):
+            for e in row:
+                names = [e.rstrip("<!")] if isinstance(e, str) else list(e[1]) + list(e[2]) if e[0] == "quad" else []
+                for nm in names:
+                    if nm not in devs:
+                        raise ValueError(f"{name}: {nm} is not in the schematic")
+                    if devs[nm].kind != kind:
+                        raise ValueError(f"{nm} is not in its row's kind ({kind})")
+                planned += names
+    missing = set(devs) - set(planned)
+    if missing or len(planned) != len(set(planned)):
+        raise ValueError(f"{name}: plan and schematic differ: not placed {sorted(missing)}, "
+                         f"placed twice {sorted(n for n in set(planned) if planned.count(n) > 1)}")
+    for d in devs.values():
+        if d.kind != "c" and d.b != {"n": "VSS", "p": "VDD"}[d.kind]:
+            raise ValueError(f"{d.name}: body {d.b}; only bodies on the supply rails are drawn")
+
+
+class Tier:
+    """One tier of a block, drawn in its own cell: the VSS rail at the bottom, the NMOS row, the channel, the
+    PMOS row, the VDD rail; MIMs right of the rows. `lanes` are the x of the Metal5 lanes to other tiers: a
+    lane's net has its track run to it and a stack up to Metal5 there. `pins` are the ports pinned here."""
+
+    def __init__(self, ly, name, devs, plan, lanes, pins):
+        nrow, prow, caps = plan["n"], plan["p"], plan.get("caps", ())
+        self.cell = cell = Cell(ly, name)
+        # the PMOS row is placed once its depth is known: a probe in a scratch layout gives its ports' x
+        x0 = plan.get("x0", X_START)
+        nplaced, xn = place_row(cell, devs, nrow, "n", 0.0, x0)
+        scratch = Cell(db.Layout(), "probe")
+        scratch.ly.technology_name = "sg13g2"
+        pprobe, xp = place_row(scratch, devs, prow, "p", 0.0, x0)
+        x_end = max(xn, xp) + 0.4
+        spans = {}
+        for _, pts in nplaced + pprobe:
+            for n, x, _, _ in pts:
+                a, b = spans.get(n, (x, x))
+                spans[n] = (min(a, x), max(b, x))
+        self.nets = set(spans)
+        # lanes: a lane's stack must stay clear of the PMOS row's Metal4 risers in this channel
+        for n, xl in lanes.items():
+            if n in spans:
+                for _, pts in pprobe:
+                    for pn, px, _, _ in pts:
+                        if abs(px - xl) < 0.5:
+                            raise ValueError(f"{name}: lane of {n} at x = {xl} is {abs(px - xl):.2f} um from a "
+                                             f"riser of {pn}")
+                a, b = spans[n]
+                spans[n] = (min(a, xl), max(b, xl))
+        # MIM capacitors right of the rows: each top plate meets its net's track at x_t
+        mims = []
+        xc = x_end + 0.6
+        self.x_mim = xc
+        for cname in caps:
+            m = devs[cname]
+            x_t = xc + m.w + 1.2 + 0.21 + 0.45
+            mims.append((m, xc, x_t))
+            for net, x in ((m.top, x_t), (m.bottom, xc + 0.3)):
+                if net != "VSS":
+                    a, b = spans.get(net, (x, x))
+                    spans[net] = (min(a, x), max(b, x))
+                    self.nets.add(net)
+            xc = x_t + 0.82 + 1.7
+        x_end = max(x_end, xc)
+        for n in ("VDD", "VSS"):
+            if n in spans:
+                spans[n] = (X_TIE, spans[n][1])
+        side = {}
+        for n in pins:
+            a, b = spans[n]
+            side[n] = "left" if (a + b) / 2 < x_end / 2 else "right"
+            spans[n] = (0.0, b) if side[n] == "left" else (a, x_end)
+        track = pack_tracks(spans, plan.get("tracks", {}))
+        ntr = max(track.values()) + 1
+        y_ch0 = max(d.top for d, _ in nplaced) + 0.4
+        ty = {n: y_ch0 + (k + 0.5) * PITCH for n, k in track.items()}
+        y_ch1 = y_ch0 + ntr * PITCH + 0.4
+        base_p = y_ch1 + max(d.top for d, _ in pprobe)
+        pplaced, _ = place_row(cell, devs, prow, "p", base_p, x0)
+        for m, xm, x_t in mims:
+            draw_mim(cell, m, xm, x_t, ty[m.top], ty.get(m.bottom, RAIL_TOP - RAIL_W / 2))
+        # tracks, and the risers from each device terminal to its track
+        for n, (a, b) in spans.items():
+            cell.hwire("Metal3", a - 0.145, b + 0.145, ty[n])
+        for _, pts in nplaced:
+            for n, x, y, _ in pts:
+                cell.vwire("Metal2", x, y, ty[n] + 0.145)
+                cell.via(2, x, ty[n])
+        for _, pts in pplaced:
+            for n, x, y, tag in pts:
+                if tag == "Metal2":
+                    cell.via(2, x, y)
+                    cell.via(3, x, y)
+                    cell.pad("Metal3", x, y)
+                cell.vwire("Metal4", x, ty[n] - 0.145, y + (0.145 if tag == "Metal2" else 0.0))
+                cell.via(3, x, ty[n])
+        for n, xl in lanes.items():
+            if n in self.nets:
+                cell.via(3, xl, ty[n])
+                cell.pad("Metal4", xl, ty[n])
+                cell.via(4, xl, ty[n])
+                cell.pad("Metal5", xl, ty[n])
+        # the rails over their taps: ptap under VSS, ntap under VDD
+        y_vss = RAIL_TOP - RAIL_W / 2
+        y_vdd = base_p - y_vss
+        for y, tap in ((y_vss, "p"), (y_vdd, "n")):
+            cell.hwire("Metal1", 0.0, x_end, y, RAIL_W)
+            cell.box("Activ", 0.1, y - 0.18, x_end - 0.1, y + 0.18)
+            if tap == "p":
+                cell.box("pSD", 0.0, y - 0.28, x_end, y + 0.28)
+            xk = 0.3
+            while xk + 0.3 < x_end:
+                cell.box("Cont", xk - 0.08, y - 0.08, xk + 0.08, y + 0.08)
+                xk += 0.5
+        # supply nets in the channel (gates tied to a supply) meet their rail left of the devices
+        if "VSS" in ty:
+            cell.via(1, X_TIE, y_vss)
+            cell.vwire("Metal2", X_TIE, y_vss - 0.145, ty["VSS"] + 0.145)
+            cell.via(2, X_TIE, ty["VSS"])
+        if "VDD" in ty:
+            cell.stack(X_TIE, y_vdd, 1, 4)
+            cell.vwire("Metal4", X_TIE, ty["VDD"] - 0.145, y_vdd + 0.145)
+            cell.via(3, X_TIE, ty["VDD"])
+        # one NWell over the PMOS row and the VDD tap
+        cell.box("NWell", -0.3, y_ch1 - 0.31, x_end + 0.3, y_vdd + RAIL_W / 2 + 0.4)
+        for n, sd in side.items():
+            x0 = -0.145 if sd == "left" else x_end - 0.355
+            cell.pin("Metal3", n, x0, ty[n] - W_MX / 2, x0 + 0.5, ty[n] + W_MX / 2)
+        self.ty, self.y_vss, self.y_vdd, self.x_end, self.ntr = ty, y_vss, y_vdd, x_end, ntr
+
+
+def draw_block(name, schematic, tiers, lanes=None):
+    """Draw block `name` from its schematic and its plan and write its GDS. tiers: bottom to top, each a dict
+    of its NMOS row "n", PMOS row "p" (left to right), MIMs "caps" and fixed "tracks"; every other tier is drawn
+    upside down, so neighbouring tiers share a rail. lanes: {net: x} for each net found in more than one tier,
+    a Metal5 lane joining its tracks. Each port is pinned on its track, at the cell's nearer edge, in the
+    first tier that has it."""
+    lanes = lanes or {}
+    ly = db.Layout()
+    ly.technology_name = "sg13g2"
+    top = Cell(ly, name)
+    ports, devs = read_cell(os.path.join(ROOT, schematic), name)
+    check_plan(name, devs, tiers)
+    pinned = set()
+    drawn = []
+    for k, plan in enumerate(tiers):
+        # the nets of this tier, from a probe of its rows, decide which ports it pins
+        probe = Cell(db.Layout(), "probe")
+        probe.ly.technology_name = "sg13g2"
+        nets = set()
+        for row, kind in ((plan["n"], "n"), (plan["p"], "p")):
+            for _, pts in place_row(probe, devs, row, kind, 0.0, plan.get("x0", X_START))[0]:
+                nets |= {p[0] for p in pts}
+        for c in plan.get("caps", ()):
+            nets |= {devs[c].top, devs[c].bottom}
+        pins = [p for p in ports if p in nets and p not in pinned and p not in ("VDD", "VSS")]
+        pinned |= set(pins)
+        drawn.append(Tier(ly, f"{name}_tier{k}", devs, plan, lanes, pins))
+    for p in ports:
+        if p not in pinned and p not in ("VDD", "VSS"):
+            raise ValueError(f"{name}: port {p} reaches no device")
+    # stack the tiers: tier k + 1 shares tier k's top rail, upside down
+    ybase, flip, y_of = 0.0, False, []
+    for k, t in enumerate(drawn):
+        if k > 0:
+            prev = drawn[k - 1]
+            y_shared = y_of[-1](prev.y_vdd if not flip else prev.y_vss)
+            flip = not flip
+            ybase = y_shared + (t.y_vdd if flip else -t.y_vss)
+        f = flip
+        y_of.append(lambda y, b=ybase, f=f: b - y if f else b + y)
+        top.cell.insert(db.CellInstArray(t.cell.cell.cell_index(), db.Trans(0, flip, 0, um(ybase))))
+    for n, xl in lanes.items():
+        ks = [k for k, t in enumerate(drawn) if n in t.nets]
+        if len(ks) < 2:
+            raise ValueError(f"{name}: lane of {n} joins {len(ks)} tier(s)")
+        ys = [y_of[k](drawn[k].ty[n]) for k in ks]
+        for k in range(min(ks), max(ks) + 1):
+            if xl > drawn[k].x_mim - 0.8:
+                raise ValueError(f"{name}: lane of {n} crosses the MIMs of tier {k}")
+        top.box("Metal5", xl - W_MX / 2, min(ys) - 0.19, xl + W_MX / 2, max(ys) + 0.19)
+    for n in set().union(*(t.nets for t in drawn)) - set(lanes) - {"VDD", "VSS"}:
+        ks = [k for k, t in enumerate(drawn) if n in t.nets]
+        if len(ks) > 1:
+            raise ValueError(f"{name}: net {n} is in tiers {ks} and has no lane")
+    # the VSS rails of the tiers (every other rail) joined in Metal5 at the left edge
+    rails = sorted({y_of[k](t.y_vss) for k, t in enumerate(drawn)})
+    if len(rails) > 1:
+        for y in rails:
+            top.stack(X_RAILS, y, 1, 5)
+        top.box("Metal5", X_RAILS - W_MX / 2, rails[0] - 0.19, X_RAILS + W_MX / 2, rails[-1] + 0.19)
+    t0 = drawn[0]
+    top.pin("Metal1", "VSS", 0.0, t0.y_vss - RAIL_W / 2, 1.0, t0.y_vss + RAIL_W / 2)
+    top.pin("Metal1", "VDD", 0.0, t0.y_vdd - RAIL_W / 2, 1.0, t0.y_vdd + RAIL_W / 2)
+    path = top.write()
+    bb = top.cell.bbox()
+    print(f"{name}: {len(devs)} devices, {len(drawn)} tier(s), tracks {[t.ntr for t in drawn]}, "
+          f"{bb.width() / 1e3:.1f} x {bb.height() / 1e3:.1f} um -> {path}")
+    return path
+
+
+# ---- the plans ----------------------------------------------------------------------------------------------------
+
+# The loop in two tiers. Tier 0, the control: at its left the switch-off replica and the start detector (fs), the
+# first-decision flag and the reset gate (rsta), whose outputs go up to tier 1; then CLKS and the RST delay, RST,
+# the CLK delay, the CLK input and the EN input with its delay, CLK and EN entering at the right. Tier 1, the
+# decision loop: at its left the run gate, the ready detection and the CLKC node with its keeper and driver (the
+# gates that take fs, rsta and RDY across), then the on-path delay line and its tap selection. Each gate's NMOS
+# and PMOS sit in the same order in their rows. Three Metal5 lanes join the tiers left of the rows.
+LOOP_LANES = {"fs": 1.55, "rsta": 2.75, "RDY": 3.95}
+LOOP_T0 = {
+    "x0": 4.65,
+    "n": ["MG0N", "MG2", "MG3", "MG4", "MG6",
+          "MK1", "MF1", "MF2", "MF5", "MF6", "MF9", "MF10", "MF11",
+          "MC1", "MC2", "MC3",
+          "MS1", "XD3.MN", "MS3", "MS4", "MS5", "MS9",
+          "MR1", "MR2", "MR3", "MR7", "XD1.MN", "XD2.MN",
+          "MI1", "MI1E", "MI3",
+          "MI5", "MI7", "XD4.MN", "XD5.MN", "XD6.MN", "MI9", "MI11", "MI12"],
+    "p": ["MG0P", "MG1", "MG5", "MG7",
+          "MK2", "MF3", "MF4", "MF7", "MF8", "MF13", "MF14", "MF15",
+          "MC4", "MC5", "MC6",
+          "MS2", "XD3.MP", "MS6", "MS7", "MS8", "MS10",
+          "MR4", "MR5", "MR6", "MR8", "XD1.MP", "XD2.MP",
+          "MI2", "MI2E", "MI4",
+          "MI6", "MI8", "XD4.MP", "XD5.MP", "XD6.MP", "MI10", "MI13", "MI14"],
+    "caps": ["XCG"],
+}
+LOOP_T1 = {
+    "x0": 4.65,
+    "n": ["MU2", "MU1", "MY5", "MY1", "MY2",
+          "MC12", "MC11", "MC13", "MC10", "MC14", "MC18",
+          "XL1.MN", "XL2.MN", "XL3.MN", "XL4.MN", "MT1", "MT3", "MT4", "MT5", "MT6"],
+    "p": ["MU4", "MU3", "MY6", "MY3", "MY4", "MY7", "MY8",
+          "MC9", "MC8", "MC7", "MC15", "MC19",
+          "XL1.MP", "XL2.MP", "XL3.MP", "XL4.MP", "MT2", "MT7", "MT8", "MT9", "MT10"],
+}
+
+
+if __name__ == "__main__":
+    draw_block("sharloop_loop", "cells/loop.spice", [LOOP_T0, LOOP_T1], LOOP_LANES)
