@@ -329,3 +329,22 @@ by a bench alone is that bench in the project's configuration.
      0.3 LSB (review table, R7 and L6).
    - Runs: `signoff sim signoff/sharloop.toml levels --corner tt` and the same run.sp with one option
      changed, run by hand in a scratch folder (build/prof, not kept).
+
+## Drawn core
+
+1. **The first drawn loop lost its spare to wiring.**
+   - Symptom: the loop's block bench (ideal comparator of the budget's delays) read spare 4.43 ns at slow and
+     4.47 ns at cold on the schematic without wire loads, and on the extraction of the first drawn loop:
+     one tier 128 um long, the conversion did not finish (the on-path stalled after the first decision in an
+     earlier cell, then about 2.5 ns a decision); two tiers 89 um long with tracks at 0.42 um pitch, -0.46 ns at
+     cold, start 2.08 ns (0.85 on the schematic); tracks at 0.84 um pitch, 0.26 ns at slow and 0.46 ns at cold,
+     start 1.78 ns, the long tap 1.30 ns (0.73), a decision 2.09 ns (1.48).
+   - Cause: 12 to 24 fF of extracted capacitance on nets the cell had sized for 1 to 8 fF (eni, RST, rsta,
+     clkb, clki, fs, ackd, rdyb, RDY), most of it coupling between neighbouring tracks and riser crossings
+     along tracks up to 90 um; the replica's grep track ran the whole tier to its MIM (18 fF of wire beside the
+     12 fF load), which slowed the start.
+   - Fix: the wider track pitch (coupling down by a third) is kept; the placement by net and the sizes of the
+     long nets' drivers are the loop's next cut (design review V2: the time is found before the drawn loop is
+     accepted).
+   - Runs: `signoff extract` and the loop bench (`benches/loop.sp`) at slow and cold in a development
+     configuration with the drawn loop (build/ltest, not kept).
