@@ -9,19 +9,33 @@ Sharloop comparator offset bench: input-referred offset at top-plate common mode
 *   offset_drift_mv  largest minus smallest of the three
 *   (an offset beyond +-150 mV reads as about +-150 mV)
 *   offset_undecided count of steps where neither output was above VDD/2 when read (0 expected)
+* The same search is then repeated with each step preceded by a decision at +10 mV and 0.46 ns of
+* reset, in which the plates are sampled again onto the searched value (as in the channel, where every
+* decision follows a decision or the track phase):
+*   offset_seq_cm0_mv, offset_seq_cm025_mv, offset_seq_cm05_mv, offset_drift_seq_mv (as above)
+* The row reads offset_drift_mv; offset_drift_seq_mv shows the comparator started from the state a
+* preceding decision leaves (design notes: the two differ when a node keeps memory across the reset).
 .include ../cells/comparator.spice
 
-.param cmv=0.3 vdif=0
+.param cmv=0.3 vdif=0 seq=0
 .param tr=40p tstart=0.5n thigh=1.5n
 .csparam vddp={vdd}
+.csparam tseqp={seq*1.5n}
 
 vdd vdd 0 {vdd}
-vclk clkc 0 pwl(0 0 {tstart} 0 {tstart+tr} {vdd} {tstart+tr+thigh} {vdd} {tstart+2*tr+thigh} 0)
+* seq = 0: one decision from 0.5 ns; seq = 1: a decision from 0.5 ns (1.0 ns high), 0.46 ns of reset,
+* then the measured decision, so the read time moves by 1.5 ns (tseq)
+.param tseq={seq*1.5n}
+vclk clkc 0 pwl(0 0 {tstart} 0 {tstart+tr} {vdd} {tstart+tr+seq*1n+(1-seq)*thigh} {vdd}
++ {tstart+2*tr+seq*1n+(1-seq)*thigh} 0 {tstart+2*tr+seq*1.46n+(1-seq)*(thigh+1n)} 0
++ {tstart+3*tr+seq*1.46n+(1-seq)*(thigh+1n)} {seq*vdd} {tstart+3*tr+seq*1.46n+thigh+(1-seq)*(thigh+1n)} {seq*vdd}
++ {tstart+4*tr+seq*1.46n+thigh+(1-seq)*(thigh+1n)} 0)
 
 * Top-plate stand-ins: 1.09 pF a side to ground, sampled from ideal sources, switches open at 0.3 ns.
-vsp srcp 0 {cmv + vdif/2}
-vsn srcn 0 {cmv - vdif/2}
-vsmp smp 0 pwl(0 1 0.3n 1 0.31n 0)
+vsp srcp 0 pwl(0 {cmv + seq*10m + (1-seq)*vdif/2} 1.7n {cmv + seq*10m + (1-seq)*vdif/2} 1.71n {cmv + vdif/2})
+vsn srcn 0 pwl(0 {cmv - seq*10m - (1-seq)*vdif/2} 1.7n {cmv - seq*10m - (1-seq)*vdif/2} 1.71n {cmv - vdif/2})
+* switches open at 0.3 ns; with seq = 1 they close again from 1.75 to 1.85 ns, in the reset
+vsmp smp 0 pwl(0 1 0.3n 1 0.31n 0 1.75n 0 1.76n {seq} 1.85n {seq} 1.86n 0)
 ssp srcp inp smp 0 swi
 ssn srcn inn smp 0 swi
 .model swi sw vt=0.5 vh=0.1 ron=10 roff=1e15
@@ -39,38 +53,45 @@ let cms = vector(3)
 let cms[0] = 0
 let cms[1] = 0.25
 let cms[2] = 0.5
-let offs = vector(3)
+let offs = vector(6)
 let nund = 0
 let vh = vddp/2
-let i = 0
-while i < 3
-  let cmnow = cms[i]
-  alterparam cmv = $&cmnow
-  let lo = -0.15
-  let hi = 0.15
-  let k = 0
-  while k < 15
-    let mid = (lo + hi)/2
-    alterparam vdif = $&mid
-    reset
-    tran 4p 1.95n
-    let op = 0
-    let on = 0
-    meas tran op find v(outp) at=1.94n
-    meas tran on find v(outn) at=1.94n
-    if op < vh and on < vh
-      let nund = nund + 1
+let sq = 0
+while sq < 2
+  alterparam seq = $&sq
+  let tend = 1.95e-9 + sq*1.5e-9
+  let tread = 1.94e-9 + sq*1.5e-9
+  let i = 0
+  while i < 3
+    let cmnow = cms[i]
+    alterparam cmv = $&cmnow
+    let lo = -0.15
+    let hi = 0.15
+    let k = 0
+    while k < 15
+      let mid = (lo + hi)/2
+      alterparam vdif = $&mid
+      reset
+      tran 4p $&tend
+      let op = 0
+      let on = 0
+      meas tran op find v(outp) at=$&tread
+      meas tran on find v(outn) at=$&tread
+      if op < vh and on < vh
+        let nund = nund + 1
+      end
+      if op > on
+        let hi = mid
+      else
+        let lo = mid
+      end
+      destroy all
+      let k = k + 1
     end
-    if op > on
-      let hi = mid
-    else
-      let lo = mid
-    end
-    destroy all
-    let k = k + 1
+    let offs[3*sq+i] = (lo + hi)/2*1e3
+    let i = i + 1
   end
-  let offs[i] = (lo + hi)/2*1e3
-  let i = i + 1
+  let sq = sq + 1
 end
 let o0 = offs[0]
 let o1 = offs[1]
@@ -90,10 +111,32 @@ if o2 < omin
   let omin = o2
 end
 let odr = omax - omin
+let q0 = offs[3]
+let q1 = offs[4]
+let q2 = offs[5]
+let qmax = q0
+let qmin = q0
+if q1 > qmax
+  let qmax = q1
+end
+if q2 > qmax
+  let qmax = q2
+end
+if q1 < qmin
+  let qmin = q1
+end
+if q2 < qmin
+  let qmin = q2
+end
+let qdr = qmax - qmin
 echo "offset_cm0_mv = $&o0"
 echo "offset_cm025_mv = $&o1"
 echo "offset_cm05_mv = $&o2"
 echo "offset_drift_mv = $&odr"
 echo "offset_undecided = $&nund"
+echo "offset_seq_cm0_mv = $&q0"
+echo "offset_seq_cm025_mv = $&q1"
+echo "offset_seq_cm05_mv = $&q2"
+echo "offset_drift_seq_mv = $&qdr"
 .endc
 .end

@@ -1,101 +1,149 @@
-* Sharloop comparator: three-stage dynamic comparator (first cut, schematic).
+* Sharloop comparator: three-stage dynamic comparator (second cut, schematic).
 * Ports: INP INN CLKC OUTP OUTN VDD VSS.  CLKC high = compare, CLKC low = reset.
 * Reset: both outputs low, no static current (leakage only).
 * Compare: OUTP goes to VDD if INP > INN, else OUTN; it stays there until CLKC falls.
 *
-* Stage 1  PMOS-input dynamic (integrating) preamplifier.  The tail switch is on while CLKC is
-*          high; the drains ap/an are held at VSS in reset and integrate upward in compare.  The
-*          side whose input is lower carries more current: INN < INP makes ap rise first.
-* Stage 2  dynamic NMOS gain stage: xp/xn precharged to VDD in reset, discharged by an NMOS pair
-*          whose gates are ap/an, so the first of ap/an past threshold pulls its x node down first.
-* Stage 3  latch: cross-coupled inverters lp/ln with a PMOS supply switch, held at VSS by release
-*          devices while xp/xn are high (double-tail latch); the side whose x node falls first is
-*          released first and rises.
-* Outputs  OUTP = lp AND CLKC (NAND + inverter), so the outputs fall two gate delays after CLKC
-*          falls, whatever the internal reset is doing.  Each drives about 20 fF.
+* Design review L1, L3, L4 (the comparator's design notes hold the reasons, the runs and the attempts):
+* the offset of the first cut moved with the input common mode because its preamplifier tail was a
+* switch (strong inversion and early loss of saturation at 0 V, gain under 4 at the latch).  This cut
+* keeps the specification's three stages and changes what sets the preamplifier's gain:
+*
+* Stage 1  PMOS-input integrating preamplifier with a current-defined tail.  MPT is a current source
+*          mirrored from a replica (MPD, MNB) that conducts only while CLKC is high, so the pair
+*          current, and with it gm/Id and the gain, does not follow the input common mode.  A clock
+*          kick through CK puts the mirror gate at its working value at once.  The pair's n-well is
+*          at VDD in reset and kicked about 0.4 V below VDD in compare (CNW): forward body bias where
+*          the tail sits near VDD (0.55 V common mode, cold), reverse bias as before at 0 V.  CKT
+*          cancels the kick that the well's junction couples into the tail.  Every kicked node is
+*          returned to its rail in each reset, so each decision starts from the same state whether
+*          it follows a decision or a long reset.  ap/an are released two gates after the tail
+*          starts (clkd2); the kicks' start-up charge goes to VSS through MR1/MR2.
+* Stage 2  NMOS pair (gates ap/an) discharging xp/xn, its common source fs kicked about 0.2 V below
+*          VSS by CKF when ap/an are released: stage 2 takes its input at ap/an near 0.2 to 0.35 V,
+*          while the preamplifier pair is still saturated at 0 V common mode.
+* Stage 3  double-tail latch: supply switch MPL, cross-coupled lp/ln, held at VSS by MH7/MH8 until
+*          the x nodes fall; the side whose x node falls first is released first.
+* Outputs  OUTP = lp AND CLKC (NAND + inverter), two gates after CLKC falls whatever the latch does.
 * Decision chain for INP > INN: ap rises first -> xp falls first -> lp rises -> OUTP high.
 
 .subckt sharloop_comparator INP INN CLKC OUTP OUTN VDD VSS
 
-* ---- clock: clkb = not CLKC drives the tail switches and the stage-1 reset ----------------------
-* One inverter keeps CLKC-to-tail short; it pulls about 20 fF (tail gates, resets) in ~25 ps at slow.
-MCKN clkb CLKC VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2      ; clkb fall = tail turn-on (critical)
-MCKP clkb CLKC VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2      ; clkb rise = preamplifier reset
-Xwclkb clkb VSS cparasitic c=3f                             ; clkb runs to every stage
+* ---- clocks: clkb = not CLKC; clkd = not clkb (tail kick); clkd2 = not clkd (release of ap/an) --
+MCKN clkb CLKC VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2     ; clkb fall starts the tail (critical edge)
+MCKP clkb CLKC VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2     ; clkb rise: reset of stage 2 foot and latch
+Xwclkb clkb VSS cparasitic c=3f                            ; clkb runs to every stage
+MCDN clkd clkb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2     ; drives CKT (26 fF) and clkd2
+MCDP clkd clkb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2     ; twice the NMOS: the rising edge does the work
+Xwclkd clkd VSS cparasitic c=1f                            ; wire load until drawn
+MCEN clkd2 clkd VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1    ; clkd2 fall releases ap/an and kicks fs
+MCEP clkd2 clkd VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1    ; clkd2 rise: ap/an reset (not critical)
+Xwclkd2 clkd2 VSS cparasitic c=1f                          ; wire load until drawn
 
-* ---- stage 1: PMOS-input integrating preamplifier ------------------------------------------------
-* Tail switch: a compromise.  Wide enough that at cold and 0.55 V common mode (Vsg ~0.5 V, pair
-* near threshold, about 15 uA) it drops only ~15 mV; narrow enough to limit the current at low
-* common mode (saturates near 0.3 mA), which keeps the pair out of deep strong inversion there
-* and the preamplifier gain (gm/Id times the output swing) at 2.5..4 instead of ~2.
-MPT tail clkb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=4 ; tail switch: limits the current at 0 V common mode
-* Input pair: l=0.2u gives the most current per gate area near threshold at cold (above the
-* reverse-short-channel dip at l=0.13u) and is above minimum for matching.  W=20u from the noise
-* at 0 V common mode, slow corner (12u gave 0.46 LSB rms: its drains are most of the integrating
-* capacitance, and with the tail limiting the current a wider pair has a higher gm/Id) and from
-* the cold decision at 0.55 V; it costs input capacitance (about 17 fF a side in reset, over the
-* 10..12 fF aim).  Even ng: drains inner (ad from the kit's formula).
-MP1 an INP tail VDD sg13_lv_pmos w=20u l=0.2u ng=10  ; pair: noise at slow, decision at cold (see above)
-MP2 ap INN tail VDD sg13_lv_pmos w=20u l=0.2u ng=10         ; matched to MP1 (common-centroid quad)
-* Reset of the integrating nodes to VSS.  Small: its gate-drain coupling kicks ap/an below VSS
-* when clkb falls, which delays the start of integration; 0.6u still resets ~12 fF in ~60 ps.
-MR1 an clkb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ; small: less clkb kick below VSS
-MR2 ap clkb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ; as MR1
-Xwan an VSS cparasitic c=1f                          ; wire load until drawn
-Xwap ap VSS cparasitic c=1f                          ; wire load until drawn
-Xwtail tail VSS cparasitic c=1f                      ; wire load until drawn
+* ---- stage 1 tail: current source MPT, mirrored from a replica that conducts only in compare --------
+* g is held at VDD in reset (MPG), so the tail is off and no current flows while CLKC is low.
+MPG g CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1          ; g to VDD in reset: tail off, no static current
+* Replica: MPD (diode) and MNB set g to VDD - Vsg(I_ref), I_ref about 20 uA at tt (I_T = 4 I_ref);
+* MNB's gate is CLKC, and the replica is cut by MNBS/MNBS2 once either x node has fallen (decision
+* under way), so it draws current only in the first part of each compare phase.
+MNB g CLKC nb VSS sg13_lv_nmos w=0.2u l=1u ng=1            ; reference current: long, narrow, Vgs = VDD
+MNBS nb xp nb2 VSS sg13_lv_nmos w=1u l=0.13u ng=1          ; cuts the replica when xp falls
+MNBS2 nb2 xn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1        ; cuts the replica when xn falls
+MPD g g VDD VDD sg13_lv_pmos w=4u l=0.3u ng=2              ; replica diode, 1/4 of MPT, same length
+* MPT: l = 0.3u for output resistance, 16u for a low saturation voltage: at tt it stays close to a
+* current source up to a tail of about 1.0 V (0.5 V common mode): 42 uA a side at 0 V, 36 at 0.5 V
+* (tt, DC), 24 at slow.  The current is held low on purpose: the decision must be taken while the pair
+* is still saturated at 0 V common mode (ap/an below about 0.45 V at tt); 35 to 60 uA a side bought
+* speed and lost the drift row.
+MPT tail g VDD VDD sg13_lv_pmos w=16u l=0.3u ng=4          ; tail current source (see above)
+* CK: clkb's fall takes g to its operating value at once (the replica alone, against some 45 fF on
+* g, took 1 to 2 ns and left the second decision of a pair undecided at cold); 35 fF.  Bottom plate
+* (MINUS) on the driven clock.
+XCK g clkb cap_cmim w=4.8u l=4.8u                          ; ~35 fF, g kick at compare start
+Xwg g VSS cparasitic c=1f                                  ; wire load until drawn
+* CKT: clkd's rise returns to the tail the charge that the well kick (CNW) pulls out of it through the
+* pair's source junctions; in reset both edges reverse, so the tail keeps no memory of them.
+XCKT tail clkd cap_cmim w=4.1u l=4.1u                      ; ~26 fF, cancels the well kick on the tail
 
-* ---- stage 2: dynamic NMOS gain stage -----------------------------------------------------------
-* A pair with a shared foot switch (gate CLKC): the foot cuts the stage in reset, so xp/xn
-* precharge at once even while ap/an are still high.  Small input devices keep ap/an light.
-MN3 xp ap fs VSS sg13_lv_nmos w=1.5u l=0.13u ng=2    ; small: keeps ap light (stage-1 gain)
-MN4 xn an fs VSS sg13_lv_nmos w=1.5u l=0.13u ng=2    ; matched to MN3
-MNF fs CLKC VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ; foot: cuts stage 2 in reset
-* Precharge to VDD while CLKC is low (gate driven by CLKC directly, no inverter delay on reset).
-MP3 xp CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1   ; precharges xp (~3 fF) within the reset
-MP4 xn CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1   ; as MP3
-Xwxp xp VSS cparasitic c=0.5f                        ; wire load until drawn
-Xwxn xn VSS cparasitic c=0.5f                        ; wire load until drawn
-Xwfs fs VSS cparasitic c=0.5f                        ; wire load until drawn
+* ---- stage 1 pair: two devices a side for the common-centroid quad, n-well nw ---------------------
+* l = 0.2u: the most current per gate area near threshold at cold (0.6 uA/um at Vsg 0.5 V, above the
+* reverse-short-channel dip of 0.13u); 2 x 8u a side: input capacitance about 15 fF a side in reset.
+* The n-well is not tied to the tail: tied to it, the pair lost 20 to 40 % of its gain (well
+* capacitance on the tail, lower drain headroom at 0 V) - design notes, attempts.
+MP1A an INP tail nw sg13_lv_pmos w=8u l=0.2u ng=4           ; pair, INP side, first half of the quad
+MP1B an INP tail nw sg13_lv_pmos w=8u l=0.2u ng=4           ; pair, INP side, second half
+MP2A ap INN tail nw sg13_lv_pmos w=8u l=0.2u ng=4           ; pair, INN side, matched to MP1A
+MP2B ap INN tail nw sg13_lv_pmos w=8u l=0.2u ng=4           ; pair, INN side, matched to MP1B
+* n-well: to VDD in reset (MPNW, 2u: back within a 0.25 ns reset), kicked down by clkb's fall through
+* CNW (41 fF against about 20 fF of well junction and 20 fF of source/drain junctions): forward body
+* bias of up to 0.4 V where the tail is near VDD, which sets decision 1 at cold (0.55 V common mode).
+MPNW nw CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1          ; n-well to VDD in reset
+XCNW nw clkb cap_cmim w=5.2u l=5.2u                           ; ~41 fF, well kick at compare start
+Xwnw nw VSS cparasitic c=20f                                  ; n-well to substrate junction, estimate
+* Reset of the integrating nodes.  MR1/MR2 (clkd2) hold ap/an for two gates into the compare phase,
+* while the well and tail kicks settle; MR3/MR4 (clkb) start the reset one gate after CLKC falls, so
+* ap/an, pulled up to about 0.9 V by the tail at the end of a decision, are back at VSS within a
+* 0.46 ns reset at cold (with MR1/MR2 alone the next decision leaned on the last one).
+MR1 an clkd2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1         ; holds an until clkd2 falls
+MR2 ap clkd2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1         ; as MR1
+MR3 an clkb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1        ; early reset of an
+MR4 ap clkb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1        ; as MR3
+Xwan an VSS cparasitic c=1f                                 ; wire load until drawn
+Xwap ap VSS cparasitic c=1f                                 ; wire load until drawn
+Xwtail tail VSS cparasitic c=1f                             ; wire load until drawn
 
-* ---- stage 3: latch (held at VSS while xp/xn are high, released as they fall) ------------------
-* Latch supply switch: on in compare.  The cross-coupled PMOS start with their gates near VSS
-* (full Vsg), so regeneration starts on strong devices, before lp/ln reach mid-rail where both
-* device types are near threshold at 1.08 V.
-MPL lt clkb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2   ; latch supply: regeneration current
-MP7 lp ln lt VDD sg13_lv_pmos w=3u l=0.13u ng=2      ; cross-coupled PMOS: twice the NMOS (weaker type)
-MP8 ln lp lt VDD sg13_lv_pmos w=3u l=0.13u ng=2      ; matched to MP7
-MN7 lp ln VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1   ; cross-coupled NMOS: holds the loser low
-MN8 ln lp VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1   ; matched to MN7
-* Release devices: hold lp (ln) near VSS until xp (xn) falls below threshold; the side whose x
-* node falls first is released first and wins.  They also reset the latch once xp/xn are back
-* high.  0.7u: holds lp below ~0.1 V against MP7 while stage 1 integrates (the hold current,
-* ~0.3 mA, flows only in that window).
-MH7 lp xp VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1   ; release: holds lp against MP7 (see above)
-MH8 ln xn VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1   ; matched to MH7
-Xwlp lp VSS cparasitic c=0.5f                        ; wire load until drawn
-Xwln ln VSS cparasitic c=0.5f                        ; wire load until drawn
-Xwlt lt VSS cparasitic c=0.3f                        ; wire load until drawn
+* ---- stage 2: NMOS pair on a foot kicked below VSS ----------------------------------------------
+* Two devices a side (drawn interdigitated).  l = 0.5u: above the steep part of the NMOS
+* reverse-short-channel curve (less threshold spread from the length draw; 0.4u gave a worst drift
+* of 0.52 mV over the 10 samples, 0.5u 0.47) and more current per width at 0.3 to 0.45 V than 0.13u;
+* 2 x 2u a side keeps ap/an light (stage-1 speed at cold: 3u gave 1.04 ns for decision 1).
+MN3A xp ap fs VSS sg13_lv_nmos w=2u l=0.5u ng=2             ; stage-2 pair, P side, first half
+MN3B xp ap fs VSS sg13_lv_nmos w=2u l=0.5u ng=2             ; second half
+MN4A xn an fs VSS sg13_lv_nmos w=2u l=0.5u ng=2             ; N side, matched to MN3A
+MN4B xn an fs VSS sg13_lv_nmos w=2u l=0.5u ng=2             ; matched to MN3B
+* fs: at VSS in reset (MNF), left floating in compare and kicked down by clkd2's fall through CKF
+* (15 fF against about 75 fF on fs: about -0.2 V); CPF holds the kick while the x nodes discharge.
+MNF fs clkb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1          ; fs to VSS in reset
+XCKF fs clkd2 cap_cmim w=3.1u l=3.1u                        ; ~15 fF, foot kick
+XCPF fs VSS cap_cmim w=6.25u l=6.25u                        ; ~60 fF, foot charge store
+Xwfs fs VSS cparasitic c=0.5f                               ; wire load until drawn
+* Precharge of xp/xn to VDD in reset (gate CLKC directly: no inverter delay on reset).
+MP3 xp CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1          ; precharges xp (~5 fF) within the reset
+MP4 xn CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1          ; as MP3
+Xwxp xp VSS cparasitic c=0.5f                               ; wire load until drawn
+Xwxn xn VSS cparasitic c=0.5f                               ; wire load until drawn
+
+* ---- stage 3: double-tail latch (held at VSS while xp/xn are high, released as they fall) -------
+MPL lt clkb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2          ; latch supply: regeneration current
+MP7 lp ln lt VDD sg13_lv_pmos w=3u l=0.13u ng=2             ; cross-coupled PMOS (weaker type: 2x NMOS)
+MP8 ln lp lt VDD sg13_lv_pmos w=3u l=0.13u ng=2             ; matched to MP7
+MN7 lp ln VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2          ; cross-coupled NMOS: holds the loser low
+MN8 ln lp VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2          ; matched to MN7
+* Release devices: 2u holds lp near VSS against MP7 until xp falls well below VDD, so the latch is
+* released by the x difference and not from a ratioed mid-rail state (design review L1).
+MH7 lp xp VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2            ; release: holds lp until xp falls
+MH8 ln xn VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2            ; matched to MH7
+Xwlp lp VSS cparasitic c=0.5f                               ; wire load until drawn
+Xwln ln VSS cparasitic c=0.5f                               ; wire load until drawn
+Xwlt lt VSS cparasitic c=0.3f                               ; wire load until drawn
 
 * ---- outputs: OUTP = lp and CLKC, so the outputs fall two gates after CLKC whatever the latch does --
 * NAND: strong series NMOS and a weak lp PMOS (low switching point: it flips early as lp rises,
 * and loads lp little); the CLKC PMOS is strong for a fast reset.
-MA1N outpb lp na1 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ; NAND series: pulls outpb down fast
-MA2N na1 CLKC VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ; NAND series, gate CLKC
-MA1P outpb lp VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; weak: low switching point, light on lp
-MA2P outpb CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ; strong: output reset in under 0.2 ns
-* na1 is emptied in every reset: the last winner's na1 is left near VDD - Vt (charged from outpb while lp
-* is still high), and its fall when CLKC next rises kicked lp down by about 13 mV through MA1N's source
-* overlap, a bias of more than 0.6 mV at the input against the last decision (Design failures, Comparator)
-MA5N na1 clkb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; small: empties only na1 (~1 fF)
-MO1N OUTP outpb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1       ; 20 fF to VSS in ~30 ps at slow
-MO1P OUTP outpb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2       ; 20 fF to VDD in ~40 ps at slow
-MA3N outnb ln na3 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ; as MA1N
-MA4N na3 CLKC VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ; as MA2N
-MA3P outnb ln VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; as MA1P
-MA4P outnb CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ; as MA2P
-MA6N na3 clkb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1       ; as MA5N
-MO2N OUTN outnb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; as MO1N
-MO2P OUTN outnb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; as MO1P
+MA1N outpb lp na1 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1      ; NAND series: pulls outpb down fast
+MA2N na1 CLKC VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1      ; NAND series, gate CLKC
+MA1P outpb lp VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1      ; weak: low switching point, light on lp
+MA2P outpb CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1      ; strong: output reset in under 0.2 ns
+* na1 is emptied in every reset, so no decision leans on the last one (Design failures, Comparator,
+* item 11).
+MA5N na1 clkb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1      ; small: empties only na1 (~1 fF)
+MO1N OUTP outpb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1      ; 20 fF to VSS in ~30 ps at slow
+MO1P OUTP outpb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2      ; 20 fF to VDD in ~40 ps at slow
+MA3N outnb ln na3 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1      ; as MA1N
+MA4N na3 CLKC VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1      ; as MA2N
+MA3P outnb ln VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1      ; as MA1P
+MA4P outnb CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1      ; as MA2P
+MA6N na3 clkb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1      ; as MA5N
+MO2N OUTN outnb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1      ; as MO1N
+MO2P OUTN outnb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2      ; as MO1P
 
 .ends sharloop_comparator

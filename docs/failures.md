@@ -136,6 +136,23 @@ by a bench alone is that bench in the project's configuration.
    - Run: levels at tt (before and after); a two-decision block deck of the development configuration.
 
 
+Second cut (issue 6, part 1: design review L1, L3, L4). Runs are `signoff sim` of the block benches, or
+scratch decks under build/dev (not committed) named as in the comparator's design notes.
+
+| # | symptom | cause | fix | run that showed it |
+|---|---|---|---|---|
+| 12 | with the tail made a current source (CLKC-gated replica), the first decision took 0.6 to 1.0 ns at slow; stage 1 started 170 to 300 ps after CLKC | the tail node carries about 100 fF (the pair's gate-source capacitance) and the current source charges it with about 100 uA; the mirror gate took 0.7 ns to settle from its replica alone | mirror gate kicked by clkb through CK (35 fF) | scratch wave, tt/slow |
+| 13 | stage-2 offset referred to the input 1.7 mV per 5 mV at 0 V against 0.7 at 0.5 V, even with the current-source tail | stage 2 (l = 0.13u NMOS) needed ap/an near 0.5 V, where the pair at 0 V has left saturation | stage-2 length 0.3 to 0.5u (reverse short-channel effect: 10x the current at 0.35 V), foot fs kicked below VSS, lower tail current | scratch 5 mV gate-offset injections, comparator_offset tt |
+| 14 | 5 mV on one latch PMOS gave 4.6 mV at the input | release devices of 0.7u could not hold lp/ln: the latch escaped while the x nodes were still close | release devices 2u | scratch injections, tt |
+| 15 | n-well tied to the tail: 20 to 40 % less preamplifier gain, worse at 0 V | the well's capacitance on the tail slows its start; the reverse body bias that raised the drain headroom at 0 V is lost | n-well kept off the tail (at VDD in reset, kicked in compare) | scratch stage-1 deck and injections, slow/tt |
+| 16 | a tail kick from clkd made decision 1 fast (0.72 ns at cold) and met the drift row (0.385 mV), but a decision that follows a decision took 1.3 ns or none at cold, and its offset drifted by 2.1 mV | clkd's fall kicks the tail down in every reset and nothing returns it; the block benches start every decision from the operating point, where the kick works | kick kept only to cancel the well kick (both edges reverse in reset); comparator_offset also searches after a decision (offset_drift_seq_mv); still 1.9 mV: open | scratch seq and two-decision offset decks, tt/cold; comparator_offset tt |
+| 17 | with CK at 15 fF the second decision of comparator_history stayed undecided at slow and cold (8 to 10 wrong) | the mirror gate landed too high and the 7 uA replica could not pull it down within the decision | CK 35 fF | comparator_history slow/cold |
+| 18 | one wrong decision at 0.5 V after a negative decision, slow and cold | ap/an, pulled up to about 0.9 V by the tail at the end of a decision, were not back at VSS after 0.46 ns with their reset on clkd2 only | MR3/MR4 on clkb | comparator_history slow/cold |
+| 19 | holding ap/an for two to four gates while the tail starts raised the static offset sigma from 2 to 4 mV and the worst drift to 1.1 mV | the pair's current through the two reset devices during the hold: their on-resistance mismatch leaves a differential voltage at release | hold kept to two gates, tail current lowered | comparator_offset tt |
+| 20 | noise bench (stage 2 added): the x-node kT/C term reached 0.96 LSB at some common modes | the stage-2 window ended at the first x node at VDD/2, where both x nodes are still together (0.5 mV per mV) | window ends at the latch's decision, abs(lp-ln) = 0.1 V | noise tt/slow |
+| 21 | noise bench hung at tt, 0.4 V | the held copies' 1 H and 1 F loops took part in the transient (timestep too small at xs2.tail) | 1 mH / 1 nF holds, shorted to 1 fH during the transient | noise tt |
+| 22 | the drift row moved from 0.430 to 0.522 mV (same sigma 0.15) when the latch pairs went from one finger to two | the row's worst sample sits near the limit: sigma 0.15 mV over 10 samples leaves no margin | stage-2 length 0.5u: 0.467 mV; margin still thin (open) | comparator_offset tt |
+
 ## Bootstrapped switch
 
 1. Every `meas` failed. `{vdd}` is not known inside `.control`. Fix: `.csparam vdd={vdd}`. Run: first
