@@ -31,13 +31,10 @@
 * ---- clocks: clkb = not CLKC; clkd = not clkb (tail kick); clkd2 = not clkd (release of ap/an) --
 MCKN clkb CLKC VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2     ; clkb fall starts the tail (critical edge)
 MCKP clkb CLKC VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2     ; clkb rise: reset of stage 2 foot and latch
-Xwclkb clkb VSS cparasitic c=3f                            ; clkb runs to every stage
 MCDN clkd clkb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2     ; drives CKT (26 fF) and clkd2
 MCDP clkd clkb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2     ; twice the NMOS: the rising edge does the work
-Xwclkd clkd VSS cparasitic c=1f                            ; wire load until drawn
 MCEN clkd2 clkd VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1    ; clkd2 fall releases ap/an and kicks fs
 MCEP clkd2 clkd VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1    ; clkd2 rise: ap/an reset (not critical)
-Xwclkd2 clkd2 VSS cparasitic c=1f                          ; wire load until drawn
 
 * ---- stage 1 tail: current source MPT, mirrored from a replica that conducts only in compare --------
 * g is held at VDD in reset (MPG), so the tail is off and no current flows while CLKC is low.
@@ -59,7 +56,6 @@ MPT tail g VDD VDD sg13_lv_pmos w=16u l=0.3u ng=4          ; tail current source
 * g, took 1 to 2 ns and left the second decision of a pair undecided at cold); 35 fF.  Bottom plate
 * (MINUS) on the driven clock.
 XCK g clkb cap_cmim w=4.8u l=4.8u                          ; ~35 fF, g kick at compare start
-Xwg g VSS cparasitic c=1f                                  ; wire load until drawn
 * CKT: clkd's rise returns to the tail the charge that the well kick (CNW) pulls out of it through the
 * pair's source junctions; in reset both edges reverse, so the tail keeps no memory of them.
 XCKT tail clkd cap_cmim w=4.1u l=4.1u                      ; ~26 fF, cancels the well kick on the tail
@@ -78,7 +74,6 @@ MP2B ap INN tail nw sg13_lv_pmos w=8u l=0.2u ng=4           ; pair, INN side, ma
 * bias of up to 0.4 V where the tail is near VDD, which sets decision 1 at cold (0.55 V common mode).
 MPNW nw CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1          ; n-well to VDD in reset
 XCNW nw clkb cap_cmim w=5.2u l=5.2u                           ; ~41 fF, well kick at compare start
-Xwnw nw VSS cparasitic c=20f                                  ; n-well to substrate junction, estimate
 * Reset of the integrating nodes.  MR1/MR2 (clkd2) hold ap/an for two gates into the compare phase,
 * while the well and tail kicks settle; MR3/MR4 (clkb) start the reset one gate after CLKC falls, so
 * ap/an, pulled up to about 0.9 V by the tail at the end of a decision, are back at VSS within a
@@ -87,9 +82,6 @@ MR1 an clkd2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1         ; holds an until clk
 MR2 ap clkd2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1         ; as MR1
 MR3 an clkb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1        ; early reset of an
 MR4 ap clkb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1        ; as MR3
-Xwan an VSS cparasitic c=1f                                 ; wire load until drawn
-Xwap ap VSS cparasitic c=1f                                 ; wire load until drawn
-Xwtail tail VSS cparasitic c=1f                             ; wire load until drawn
 
 * ---- stage 2: NMOS pair on a foot kicked below VSS ----------------------------------------------
 * Two devices a side (drawn interdigitated).  l = 0.5u: above the steep part of the NMOS
@@ -105,12 +97,9 @@ MN4B xn an fs VSS sg13_lv_nmos w=2u l=0.5u ng=2             ; matched to MN3B
 MNF fs clkb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1          ; fs to VSS in reset
 XCKF fs clkd2 cap_cmim w=3.1u l=3.1u                        ; ~15 fF, foot kick
 XCPF fs VSS cap_cmim w=6.25u l=6.25u                        ; ~60 fF, foot charge store
-Xwfs fs VSS cparasitic c=0.5f                               ; wire load until drawn
 * Precharge of xp/xn to VDD in reset (gate CLKC directly: no inverter delay on reset).
 MP3 xp CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1          ; precharges xp (~5 fF) within the reset
 MP4 xn CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1          ; as MP3
-Xwxp xp VSS cparasitic c=0.5f                               ; wire load until drawn
-Xwxn xn VSS cparasitic c=0.5f                               ; wire load until drawn
 
 * ---- stage 3: double-tail latch (held at VSS while xp/xn are high, released as they fall) -------
 MPL lt clkb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2          ; latch supply: regeneration current
@@ -122,9 +111,6 @@ MN8 ln lp VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2          ; matched to MN7
 * released by the x difference and not from a ratioed mid-rail state (design review L1).
 MH7 lp xp VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2            ; release: holds lp until xp falls
 MH8 ln xn VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2            ; matched to MH7
-Xwlp lp VSS cparasitic c=0.5f                               ; wire load until drawn
-Xwln ln VSS cparasitic c=0.5f                               ; wire load until drawn
-Xwlt lt VSS cparasitic c=0.3f                               ; wire load until drawn
 
 * ---- outputs: OUTP = lp and CLKC, so the outputs fall two gates after CLKC whatever the latch does --
 * NAND: strong series NMOS and a weak lp PMOS (low switching point: it flips early as lp rises,

@@ -305,18 +305,23 @@ def draw_mim(cell, m, xc, x_t, y_t, y_b):
 class Quad:
     """The preamplifier's input pair as a common-centroid quad (architecture, "Drawn core"): each side's
     devices are drawn as four equal units, two sub-rows A B B A over B A A B, with a dummy unit at each end of
-    each sub-row (all its terminals on the rail). Drawn in a row's frame (rail below, channel above): the
-    sub-row next to the rail rises on Metal2 and the other comes down on Metal4 into a band of Metal3 tracks
-    between them (source, the two drains, the two gates, and the rail for the dummies, tied to the rail at
-    both ends); each net leaves the band for the channel on a Metal4 lane at the quad's ends, mirrored: A's
-    lanes on the left, B's on the right, the source on both."""
+    each sub-row. Drawn in a row's frame (rail below, channel above): the sub-row next to the rail rises on
+    Metal2 and the other comes down on Metal4 into a band of Metal3 tracks between them (source, the two
+    drains, the two gates, and the dummies' net); each net leaves the band for the channel on a Metal4 lane at
+    the quad's ends, mirrored: A's lanes on the left, B's on the right, the source on both.
+
+    Body: on the rail, the dummies' terminals are on the rail and the band's rail track is tied to it at both
+    ends. On a net of its own (a kicked n-well), the quad is an n-well island of that net with its own tap,
+    1.8 um (the kit's well space for different nets) from the row's well, and its dummies sit wholly on that
+    net (no junction of theirs is ever forward biased by the kick)."""
 
     def __init__(self, ly, devs, a_names, b_names, rail, name="quad"):
         A = [devs[n] for n in a_names]
         B = [devs[n] for n in b_names]
         ref = A[0]
+        body = ref.b
         for d in A + B:
-            if (d.kind, d.l, d.s, d.b) != (ref.kind, ref.l, ref.s, rail):
+            if (d.kind, d.l, d.s, d.b) != (ref.kind, ref.l, ref.s, body):
                 raise ValueError(f"quad: {d.name} differs from {ref.name} in kind, length, source or body")
         for side in (A, B):
             if len({(d.g, d.d) for d in side}) != 1:
@@ -324,15 +329,20 @@ class Quad:
         wa, na = sum(d.w for d in A), sum(d.ng for d in A)
         if abs(wa - sum(d.w for d in B)) > 1e-9 or na != sum(d.ng for d in B) or na % 4:
             raise ValueError("quad: the two sides differ, or a side's fingers do not split in four")
+        island = body != rail
+        if island and ref.kind != "p":
+            raise ValueError("quad: a body of its own is drawn for PMOS only (an n-well island)")
         w, ng = wa / 4, na // 4
         k, l, src = ref.kind, ref.l, ref.s
         ga, da, gb, db_ = A[0].g, A[0].d, B[0].g, B[0].d
-        unit = {"A": lambda i: Mos(f"{name}A{i}", k, da, ga, src, rail, w, l, ng),
-                "B": lambda i: Mos(f"{name}B{i}", k, db_, gb, src, rail, w, l, ng),
-                "D": lambda i: Mos(f"{name}D{i}", k, rail, rail, rail, rail, w / ng, l, 1)}
+        unit = {"A": lambda i: Mos(f"{name}A{i}", k, da, ga, src, body, w, l, ng),
+                "B": lambda i: Mos(f"{name}B{i}", k, db_, gb, src, body, w, l, ng),
+                "D": lambda i: Mos(f"{name}D{i}", k, body, body, body, body, w / ng, l, 1)}
         self.cell = Cell(ly, name)
         c = self.cell
-        nets = [rail, src, da, db_, ga, gb]
+        # band order: each drain's neighbours are its own gate and the source, so A's and B's nets see
+        # mirror images; every net has two risers from each sub-row, so their lengths add up the same
+        nets = [body, ga, da, src, db_, gb]
         lanes_l = [0.2, 0.7, 1.2]                    # Metal4 lanes: source, A's drain, A's gate
         x = 1.7
         rows = ("DABBAD", "DBAABD")
@@ -340,12 +350,14 @@ class Quad:
         for r, order in enumerate(rows):
             xr = x
             for i, u in enumerate(order):
-                d = Device(ly, unit[u](f"{r}{i}"), rail if r == 0 else "-")
+                # next to the rail the dummies run to it; on an island nothing runs to the rail
+                d = Device(ly, unit[u](f"{r}{i}"), rail if r == 0 and not island else "-")
                 made[r].append((d, xr))
                 xr += d.width + GAP
             x_end = xr
         top1 = max(d.top for d, _ in made[0])
-        y_band = top1 + 0.3
+        y_tap = top1 + 0.3                           # the island's tap, above the sub-row by the rail
+        y_band = top1 + (1.0 if island else 0.3)
         band = {n: y_band + (i + 0.5) * PITCH for i, n in enumerate(nets)}
         y2 = y_band + len(nets) * PITCH + 0.75
         lanes_r = [x_end + 0.3 + 1.0, x_end + 0.3 + 0.5, x_end + 0.3]   # mirror of lanes_l
@@ -368,12 +380,29 @@ class Quad:
                 c.vwire("Metal4", xd + px, band[n] - 0.145, y2 + py + 0.145)
                 c.via(3, xd + px, band[n])
         self.top = y2 + max(d.top for d, _ in made[1])
-        # the rail's band track tied to the rail at both ends (Metal2, left of the lanes)
         y_rail = RAIL_TOP - RAIL_W / 2
-        for xt in (lanes_l[0], lanes_r[0]):
-            c.via(1, xt, y_rail)
-            c.vwire("Metal2", xt, y_rail - 0.145, band[rail] + 0.145)
-            c.via(2, xt, band[rail])
+        if island:
+            # the island's n-well and its tap (n+ strip across the quad), tied to the body's band track at
+            # both ends
+            c.box("NWell", -0.3, -0.45, lanes_r[0] + 0.4, self.top + 0.31)
+            c.box("Activ", lanes_l[0] - 0.15, y_tap - 0.15, lanes_r[0] + 0.15, y_tap + 0.15)
+            c.hwire("Metal1", lanes_l[0] - 0.15, lanes_r[0] + 0.15, y_tap, 0.3)
+            xk = lanes_l[0]
+            while xk <= lanes_r[0] + 1e-6:
+                c.box("Cont", xk - 0.08, y_tap - 0.08, xk + 0.08, y_tap + 0.08)
+                xk += 0.5
+            for xt in (lanes_l[0], lanes_r[0]):
+                c.via(1, xt, y_tap)
+                c.vwire("Metal2", xt, y_tap - 0.145, band[body] + 0.145)
+                c.via(2, xt, band[body])
+            self.island = (-0.3, lanes_r[0] + 0.4)
+        else:
+            # the rail's band track tied to the rail at both ends (Metal2, at the lanes' columns)
+            for xt in (lanes_l[0], lanes_r[0]):
+                c.via(1, xt, y_rail)
+                c.vwire("Metal2", xt, y_rail - 0.145, band[rail] + 0.145)
+                c.via(2, xt, band[rail])
+            self.island = None
         # lanes from the band to the quad's top, mirrored about the quad's axis
         self.ports = []
         for xs, (ns, nd, ng_) in ((lanes_l, (src, da, ga)), (lanes_r, (src, db_, gb))):
@@ -381,8 +410,88 @@ class Quad:
                 c.via(3, xl, band[n])
                 c.vwire("Metal4", xl, band[n] - 0.145, self.top)
                 self.ports.append((n, xl, self.top))
+        if island:
+            # the body leaves the band too (its kick and reset come from outside), on a lane right of B's
+            xb = lanes_r[0] + 0.5
+            c.hwire("Metal3", lanes_r[0], xb + 0.145, band[body])
+            c.via(3, xb, band[body])
+            c.vwire("Metal4", xb, band[body] - 0.145, self.top)
+            self.ports.append((body, xb, self.top))
+            width = xb + 0.2
         self.width = width
         self.m4 = True
+
+
+def plan_mims_below(mims, axis, ports_p):
+    """Place MIMs in a row under the VSS rail, centred on the axis, left to right as listed; each terminal
+    (a plate's edge, or the top plate's Metal5 island) rises in Metal5 to a strip of its own, which runs
+    towards the axis to a Metal4 lane that climbs to the net's track in the channel. Terminals farther from
+    the axis take strips nearer the rail, so no rise crosses another's strip; lanes sit near the axis, where
+    the PMOS row holds the input quad and sends no riser down into the channel (a lane within 0.5 um of a
+    PMOS riser is an error). A bottom plate on VSS rises straight to the rail at the plate's outer edge."""
+    widths = [m.w + 1.2 + 0.21 + 0.9 + 0.82 + 1.0 for m in mims]     # plate, island, TopMetal1, gap
+    x = axis - sum(widths) / 2
+    placed, terms = [], []
+    for m, wd in zip(mims, widths):
+        xc = x
+        x_t = xc + m.w + 1.2 + 0.21 + 0.45
+        left = xc + wd / 2 < axis
+        placed.append((m, xc, x_t, left))
+        terms.append((m.top, x_t, left))
+        if m.bottom == "VSS":
+            pass
+        else:
+            xb = xc + 0.3 if not left else xc + m.w + 0.9       # the plate's edge nearer the axis
+            terms.append((m.bottom, xb, left))
+        x += wd
+    # strips: on each side, the farthest terminal nearest the rail
+    strips = []
+    for side in (True, False):
+        ts = sorted([t for t in terms if t[2] == side], key=lambda t: -abs(t[1] - axis))
+        for i, (net, xt, _) in enumerate(ts):
+            xl = axis - 0.8 - 0.6 * (len(ts) - 1 - i) if side else axis + 0.8 + 0.6 * (len(ts) - 1 - i)
+            strips.append((net, xt, xl, i))
+    nmax = max(i for *_, i in strips) + 1
+    for net, _, xl, _ in strips:
+        for px in ports_p:
+            if abs(px - xl) < 0.5:
+                raise ValueError(f"MIM lane of {net} at x = {xl:.2f} is {abs(px - xl):.2f} um from a PMOS riser")
+    for m, xc, x_t, left in placed:
+        if m.bottom == "VSS" and any(abs(xs - axis) > abs((xc if left else xc + m.w + 1.2) - axis)
+                                     for _, xs, _, _ in strips):
+            raise ValueError(f"{m.name}: a bottom plate on VSS must be the outermost MIM of its side")
+    return {"placed": placed, "strips": strips, "nstrips": nmax,
+            "lanes": [(net, xl) for net, _, xl, _ in strips]}
+
+
+def draw_mims_below(cell, plan, ty, y_vss):
+    y_rb = y_vss - RAIL_W / 2
+    ystrip = lambda i: y_rb - 0.6 - 0.5 * i
+    y_top = ystrip(plan["nstrips"] - 1) - 0.45          # the plates' top edge (Metal5)
+    for m, xc, x_t, left in plan["placed"]:
+        y0 = y_top - 0.6 - m.l                          # the MIM's own lower edge
+        y_c = y0 + m.l / 2
+        cell.pcell("cmim", {"w": f"{m.w:g}u", "l": f"{m.l:g}u"}, xc + 0.6, y0)
+        cell.box("TopMetal1", xc + 0.6 + 0.14, y_c - 0.82, x_t + 0.82, y_c + 0.82)
+        cell.pad("Metal5", x_t, y_c, 0.9)
+        cell.box("TopVia1", x_t - 0.21, y_c - 0.21, x_t + 0.21, y_c + 0.21)
+        if m.bottom == "VSS":
+            xv = xc + 0.3 if left else xc + m.w + 0.9
+            cell.box("Metal5", xv - 0.3, y_top - 0.1, xv + 0.3, y_vss + 0.3)
+            cell.stack(xv, y_vss, 1, 5)
+    for net, xt, xl, i in plan["strips"]:
+        y = ystrip(i)
+        # the rise from the terminal (the plate's top edge, or the island) to the strip
+        y_from = y_top - 0.1
+        for m, xc, x_t, left in plan["placed"]:
+            if abs(xt - x_t) < 1e-6:
+                y_from = y_top - 0.6 - m.l / 2
+        cell.vwire("Metal5", xt, y_from, y + W_MX / 2)
+        cell.hwire("Metal5", min(xt, xl) - W_MX / 2, max(xt, xl) + W_MX / 2, y)
+        cell.via(4, xl, y)
+        cell.pad("Metal5", xl, y)                       # the via's Metal5 endcap (M5.c1)
+        cell.vwire("Metal4", xl, y - 0.145, ty[net] + 0.145)
+        cell.via(3, xl, ty[net])
 
 
 # ---- a block: NMOS row, channel, PMOS row -----------------------------------------------------------------------
@@ -402,6 +511,7 @@ def place_row(cell, devs, entries, kind, base, x0=X_START):
     ysign = 1 if kind == "n" else -1
     x = x0
     placed = []
+    islands = []
     for e in entries:
         if isinstance(e, tuple) and e[0] == "gap":
             x += e[1]
@@ -417,10 +527,14 @@ def place_row(cell, devs, entries, kind, base, x0=X_START):
         mirror = (kind == "p") != flip
         cell.cell.insert(db.CellInstArray(d.cell.cell.cell_index(),
                                           db.Trans(rot, mirror, um(x + d.width if flip else x), um(base))))
+        if getattr(d, "island", None):
+            islands.append((x + d.island[0], x + d.island[1]))
         tag = "Metal4" if getattr(d, "m4", False) else "Metal2"
         ports = [(n, x + (d.width - px if flip else px), base + ysign * py, tag) for n, px, py in d.ports]
         placed.append((d, ports))
         x += d.width + GAP
+    if kind == "p":
+        cell.islands = islands       # n-well islands of this cell's PMOS row, (x0, x1)
     return placed, x
 
 
@@ -441,11 +555,109 @@ def pack_tracks(spans, fixed):
     return track
 
 
+def sym_tracks(spans, pairs, x_tie, axis):
+    """Track index of each net for a block drawn mirror-symmetric about an axis. A pair of mirrored nets (one a
+    side) whose spans do not meet shares one track, so each sees what the other sees. The pairs that both cross
+    the axis (stage 2's inputs and outputs, the cross-coupled latch) are nested on neighbouring tracks, the
+    first pair outermost: S a1 a2 .. c2 c1 .. b2 b1 S, each net's neighbours the mirrors of its mirror's, with
+    a VSS shield track S at both ends. Every other net, symmetric in itself, gets a track of its own, packed
+    left to right. Shields come back as extra nets "VSS~k" with their spans."""
+    occ = {}                                   # track -> list of (x0, x1)
+    track, shields = {}, {}
+
+    def free(k, a, b):
+        return all(b < x0 - 0.6 or a > x1 + 0.6 for x0, x1 in occ.get(k, []))
+
+    def take(k, a, b):
+        occ.setdefault(k, []).append((a, b))
+
+    for a, b in pairs:
+        if a not in spans or b not in spans:
+            raise ValueError(f"mirrored pair {a}/{b}: a net reaches no device")
+    crossing = [(a, b) for a, b in pairs
+                if not (spans[a][1] < spans[b][0] - 0.6 or spans[b][1] < spans[a][0] - 0.6)]
+    if crossing:
+        x0 = min(spans[n][0] for p in crossing for n in p)
+        x1 = max(spans[n][1] for p in crossing for n in p)
+        order = [a for a, _ in crossing] + [b for _, b in reversed(crossing)]
+        for i, n in enumerate(["VSS~0"] + order + [f"VSS~{len(order) + 1}"]):
+            if n.startswith("VSS~"):
+                take(i, x_tie, x1)
+                shields[n] = (x_tie, x1)
+            else:
+                take(i, *spans[n])
+            track[n] = i
+    # a net of its own is made symmetric about the axis (its track runs as far on either side), so every
+    # track's occupants are mirror images and each net of a pair sees what its mirror sees
+    for n in list(spans):
+        if n not in {m for p in pairs for m in p} and not n.startswith("VSS"):
+            a, b = spans[n]
+            r = max(axis - a, b - axis)
+            spans[n] = (axis - r, axis + r)
+    units = [(p, min(spans[p[0]][0], spans[p[1]][0])) for p in pairs if p not in crossing]
+    paired = {n for p in pairs for n in p}
+    units += [((n,), spans[n][0]) for n in spans if n not in paired]
+    for nets, _ in sorted(units, key=lambda u: u[1]):
+        k = 0
+        while not all(free(k, *spans[n]) for n in nets):
+            k += 1
+        for n in nets:
+            take(k, *spans[n])
+            track[n] = k
+    return track, shields
+
+
+def mirror_plan(devs, plan):
+    """The rows of a mirror-symmetric tier from its left half: plan "n_left", "p_left" (from the outer edge to
+    the axis), "n_mid", "p_mid" (on the axis), "mirror" {left device: right device}, "split" (devices shared by
+    both sides, drawn as two halves in parallel, one a side: fingers halved, or the width where there is one
+    finger). Returns the tier's "n" and "p" rows with the right half mirrored, and each row's x0 so that the
+    two rows share one axis; devs gains the halves."""
+    mirror = dict(plan.get("mirror", {}))
+    for name in plan.get("split", []):
+        d = devs.pop(name)
+        w, ng = (d.w / 2, d.ng // 2) if d.ng % 2 == 0 else (d.w / 2, d.ng)
+        for side in ("L", "R"):
+            devs[f"{name}.{side}"] = Mos(f"{name}.{side}", d.kind, d.d, d.g, d.s, d.b, w, d.l, ng)
+        mirror[f"{name}.L"] = f"{name}.R"
+    for a, b in mirror.items():
+        da, db_ = devs[a], devs[b]
+        if (da.kind, da.w, da.l, da.ng) != (db_.kind, db_.w, db_.l, db_.ng):
+            raise ValueError(f"mirror: {a} and {b} differ in size")
+
+    def left_name(e):
+        if isinstance(e, str) and e.rstrip("<!") in plan.get("split", []):
+            return e.rstrip("<!") + ".L" + ("!" if "!" in e else "")
+        return e
+
+    def right(e):
+        if isinstance(e, tuple):
+            return e
+        flags = "!" if "!" in e else ""
+        return mirror[e.rstrip("<!")] + "<" + flags
+
+    rows, widths = {}, {}
+    scratch = Cell(db.Layout(), "probe")
+    scratch.ly.technology_name = "sg13g2"
+    for kind in ("n", "p"):
+        left = [left_name(e) for e in plan.get(f"{kind}_left", [])]
+        mid = list(plan.get(f"{kind}_mid", []))
+        wl = place_row(scratch, devs, left, kind, 0.0, 0.0)[1] if left else 0.0
+        wm = place_row(scratch, devs, mid, kind, 0.0, 0.0)[1] if mid else 0.0
+        rows[kind] = left + mid + [right(e) for e in reversed(left)]
+        widths[kind] = wl + wm / 2
+    axis = X_START + max(widths.values())
+    return {"n": rows["n"], "p": rows["p"], "x0_n": axis - widths["n"], "x0_p": axis - widths["p"],
+            "axis": axis}
+
+
 def check_plan(name, devs, tiers):
-    """Every device of the schematic placed exactly once, each in a row of its kind; bodies on the rails."""
+    """Every device of the schematic placed exactly once, each in a row of its kind; bodies on the rails, but
+    in a quad (an n-well island of its own)."""
     planned = []
+    in_quad = set()
     for t in tiers:
-        for row, kind in ((t["n"], "n"), (t["p"], "p"), (t.get("caps", ()), "c")):
+        for row, kind in ((t["n"], "n"), (t["p"], "p"), (list(t.get("caps", ())) + list(t.get("caps_below", ())), "c")):
             for e in row:
                 names = [e.rstrip("<!")] if isinstance(e, str) else list(e[1]) + list(e[2]) if e[0] == "quad" else []
                 for nm in names:
@@ -454,12 +666,14 @@ def check_plan(name, devs, tiers):
                     if devs[nm].kind != kind:
                         raise ValueError(f"{nm} is not in its row's kind ({kind})")
                 planned += names
+                if not isinstance(e, str) and e[0] == "quad":
+                    in_quad.update(names)
     missing = set(devs) - set(planned)
     if missing or len(planned) != len(set(planned)):
         raise ValueError(f"{name}: plan and schematic differ: not placed {sorted(missing)}, "
                          f"placed twice {sorted(n for n in set(planned) if planned.count(n) > 1)}")
     for d in devs.values():
-        if d.kind != "c" and d.b != {"n": "VSS", "p": "VDD"}[d.kind]:
+        if d.kind != "c" and d.name not in in_quad and d.b != {"n": "VSS", "p": "VDD"}[d.kind]:
             raise ValueError(f"{d.name}: body {d.b}; only bodies on the supply rails are drawn")
 
 
@@ -472,11 +686,12 @@ class Tier:
         nrow, prow, caps = plan["n"], plan["p"], plan.get("caps", ())
         self.cell = cell = Cell(ly, name)
         # the PMOS row is placed once its depth is known: a probe in a scratch layout gives its ports' x
-        x0 = plan.get("x0", X_START)
-        nplaced, xn = place_row(cell, devs, nrow, "n", 0.0, x0)
+        x0n = plan.get("x0_n", plan.get("x0", X_START))
+        x0p = plan.get("x0_p", plan.get("x0", X_START))
+        nplaced, xn = place_row(cell, devs, nrow, "n", 0.0, x0n)
         scratch = Cell(db.Layout(), "probe")
         scratch.ly.technology_name = "sg13g2"
-        pprobe, xp = place_row(scratch, devs, prow, "p", 0.0, x0)
+        pprobe, xp = place_row(scratch, devs, prow, "p", 0.0, x0p)
         x_end = max(xn, xp) + 0.4
         spans = {}
         for _, pts in nplaced + pprobe:
@@ -509,23 +724,48 @@ class Tier:
                     self.nets.add(net)
             xc = x_t + 0.82 + 1.7
         x_end = max(x_end, xc)
+        # MIMs in a row under the VSS rail, centred on the axis (a mirror-symmetric tier): see draw_mims_below
+        below = plan.get("caps_below", ())
+        if below:
+            ports_p = [px for _, pts in pprobe for _, px, _, _ in pts]
+            self.below = plan_mims_below([devs[c] for c in below], plan["axis"], ports_p)
+            for net, xl in self.below["lanes"]:
+                a, b = spans.get(net, (xl, xl))
+                spans[net] = (min(a, xl), max(b, xl))
+                self.nets.add(net)
         for n in ("VDD", "VSS"):
             if n in spans:
                 spans[n] = (X_TIE, spans[n][1])
         side = {}
         for n in pins:
             a, b = spans[n]
-            side[n] = "left" if (a + b) / 2 < x_end / 2 else "right"
-            spans[n] = (0.0, b) if side[n] == "left" else (a, x_end)
-        track = pack_tracks(spans, plan.get("tracks", {}))
+            if "pairs" in plan:
+                # a mirror-symmetric tier pins each port at its own track's outer end, so a pair's two
+                # tracks stay mirror images (the channel's top level is not drawn: its wiring stands in the
+                # channel netlist's wire loads)
+                if (a + b) / 2 < plan["axis"]:
+                    side[n], spans[n] = ("left", a - 0.5), (a - 0.5, b)
+                else:
+                    side[n], spans[n] = ("right", b + 0.5), (a, b + 0.5)
+            else:
+                side[n] = ("left", 0.0) if (a + b) / 2 < x_end / 2 else ("right", x_end)
+                spans[n] = (0.0, b) if side[n][0] == "left" else (a, x_end)
+        if "pairs" in plan:
+            track, shields = sym_tracks(spans, plan["pairs"], X_TIE, plan["axis"])
+            spans.update(shields)
+        else:
+            track = pack_tracks(spans, plan.get("tracks", {}))
         ntr = max(track.values()) + 1
         y_ch0 = max(d.top for d, _ in nplaced) + 0.4
-        ty = {n: y_ch0 + (k + 0.5) * PITCH for n, k in track.items()}
-        y_ch1 = y_ch0 + ntr * PITCH + 0.4
+        pitch = plan.get("pitch", PITCH)
+        ty = {n: y_ch0 + (k + 0.5) * pitch for n, k in track.items()}
+        y_ch1 = y_ch0 + ntr * pitch + 0.4
         base_p = y_ch1 + max(d.top for d, _ in pprobe)
-        pplaced, _ = place_row(cell, devs, prow, "p", base_p, x0)
+        pplaced, _ = place_row(cell, devs, prow, "p", base_p, x0p)
         for m, xm, x_t in mims:
             draw_mim(cell, m, xm, x_t, ty[m.top], ty.get(m.bottom, RAIL_TOP - RAIL_W / 2))
+        if below:
+            draw_mims_below(cell, self.below, ty, RAIL_TOP - RAIL_W / 2)
         # tracks, and the risers from each device terminal to its track
         for n, (a, b) in spans.items():
             cell.hwire("Metal3", a - 0.145, b + 0.145, ty[n])
@@ -550,28 +790,45 @@ class Tier:
         # the rails over their taps: ptap under VSS, ntap under VDD
         y_vss = RAIL_TOP - RAIL_W / 2
         y_vdd = base_p - y_vss
+        # the row's n-well (VDD) and the VDD tap stop 1.8 um (NW.b1) short of each n-well island
+        islands = getattr(cell, "islands", [])
+        gaps = [(a - 1.8, b + 1.8) for a, b in islands]
+        def pieces(x0, x1):
+            out, cur = [], x0
+            for a, b in sorted(gaps):
+                if a > cur:
+                    out.append((cur, min(a, x1)))
+                cur = max(cur, b)
+            if cur < x1:
+                out.append((cur, x1))
+            return out
         for y, tap in ((y_vss, "p"), (y_vdd, "n")):
             cell.hwire("Metal1", 0.0, x_end, y, RAIL_W)
-            cell.box("Activ", 0.1, y - 0.18, x_end - 0.1, y + 0.18)
+            for a, b in (pieces(0.1, x_end - 0.1) if tap == "n" else [(0.1, x_end - 0.1)]):
+                a1, b1 = (a + 0.25, b - 0.25) if tap == "n" and (a, b) != (0.1, x_end - 0.1) else (a, b)
+                cell.box("Activ", a1, y - 0.18, b1, y + 0.18)
+                xk = a1 + 0.2
+                while xk + 0.2 < b1:
+                    cell.box("Cont", xk - 0.08, y - 0.08, xk + 0.08, y + 0.08)
+                    xk += 0.5
             if tap == "p":
                 cell.box("pSD", 0.0, y - 0.28, x_end, y + 0.28)
-            xk = 0.3
-            while xk + 0.3 < x_end:
-                cell.box("Cont", xk - 0.08, y - 0.08, xk + 0.08, y + 0.08)
-                xk += 0.5
         # supply nets in the channel (gates tied to a supply) meet their rail left of the devices
-        if "VSS" in ty:
+        vss_tracks = [ty[n] for n in ty if n == "VSS" or n.startswith("VSS~")]
+        if vss_tracks:
             cell.via(1, X_TIE, y_vss)
-            cell.vwire("Metal2", X_TIE, y_vss - 0.145, ty["VSS"] + 0.145)
-            cell.via(2, X_TIE, ty["VSS"])
+            cell.vwire("Metal2", X_TIE, y_vss - 0.145, max(vss_tracks) + 0.145)
+            for y in vss_tracks:
+                cell.via(2, X_TIE, y)
         if "VDD" in ty:
             cell.stack(X_TIE, y_vdd, 1, 4)
             cell.vwire("Metal4", X_TIE, ty["VDD"] - 0.145, y_vdd + 0.145)
             cell.via(3, X_TIE, ty["VDD"])
         # one NWell over the PMOS row and the VDD tap
-        cell.box("NWell", -0.3, y_ch1 - 0.31, x_end + 0.3, y_vdd + RAIL_W / 2 + 0.4)
-        for n, sd in side.items():
-            x0 = -0.145 if sd == "left" else x_end - 0.355
+        for a, b in pieces(-0.3, x_end + 0.3):
+            cell.box("NWell", a, y_ch1 - 0.31, b, y_vdd + RAIL_W / 2 + 0.4)
+        for n, (sd, xe) in side.items():
+            x0 = xe - 0.145 if sd == "left" else xe - 0.355
             cell.pin("Metal3", n, x0, ty[n] - W_MX / 2, x0 + 0.5, ty[n] + W_MX / 2)
         self.ty, self.y_vss, self.y_vdd, self.x_end, self.ntr = ty, y_vss, y_vdd, x_end, ntr
 
@@ -587,6 +844,7 @@ def draw_block(name, schematic, tiers, lanes=None):
     ly.technology_name = "sg13g2"
     top = Cell(ly, name)
     ports, devs = read_cell(os.path.join(ROOT, schematic), name)
+    tiers = [dict(t, **mirror_plan(devs, t)) if "n_left" in t else t for t in tiers]
     check_plan(name, devs, tiers)
     pinned = set()
     drawn = []
@@ -596,7 +854,8 @@ def draw_block(name, schematic, tiers, lanes=None):
         probe.ly.technology_name = "sg13g2"
         nets = set()
         for row, kind in ((plan["n"], "n"), (plan["p"], "p")):
-            for _, pts in place_row(probe, devs, row, kind, 0.0, plan.get("x0", X_START))[0]:
+            x0 = plan.get(f"x0_{kind}", plan.get("x0", X_START))
+            for _, pts in place_row(probe, devs, row, kind, 0.0, x0)[0]:
                 nets |= {p[0] for p in pts}
         for c in plan.get("caps", ()):
             nets |= {devs[c].top, devs[c].bottom}
@@ -684,5 +943,32 @@ LOOP_T1 = {
 }
 
 
+# The comparator, mirror-symmetric about the input quad at its axis: the P side's stages (ap's resets, stage 2's
+# xp, the latch's lp, the output gates to OUTP) on the left, the N side's mirrored on the right; the input pair
+# as the common-centroid quad in its own n-well (the kicked well nw); stage 2's pair mirrored, each side's two
+# devices side by side (interdigitated about the axis, A B | B A, the pair's nets both cross the axis and
+# their tracks differ by about 1 fF in the extraction, ap 20.6 against an 21.7 fF: more offset than the
+# gradients it cancels over 5 um); the devices that serve both sides (clock inverters, tail and mirror,
+# well reset, latch supply, stage-2 foot) each split into two halves, one a side, next to the axis; the
+# reference MNB on the axis; the MIM kicks in a row under the VSS rail, centred on the axis. Mirrored nets share a track, or, where both cross
+# the axis, take neighbouring tracks between VSS shields.
+CMP = {
+    "n_left": ["MO1N", "MA1N", "MA2N", "MA5N", "MNBS", "MH7", "MN7", "MR4", "MR2", "MN3A", "MN3B",
+               "MCKN", "MCDN", "MCEN", "MNF"],
+    "n_mid": ["MNB"],
+    "p_left": ["MO1P", "MA1P", "MA2P", "MP3", "MP7", "MPL", "MPT", "MPD", "MPG", "MPNW",
+               "MCKP", "MCDP", "MCEP"],
+    "p_mid": [("gap", 2.2), ("quad", ["MP2A", "MP2B"], ["MP1A", "MP1B"]), ("gap", 2.2)],
+    "mirror": {"MO1N": "MO2N", "MA1N": "MA3N", "MA2N": "MA4N", "MA5N": "MA6N", "MNBS": "MNBS2",
+               "MH7": "MH8", "MN7": "MN8", "MR4": "MR3", "MR2": "MR1", "MN3A": "MN4A", "MN3B": "MN4B",
+               "MO1P": "MO2P", "MA1P": "MA3P", "MA2P": "MA4P", "MP3": "MP4", "MP7": "MP8"},
+    "split": ["MCKN", "MCDN", "MCEN", "MNF", "MCKP", "MCDP", "MCEP", "MPNW", "MPG", "MPD", "MPT", "MPL"],
+    "pairs": [("ap", "an"), ("xp", "xn"), ("lp", "ln"), ("outpb", "outnb"), ("na1", "na3"),
+              ("OUTP", "OUTN"), ("INN", "INP")],
+    "caps_below": ["XCPF", "XCKT", "XCK", "XCNW", "XCKF"],
+}
+
+
 if __name__ == "__main__":
+    draw_block("sharloop_comparator", "cells/comparator.spice", [CMP])
     draw_block("sharloop_loop", "cells/loop.spice", [LOOP_T0, LOOP_T1], LOOP_LANES)
