@@ -365,3 +365,23 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
      accepted).
    - Runs: `signoff extract` and the loop bench (`benches/loop.sp`) at slow and cold in a development
      configuration with the drawn loop (build/ltest, not kept).
+
+2. **The extracted comparator does not decide.**
+   - Symptom: the comparator's block bench on the extraction of the drawn cell (mirror-symmetric plan, kick
+     MIMs under the VSS rail, DRC and LVS clean) found no decision within the 2.5 ns compare phase at slow,
+     1 mV at 0 V common mode, either sign (`delay` not measured, latch difference at most 12 mV). The
+     schematic without wire loads decides in 0.80 ns there.
+   - Cause: the dynamic bias rests on clock kicks sized against the schematic's own capacitances, and the
+     wiring adds about as much again. 0.1 ns into compare the mirror gate g is at 0.945 V (schematic 0.561 V)
+     and the n-well nw at 0.893 V (0.460 V). 0.3 ns in, the tail is at 0.31 V (0.49 V): the tail source sees
+     about 0.4 V of Vsg at slow and stays weak, and ap/an never get far from 0 V. Extracted wiring capacitance
+     (capacitance-only extraction): g 35 fF against XCK's 35 fF (9.5 fF of it to CLKC, which kicks the other
+     way), nw 37 fF against XCNW's 41 fF, tail 46 fF (7.7 fF to each of ap and an), clkb 49 fF, CLKC 51 fF.
+     The mirrored nets match: ap/an +0.44 fF, xp/xn -0.04, lp/ln -0.19, OUTP/OUTN -0.13; INN/INP +1.2 fF
+     (the quad's lanes).
+   - Fix: not yet made. Next: the tail source, its replica and XCK beside the quad, so g is short; the
+     kicks sized against the extracted totals (XCK and XCNW about twice, or a well kick from a stronger
+     clock); clkb's drivers sized for its extracted load. Until then the channel benches keep the comparator's
+     schematic (no layout key in the channel's configuration).
+   - Runs: `signoff sim signoff/core.toml comparator --corner slow` (extracted) and the same deck with
+     the schematic netlist, each waveform read at 0.5 to 2.8 ns (scratch decks in build/dbg, not kept).

@@ -25,3 +25,14 @@ listed in signoff/pending), **partial** (part of the test is built), **not built
 | Case 2: late bottom-plate return lifts the top plate | CLKS = CLK and EN and RST delayed (the switch closes only after the plates are back at VREF); wake bench with a +0.9 V input and EN falling just after CLK rises, row top_plate_stress | highest top plate 0.97 V; headroom to VDD 0.235 V (tt), 0.118 (slow), 0.113 (cold), 0.355 (fast) | fixed |
 | Case 3: SNDR leaves out the sampling switch | bootstrap_sine block bench (the switches with their array loads at a near-Nyquist sine, -1 dBFS) exists: sample SNDR 81.6 dB at slow (bootstrap design notes); the model that must carry it is not built | not run in the sign-off | not built (pending: model) |
 | Case 4: the loop's supply may be gated | no supply gating: the loop stays powered and holds CLKS and CLKC low and RST high itself; the sleep and wake benches start from the operating point with EN low (the settled power-down state) | sleep 2.78 uA at fast with CLK running, RST high, CLKS and CLKC low throughout; wakes right at tt, cold, fast | already handled |
+| L1: offset moves with common mode | comparator second cut (current-defined preamplifier tail mirrored from a replica, kicked n-well and stage-2 foot); comparator_offset bench, 10 fixed-seed samples at tt (row comparator_offset_drift), the same search after a decision of the opposite sign | block bench with the schematic's wire loads: worst drift 0.467 mV over the 10 samples (comparator design notes); after a decision 1.9 mV at tt and 2.9 mV at slow (same notes); dc_levels_mismatch not rerun on this cut | open |
+| L2: the loop's stages set the decision time | loop redesign (ACK active low, 5 + 3 stages a decision); loop block bench (benches/loop.sp, ideal comparator of the budget's delays), rows r1_* at tt, fast and cold | schematic: spare 4.23 ns at slow and 3.81 ns at cold on a scratch core deck with the first comparator (loop design notes), 4.43 and 4.47 ns on the loop bench (Design failures, Drawn core, item 1); R1 hold margin 319 ps at tt and 212 ps at fast (loop design notes); levels on the channel not rerun on this loop | partial |
+| L3: no room for extraction in decision 1 at cold | comparator bench at tt and cold (row comparator_decision1); the drawn comparator's bench on its extraction (signoff/core.toml, row comparator_decision1_drawn) | schematic: 0.964 ns at cold with wire loads (comparator design notes), 0.876 ns without them (`signoff sim signoff/sharloop.toml comparator --corner cold`, this cut); extracted: no decision at cold or slow (Design failures, Drawn core, item 2) | open |
+| L4: noise leaves out the second stage | noise bench: .noise of the whole comparator over the integration window, the second stage referred through the first stage's gain inside the figure | 0.341 LSB rms at slow (comparator design notes) | met on the block bench |
+| L5: bootstrap overstress | bootstrap block bench at every corner, full-scale track start and hold start; row bootstrap_stress (1.65 V), bulk pairs of an inverted NMOS left out with their reason | 1.533 / 1.524 / 1.574 / 1.557 V at tt / slow / cold / fast (bootstrap design notes); within VDD stays its own check, missed (pending: bootstrap_within_vdd) | met (within VDD open) |
+| L6: CI time | .ci/run prints its CPU time; the levels deck saves only the nodes its figures read and ends each pass 0.5 ns after its last capture; cuts that moved codes recorded (Design failures, CI time, item 1) | CI on the merge of the comparator's second cut (issues ci, stop 8): 332.1 CPU-minutes, 47 min 56 s of wall time, SIGNOFF FAIL; the 200 CPU-minute budget is not met; the ledger by bench is not built | open |
+| V1: the CI budget did not add up | as L6 | not met: 332.1 CPU-minutes (stop 8's CI) | open |
+| V2: no margin for extraction | the comparator drawn first, its extraction on its block bench; the loop drawn, its extraction on its block bench (row loop_spare_drawn, 2.5 ns) | extracted loop: 0.26 ns at slow, 0.46 ns at cold (Design failures, Drawn core, item 1); extracted comparator: no decision (item 2); neither is in the channel benches yet | open |
+| V3: the cold start below its floor | loop bench: first CLKC after CLK falls | schematic: 0.85 ns (loop design notes); extracted: 1.78 ns (Design failures, Drawn core, item 1) | open |
+| V4: L5 named the wrong transient | bootstrap bench at fast with the full-scale track start, and the hold start | as L5 | met |
+| V5: a comparator bias with no enable | the second cut has no static bias: the replica conducts only while CLKC is high, the mirror gate is held at VDD in reset | sleep bench at fast not rerun on this cut | partial |
