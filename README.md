@@ -41,37 +41,39 @@ retiming block on sg13g2_stdcell.
 
 ## Results
 
-Schematic with wire loads (nothing is drawn yet), from CI: `.ci/run` on a clean clone of commit 7a136b3,
-2026-12-23 (`make test`: the tests and `signoff run signoff/sharloop.toml`, 24 minutes 19 seconds of wall
-time on 8 cores; SIGNOFF OPEN). The power figure at fast is the same bench run for R3 (the power row is
+Schematic (the comparator's second cut, the loop's redesign, the bootstrap's second cut; the comparator and
+the loop are drawn but their extractions are not in the channel benches yet, see signoff/pending, drawn_core),
+from CI: `.ci/run` on a clean clone of commit 9dbb5c3, 2026-12-24 (`make test`); rows this run did not print
+are marked as such. The extracted column waits for the layout keys. The power figure at fast is the same bench run for R3 (the power row is
 judged at tt). **Unmet** rows are on `signoff/pending` with their reasons; the channel is not signed off.
 
 | row (specification) | limit | tt | slow | cold | fast | state |
 |---|---|---|---|---|---|---|
-| decisions_done: spare after the tenth decision | >= 2 ns | 6.73 | **-0.26** | **-0.35** | 9.81 | **unmet** |
-| dc_levels: 32 levels, endpoint fit | <= 2 LSB | 0.61 | 1.45 | 1.45 | 0.52 | met |
-| dc_levels_typical | <= 1 LSB at tt | 0.61 | | | | met |
-| dc_levels_mismatch: 5 samples at tt | <= 1 LSB | 4.36, 0.73, 1.44, **18.8**, 1.12 | | | | **unmet** |
-| comparator_noise | <= 0.4 LSB rms at slow | | 0.353 | | | met |
-| wake_first_code | <= 2 LSB | 0 | **no word flagged** | 0 | 0 | **unmet** |
-| wake_valid | <= 75 ns | 50.4 | **>= 99.9** | 50.6 | 50.3 | **unmet** |
-| sleep_current | <= 5 uA at fast | | | | 2.78 | met |
-| power (VDD 0.429 + VREF 0.027 mW) | <= 1.0 mW at tt | 0.456 | | | (0.583) | met |
+| decisions_done: spare after the tenth decision | >= 2 ns | 8.09 | 2.42 | 2.40 | 10.38 | met |
+| dc_levels: 32 levels, endpoint fit | <= 2 LSB | 0.59 | 0.59 | 0.59 | 1.04 | met |
+| dc_levels_typical | <= 1 LSB at tt | 0.59 | | | | met |
+| dc_levels_mismatch: 5 samples at tt | <= 1 LSB | 0.66, 0.64, 0.73, 0.78, 0.73 | | | | met |
+| comparator_noise | <= 0.4 LSB rms at slow | | **no figure** (0.99 at 0 V as read) | | | **unmet** |
+| wake_first_code | <= 2 LSB | 0 | 0 | 0 | 0 | met |
+| wake_valid | <= 75 ns | 50.4 | 50.6 | 50.6 | 50.3 | met |
+| sleep_current | <= 5 uA at fast | | | | 2.98 | met |
+| power (supply plus reference) | <= 1.0 mW at tt | 0.516 | | | | met |
 | sndr, model_agreement (model) | >= 55 dB; <= 1 LSB | not built | | | | **pending** |
 | retime_bench, retime_setup, retime_hold, retime_drc | 0; >= 0; >= 0; 0 | not built | | | | **pending** |
-| speed_60msps (stretch) | >= 1 ns at tt | **0.43** | | | | stretch, unmet |
+| speed_60msps (stretch) | >= 1 ns at tt | 1.76 | | | | stretch, met |
 | dnl (stretch, model) | <= 0.5 LSB | not built | | | | stretch |
 
 | project row (signoff/sharloop.toml) | limit | tt | slow | cold | fast | state |
 |---|---|---|---|---|---|---|
-| carry_levels (carries at -3, -0.5, +0.5 LSB of the real 1/8-scale thresholds) | <= 2 LSB; 1 at tt | 0.69 | 0.50 | 1.00 | 0.50 | met |
+| carry_levels (carries at -3, -0.5, +0.5 LSB of the real 1/8-scale thresholds) | <= 2 LSB; 1 at tt | 0.63 | 0.88 | 0.88 | 0.97 | met |
 | wake_valid_cleared (R4) | 0 | 0 | 0 | 0 | 0 | met |
-| top_plate_stress: VDD less the highest top plate (issue case 2) | >= 0 V | 0.235 | 0.118 | 0.113 | 0.355 | met |
+| top_plate_stress: VDD less the highest top plate (issue case 2) | >= 0 V | 0.239 | 0.122 | 0.118 | 0.364 | met |
 | retime_capture: D against B, VALID (R3) | 0 errors | 0 | | | 0 | met |
-| r1_pairs, r1_captures, r1_monotonic, r1_hold_margin (R1) | 0, 10, 0, >= 30 ps | 0, 10, 0, 365 ps | | | | met |
-| comparator_decision1 (R6), 1 mV at 0.55 V | <= 1.0 ns | 0.393 | | 0.989 | | met |
+| r1_pairs, r1_captures, r1_monotonic, r1_hold_margin (R1) | 0, 10, 0, >= 30 ps | 0, 10, 0, 303 ps | | 0, 10, 0, 496 ps | 0, 10, 0, 202 ps | met |
+| comparator_decision1 (R6), 1 mV at 0.55 V | <= 1.0 ns | 0.521 | | 0.876 | | met |
 | comparator_history (no lean on the last decision) | 0 wrong | 0 | 0 | 0 | | met |
-| comparator_offset_drift (R8), 10 samples | <= 0.49 mV | **3.1 to 42.3** | | | | **unmet** |
+| comparator_offset_drift (R8), 10 samples | <= 0.49 mV | 0.018 to **0.558** | | | | **unmet** |
+| bootstrap_stress (L5): largest voltage between two terminals | <= 1.65 V | 1.533 | 1.524 | 1.574 | 1.557 | met |
 
 Other figures of the same runs: code slope 1.026 at tt (top-plate parasitic 2.6% of the array; 2.9% at
 fast), range 0.97 of full scale at every corner (R2), first RDY 1.24 ns after CLK falls at tt and 2.07 /

@@ -28,10 +28,10 @@ listed in signoff/pending), **partial** (part of the test is built), **not built
 | L1: offset moves with common mode | comparator second cut (current-defined preamplifier tail mirrored from a replica, kicked n-well and stage-2 foot); comparator_offset bench, 10 fixed-seed samples at tt (row comparator_offset_drift), the same search after a decision of the opposite sign | block bench with the schematic's wire loads: worst drift 0.467 mV over the 10 samples (comparator design notes); after a decision 1.9 mV at tt and 2.9 mV at slow (same notes); dc_levels_mismatch not rerun on this cut | open |
 | L2: the loop's stages set the decision time | loop redesign (ACK active low, 5 + 3 stages a decision); loop block bench (benches/loop.sp, ideal comparator of the budget's delays), rows r1_* at tt, fast and cold | schematic: spare 4.23 ns at slow and 3.81 ns at cold on a scratch core deck with the first comparator (loop design notes), 4.43 and 4.47 ns on the loop bench (Design failures, Drawn core, item 1); R1 hold margin 319 ps at tt and 212 ps at fast (loop design notes); levels on the channel not rerun on this loop | partial |
 | L3: no room for extraction in decision 1 at cold | comparator bench at tt and cold (row comparator_decision1); the drawn comparator's bench on its extraction (signoff/core.toml, row comparator_decision1_drawn) | schematic: 0.964 ns at cold with wire loads (comparator design notes), 0.876 ns without them (`signoff sim signoff/sharloop.toml comparator --corner cold`, this cut); extracted: no decision at cold or slow (Design failures, Drawn core, item 2) | open |
-| L4: noise leaves out the second stage | noise bench: .noise of the whole comparator over the integration window, the second stage referred through the first stage's gain inside the figure | 0.341 LSB rms at slow (comparator design notes) | met on the block bench |
+| L4: noise leaves out the second stage | noise bench: .noise of the whole comparator over the integration window, the second stage referred through the first stage's gain inside the figure | 0.341 LSB rms at slow with wire loads (comparator design notes); without them (CI of commit 9dbb5c3) no figure: at 0 V common mode stage 2's gain to x reads 0.515 and that step totals 0.99 LSB | open |
 | L5: bootstrap overstress | bootstrap block bench at every corner, full-scale track start and hold start; row bootstrap_stress (1.65 V), bulk pairs of an inverted NMOS left out with their reason | 1.533 / 1.524 / 1.574 / 1.557 V at tt / slow / cold / fast (bootstrap design notes); within VDD stays its own check, missed (pending: bootstrap_within_vdd) | met (within VDD open) |
-| L6: CI time | .ci/run prints its CPU time; the levels deck saves only the nodes its figures read and ends each pass 0.5 ns after its last capture; cuts that moved codes recorded (Design failures, CI time, item 1) | CI on the merge of the comparator's second cut (issues ci, stop 8): 332.1 CPU-minutes, 47 min 56 s of wall time, SIGNOFF FAIL; the 200 CPU-minute budget is not met; the ledger by bench is not built | open |
-| V1: the CI budget did not add up | as L6 | not met: 332.1 CPU-minutes (stop 8's CI) | open |
+| L6: CI time | .ci/run prints its CPU time; the levels deck saves only the nodes its figures read and ends each pass 0.5 ns after its last capture; cuts that moved codes recorded (Design failures, CI time, item 1) | CI on the merge of the comparator's second cut (issues ci, stop 8): 332.1 CPU-minutes, 47 min 56 s of wall time; .ci/run on a clean clone of commit 9dbb5c3: 249.8 CPU-minutes, 36 min 3 s of wall time on 8 cores (the sign-off of the channel only: it ended SIGNOFF FAIL on comparator_noise, so signoff/core.toml did not run); the 200 CPU-minute budget is not met; the ledger by bench is not built | open |
+| V1: the CI budget did not add up | as L6 | not met: 249.8 CPU-minutes (.ci/run on a clean clone of commit 9dbb5c3) | open |
 | V2: no margin for extraction | the comparator drawn first, its extraction on its block bench; the loop drawn, its extraction on its block bench (row loop_spare_drawn, 2.5 ns) | extracted loop: 0.26 ns at slow, 0.46 ns at cold (Design failures, Drawn core, item 1); extracted comparator: no decision (item 2); neither is in the channel benches yet | open |
 | V3: the cold start below its floor | loop bench: first CLKC after CLK falls | schematic: 0.85 ns (loop design notes); extracted: 1.78 ns (Design failures, Drawn core, item 1) | open |
 | V4: L5 named the wrong transient | bootstrap bench at fast with the full-scale track start, and the hold start | as L5 | met |
