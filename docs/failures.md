@@ -385,3 +385,14 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
      schematic (no layout key in the channel's configuration).
    - Runs: `signoff sim signoff/core.toml comparator --corner slow` (extracted) and the same deck with
      the schematic netlist, each waveform read at 0.5 to 2.8 ns (scratch decks in build/dbg, not kept).
+
+## Comparator, second cut without its wire loads
+
+1. **The noise bench gives no figure at slow.**
+   - Symptom: comparator_noise not measured at slow. At 0 V common mode the bench reads stage 2's gain to
+     the x nodes as 0.515, under its floor of 1, so it counts the step as failed. Taken as read, that step
+     totals 0.99 LSB rms, 0.95 of it the x nodes' reset noise referred through that gain. 0.1 to 0.55 V
+     read 0.26 to 0.27 LSB. The block's design runs with the schematic's wire loads read 0.341 LSB.
+   - Cause: not found yet. Stage 2's behaviour at 0 V common mode changed once the wire loads went.
+   - Fix: none yet (signoff/pending, comparator_noise).
+   - Run: CI, .ci/run on a clean clone of commit 9dbb5c3 (noise bench at slow).
