@@ -78,7 +78,6 @@ def settle_ns():
     return SETTLE_NS[corner]
 READ_BEFORE = 50e-12  # codes are read from B this long before the capture edge
 SWITCH_VTH = 0.3     # gate-to-source voltage below which a sampling switch counts as off (R3)
-TMAX = 1e-9          # the transients' largest internal step (see write_deck)
 
 
 class Bench:
@@ -218,10 +217,9 @@ def write_deck(path):
              "xch.xreg.x0.rstb", "xch.xsp.vg", "xch.xsn.vg"] + \
             [f"xch.d{side}{b}" for side in ("p", "n") for b in range(8, -1, -1)]
     L.append("save " + vectors(saves))
-    # largest internal step 1 ns (ngspice's default is the print step, 100 ps): only the quiet track phases and
-    # the time after DONE take longer steps; every edge keeps the step that its truncation error sets. 7% less
-    # CPU at tt, same figures within the bench's numerical floor (Design failures, CI time, item 2)
-    L.append(f"tran 100p {t_end1:.6g} 0 {TMAX:g}")
+    # the largest internal step stays ngspice's default, the 100 ps print step: with 1 ns the transient stopped
+    # on the drawn core with "timestep too small" 2.35 ns after EN rose (Design failures, CI time, item 2)
+    L.append(f"tran 100p {t_end1:.6g}")
     L.append("wrdata levels_pass1.txt " + vectors(saves))
     # endpoint line from the first and last levels, read from B just before their capture edges
     L.append("let half = {vdd}/2".replace("{vdd}", "v(vdd)[0]"))
@@ -246,7 +244,7 @@ def write_deck(path):
     for n in range(len(plan)):
         L.append(f"echo \"levels carry input {n}: $&c{SETTLE + n}\"")
     L.append("reset")
-    L.append(f"tran 100p {t_end2:.6g} 0 {TMAX:g}")
+    L.append(f"tran 100p {t_end2:.6g}")
     L.append("wrdata levels_pass2.txt " + vectors(saves))
     L.append(".endc")
     L.append(".end")

@@ -347,33 +347,34 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
    - Runs: `signoff sim signoff/sharloop.toml levels --corner tt` and the same run.sp with one option
      changed, run by hand in a scratch folder (build/prof, not kept).
 
-2. **The CPU budget is still missed after the cheaper step control (design review L6, V1).**
+2. **The cheaper step control stopped the drawn core's transient (design review L6, V1).**
    - Symptom: `.ci/run` on a clean clone of commit 9dbb5c3 used 249.8 CPU-minutes against 200; the ledger by bench
      (`python3 -m measure.ledger build/signoff/sharloop`, from that run's folders) puts 164.7 of them in the nine
      levels runs (17.0 to 19.1 minutes each), 35.0 in the three r1 runs, 20.3 in the four wake runs, 9.4 in power
-     and 8.1 in speed60.
-   - Cause: a levels run is 71 periods of the whole core (48 in pass 1, 23 in pass 2), and each accepted
-     timepoint costs about 30 ms: 3364 circuit equations, 4.5 Newton iterations a timepoint, 29% of the
-     timepoints rejected, 88% of the time in the device load (the PSP transistors: `rusage all` on the first
-     four periods of the tt deck, 74.8 s, build/cpu, not kept).
-   - Attempt (kept): the transients' largest internal step raised from ngspice's default (the 100 ps print
-     step) to 1 ns, so the quiet track phases and the time after DONE take long steps. The levels deck at tt,
-     run by hand on the same cells: 1203 s of CPU against 1290 s (-7%), timepoints 37501 against 44537;
-     error_lsb 0.527 against 0.594, spare_ns 8.24 against 8.09, carry_error_lsb 0.628 both, settle_margin_ns
-     0.173 against 0.172, start_margin_ns 0.245 both. The differences are the bench's numerical floor (item 1):
-     level 3, 0.41 LSB from a threshold, read 110 against 109; two carry inputs 0.5 LSB before their
-     threshold read the code above; the first RDY of the first settling conversion (0 V in: a metastable
-     first decision) came 0.16 ns earlier. On the first four periods, with the print step at 20 ps, 100 ps
-     and a 1 ns largest step, every first CLKC and first RDY of periods 2 to 4 agree within 4 ps, and the
-     0 V period's first RDY reads 1.30, 1.60 and 1.44 ns: that decision has no right answer to converge to.
-   - Fix: not enough. The rest must come from fewer periods or fewer runs (the carry inputs in a bench that
-     runs at the four corners only, not at the five mismatch samples); ci_cpu_budget stays on the pending
-     list with the ledger.
-     speed60 (the same deck generator) at tt: error_lsb 0.088 and carry_error_lsb 1.000 as in CI, spare_ns
-     1.90 against 1.76 and first_rdy_ns 1.45 against 1.60 (the same 0 V settling conversion); 9.1 minutes
-     against 8.1 in CI, with other designers' runs on the machine.
-   - Runs: the levels run.sp of that CI at tt, by hand, with and without the 1 ns step (build/cpu, not kept);
-     speed60 at tt with the 1 ns step (`signoff sim signoff/sharloop.toml speed60 --corner tt`).
+     and 8.1 in speed60. A levels run is 71 periods of the whole core (48 in pass 1, 23 in pass 2), and each
+     accepted timepoint costs about 30 ms: 3364 circuit equations, 4.5 Newton iterations a timepoint, 29% of
+     the timepoints rejected, 88% of the time in the device load (the PSP transistors: `rusage all` on the
+     first four periods of the tt deck, 74.8 s).
+   - Attempt: the transients' largest internal step raised from ngspice's default (the 100 ps print step) to
+     1 ns, so the quiet track phases and the time after DONE take long steps. On the schematic it held: the
+     levels deck at tt, by hand on the cells of that CI, 1203 s of CPU against 1290 s (-7%), timepoints 37501
+     against 44537; error_lsb 0.527 against 0.594, spare_ns 8.24 against 8.09, carry_error_lsb 0.628 both,
+     settle_margin_ns 0.173 against 0.172 (level 3, 0.41 LSB from a threshold, read 110 against 109; two carry
+     inputs 0.5 LSB before their threshold read the code above; the first RDY of the first settling
+     conversion, 0 V in, a metastable first decision, 0.16 ns earlier). On the first four periods, with the
+     print step at 20 ps, 100 ps and a 1 ns largest step, every first CLKC and first RDY of periods 2 to 4
+     agree within 4 ps, and the 0 V period's first RDY reads 1.30, 1.60 and 1.44 ns. speed60 at tt: the same
+     codes, spare_ns 1.90 against 1.76 (the same 0 V conversion). On the drawn core (the comparator's and
+     the loop's extractions in the levels deck at tt), both passes stopped at 5.35 ns, 2.35 ns after EN rose,
+     with "timestep too small" at the N switch's isolation diode; the same deck with the 100 ps default ran.
+   - Cause: a 1 ns step that ends on a sharp edge is cut to 1e-21 s at the diode's junction instead of
+     shrinking step by step into it.
+   - Fix: reverted; the decks keep ngspice's default step. The CPU budget stays on the pending list
+     (ci_cpu_budget) with the ledger; what is left is fewer periods or fewer runs.
+   - Runs: the levels run.sp of that CI at tt by hand, with and without the 1 ns step; speed60 at tt
+     (`signoff sim signoff/sharloop.toml speed60 --corner tt`); the levels deck on the drawn core at tt, with a
+     scratch configuration giving the two cells their layout keys, and its first 30 ns by hand with each
+     step (build/cpu and a scratch worktree, not kept).
 
 ## Drawn core
 
