@@ -7,11 +7,19 @@ Sharloop comparator noise: .noise of stage 1 and stage 2 at their integrating op
 *    preamplifier gain |ap-an|/1 mV there.  T1 is the 10 % to 100 % rise time of the mean output to
 *    vtrip divided by 0.9 (the line through those points, so the tail start-up is not counted).
 *    Stage 2 integrates from the mean of xp/xn falling 5 % below its start until the latch has
-*    decided (|lp-ln| reaches 0.1 V): T2 is that time; A1' = |ap-an|/1 mV at its middle (the
-*    preamplifier gain that stage 2 integrates against) and Ax = |xp-xn|/1 mV at its end (the gain
-*    from the input to the x nodes when the latch takes them: the gain ahead of the latch); its
-*    operating point (the mean of ap/an, of xp/xn, and the nodes fs, g, nw, which the clocks kick) is
-*    taken at its middle.
+*    decided (|lp-ln| reaches 0.1 V, at tlat): T2 is that time; A1' = |ap-an|/1 mV at its middle
+*    (the preamplifier gain that stage 2 integrates against); its operating point (the mean of ap/an,
+*    of xp/xn, and the nodes fs, g, nw, which the clocks kick) is taken at its middle.
+*    Ax, the gain from the input to the x nodes as the latch takes them, is found by perturbation, not
+*    read from |xp-xn|: once the latch regenerates, the rising side (lp) couples back into its x node
+*    through the release device's gate-drain capacitance, so |xp-xn| at tlat holds the latch's own
+*    kickback and can pass through zero (0.5 at 0 V common mode, slow, where |xp-xn| had peaked at
+*    8.7 mV per mV 60 ps before).  Two more transients at the same common mode: B with -1 mV, and C
+*    with 0 V input and a differential charge put on xp/xn (iqx) after their precharge has opened,
+*    as the x nodes' reset noise is.  At tlat, the latch's signal response is (dl_A - dl_B)/2 per
+*    1 mV and its response to the x charge is dl_C - (dl_A + dl_B)/2 per dx0, the x difference that
+*    charge made (C less the mean of A and B, 60 ps after the charge); Ax is their ratio (dl = lp-ln).
+*    The mean of A and B removes the input-independent parts (clock kicks) from both.
 * 2. .noise of xs1, a copy at the stage-1 mid-integration point: CLKC high, ap/an held at vtrip/2,
 *    xp/xn at VDD, fs/g/nw at their values at the middle of the stage-1 window, each through 1 mH to a
 *    DC source (noiseless; open at the analysis frequency, above about 100 MHz; shorted to 1 fH during
@@ -26,14 +34,16 @@ Sharloop comparator noise: .noise of stage 1 and stage 2 at their integrating op
 *                                  + S2/(2 T2)/A1'^2 + 2kT/(Cx Ax^2)
 *    (white current noise integrated over each window against the integrated signal; the kT/C noise
 *    frozen on ap/an and on xp/xn when their resets open, referred through the gain that follows).
-*    noise_lsb = v_n / 1.953 mV, worst over common mode.  The latch is not counted.
+*    noise_lsb = v_n / 1.953 mV, worst over common mode.  The latch is not counted.  (A1 for the
+*    kT/C of ap/an stays |ap-an|/1 mV at the end of stage 1's window: the same perturbation on ap/an
+*    gave 3.9 at 0 V, slow, against A1 = 3.0, so the bench keeps the larger term.)
 * Prints: noise_lsb (worst), noise_cm_v (its common mode), tint_ns (T1 there), noise_stage2_lsb (the
 * stage-2 part at that common mode), and per common mode the parts as lines for the designer.
 * A meas that finds no event is an ngspice error (the run is void); the figure is not printed (an
 * undefined vector is referenced) unless every common mode gave a sane T1, T2, vtrip and gains.
 .include ../cells/comparator.spice
 
-.param cmv=0.3 dvin=0
+.param cmv=0.3 dvin=0 iqx=0
 .param h1ap=0.2 h1fs=0 h1g=0.6 h1nw=1.0
 .param h2ap=0.3 h2an=0.3 h2x=0.8 h2fs=0 h2g=0.6 h2nw=1.0
 vdd vdd 0 {vdd}
@@ -47,6 +57,9 @@ vtn tinn 0 {cmv-dvin/2}
 xdut tinp tinn clkc toutp toutn vdd 0 sharloop_comparator
 xlp toutp 0 cparasitic c=20f
 xln toutn 0 cparasitic c=20f
+* differential charge onto the x nodes (run C): 0.4 uA for 15 ps from 0.56 ns, after CLKC has
+* opened the precharge devices and before stage 2 draws current: about 1 mV on 11 fF
+iqx xdut.xn xdut.xp pulse(0 {iqx} 0.56n 5p 5p 10p)
 
 * ---- stage-1 noise copy at its mid-integration operating point --------------------------------
 vn1p s1inp 0 dc {cmv} ac 1
@@ -133,6 +146,13 @@ let k_s2 = 0
 let k_s1d = 0
 let k_s2d = 0
 let h = 0
+let q_tl = 0
+let q_la = 0
+let q_lb = 0
+let q_lc = 0
+let q_xa = 0
+let q_xb = 0
+let q_xc = 0
 let i = 0
 while i < 7
   let cmnow = cms[i]
@@ -201,10 +221,16 @@ while i < 7
   meas tran f2 find v(xdut.fs) at=$&t2m
   meas tran g2 find v(xdut.g) at=$&t2m
   meas tran w2 find v(xdut.nw) at=$&t2m
-  meas tran dx2 find xdiff at=$&tlat
   meas tran da2 find vdiff at=$&t2m
   let a12 = da2/1e-3
-  let ax = dx2/1e-3
+  * the latch difference at tlat and the x difference 60 ps after the charge time, run A
+  let ldsg = v(xdut.lp)-v(xdut.ln)
+  let xdsg = v(xdut.xp)-v(xdut.xn)
+  meas tran la find ldsg at=$&tlat
+  meas tran xa find xdsg at=0.62n
+  let q_tl = tlat
+  let q_la = la
+  let q_xa = xa
   let k_t1 = t1
   let k_a1 = a1
   let k_vtrip = vtrip
@@ -213,13 +239,58 @@ while i < 7
   let k_w1 = w1
   let k_t2 = t2
   let k_a12 = a12
-  let k_ax = ax
   let k_ap2 = (a2p + a2n)/2
   let k_x2 = x2m
   let k_f2 = f2
   let k_g2 = g2
   let k_w2 = w2
   destroy all
+  * --- runs B (-1 mV) and C (0 V, charge on the x nodes): Ax by perturbation ---
+  let r = 1
+  while r < 3
+    if r = 1
+      alterparam dvin = -1e-3
+      alterparam iqx = 0
+    else
+      alterparam dvin = 0
+      alterparam iqx = 0.4u
+    end
+    reset
+    alter l1ap = 1e-15
+    alter l1an = 1e-15
+    alter l1xp = 1e-15
+    alter l1xn = 1e-15
+    alter l1fs = 1e-15
+    alter l1g = 1e-15
+    alter l1nw = 1e-15
+    alter l2ap = 1e-15
+    alter l2an = 1e-15
+    alter l2xp = 1e-15
+    alter l2xn = 1e-15
+    alter l2fs = 1e-15
+    alter l2g = 1e-15
+    alter l2nw = 1e-15
+    tran 1p 2n
+    let ldsg = v(xdut.lp)-v(xdut.ln)
+    let xdsg = v(xdut.xp)-v(xdut.xn)
+    meas tran lr find ldsg at=$&q_tl
+    meas tran xr find xdsg at=0.62n
+    if r = 1
+      let q_lb = lr
+      let q_xb = xr
+    else
+      let q_lc = lr
+      let q_xc = xr
+    end
+    destroy all
+    let r = r + 1
+  end
+  alterparam iqx = 0
+  let dx0 = q_xc - (q_xa + q_xb)/2
+  let lsig = (q_la - q_lb)/2/1e-3
+  let lx = (q_lc - (q_la + q_lb)/2)/dx0
+  * a higher xp (dx0 > 0) lets ln win: lx < 0 where lsig > 0, so a sane Ax is positive
+  let k_ax = -lsig/lx
   alterparam dvin = 0
   let h = k_vtrip/2
   alterparam h1ap = $&h

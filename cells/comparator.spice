@@ -1,4 +1,5 @@
-* Sharloop comparator: three-stage dynamic comparator (second cut, schematic).
+* Sharloop comparator: three-stage dynamic comparator (second cut, schematic; third cut of the stage-2,
+* latch and output sizes for the offset drift, issue 6 part 1).
 * Ports: INP INN CLKC OUTP OUTN VDD VSS.  CLKC high = compare, CLKC low = reset.
 * Reset: both outputs low, no static current (leakage only).
 * Compare: OUTP goes to VDD if INP > INN, else OUTN; it stays there until CLKC falls.
@@ -85,13 +86,16 @@ MR4 ap clkb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1        ; as MR3
 
 * ---- stage 2: NMOS pair on a foot kicked below VSS ----------------------------------------------
 * Two devices a side (drawn interdigitated).  l = 0.5u: above the steep part of the NMOS
-* reverse-short-channel curve (less threshold spread from the length draw; 0.4u gave a worst drift
-* of 0.52 mV over the 10 samples, 0.5u 0.47) and more current per width at 0.3 to 0.45 V than 0.13u;
-* 2 x 2u a side keeps ap/an light (stage-1 speed at cold: 3u gave 1.04 ns for decision 1).
-MN3A xp ap fs VSS sg13_lv_nmos w=2u l=0.5u ng=2             ; stage-2 pair, P side, first half
-MN3B xp ap fs VSS sg13_lv_nmos w=2u l=0.5u ng=2             ; second half
-MN4A xn an fs VSS sg13_lv_nmos w=2u l=0.5u ng=2             ; N side, matched to MN3A
-MN4B xn an fs VSS sg13_lv_nmos w=2u l=0.5u ng=2             ; matched to MN3B
+* reverse-short-channel curve and more current per width at 0.3 to 0.45 V than 0.13u.  W by Pelgrom
+* area: the pair's threshold difference reaches the input divided by stage 1's gain, which is lower at
+* 0 V common mode than at 0.5 V (tt: 0.29 against 0.26 mV per mV), so this pair sets most of the
+* offset drift.  2 x 3u a side (3 um^2, 2.25 mV sigma a side at 3.9 mV um): drift sigma from this
+* pair 0.09 mV (0.16 with 2 x 2u); the gate capacitance on ap/an costs stage 1 about 25 ps at cold,
+* bought back by MH7/MH8 and the output NAND (design notes, third cut).
+MN3A xp ap fs VSS sg13_lv_nmos w=3u l=0.5u ng=2             ; stage-2 pair, P side, first half
+MN3B xp ap fs VSS sg13_lv_nmos w=3u l=0.5u ng=2             ; second half
+MN4A xn an fs VSS sg13_lv_nmos w=3u l=0.5u ng=2             ; N side, matched to MN3A
+MN4B xn an fs VSS sg13_lv_nmos w=3u l=0.5u ng=2             ; matched to MN3B
 * fs: at VSS in reset (MNF), left floating in compare and kicked down by clkd2's fall through CKF
 * (15 fF against about 75 fF on fs: about -0.2 V); CPF holds the kick while the x nodes discharge.
 MNF fs clkb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1          ; fs to VSS in reset
@@ -107,27 +111,30 @@ MP7 lp ln lt VDD sg13_lv_pmos w=3u l=0.13u ng=2             ; cross-coupled PMOS
 MP8 ln lp lt VDD sg13_lv_pmos w=3u l=0.13u ng=2             ; matched to MP7
 MN7 lp ln VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2          ; cross-coupled NMOS: holds the loser low
 MN8 ln lp VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2          ; matched to MN7
-* Release devices: 2u holds lp near VSS against MP7 until xp falls well below VDD, so the latch is
-* released by the x difference and not from a ratioed mid-rail state (design review L1).
-MH7 lp xp VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2            ; release: holds lp until xp falls
-MH8 ln xn VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2            ; matched to MH7
+* Release devices: hold lp near VSS against MP7 until xp falls well below VDD, so the latch is
+* released by the x difference and not from a ratioed mid-rail state (design review L1).  1.25u:
+* with the larger stage 2 the x nodes carry more gain, so the latch may be released earlier (20 ps at
+* cold against 1.5u); at 1u the latch PMOS mismatch reached the input at 0.4 mV per mV and one sample
+* of ten drifted 0.58 mV (design notes, third cut).
+MH7 lp xp VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=2         ; release: holds lp until xp falls
+MH8 ln xn VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=2         ; matched to MH7
 
 * ---- outputs: OUTP = lp and CLKC, so the outputs fall two gates after CLKC whatever the latch does --
 * NAND: strong series NMOS and a weak lp PMOS (low switching point: it flips early as lp rises,
 * and loads lp little); the CLKC PMOS is strong for a fast reset.
-MA1N outpb lp na1 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1      ; NAND series: pulls outpb down fast
-MA2N na1 CLKC VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1      ; NAND series, gate CLKC
+MA1N outpb lp na1 VSS sg13_lv_nmos w=3u l=0.13u ng=2        ; NAND series: pulls outpb down fast (15 ps at slow over 1.5u)
+MA2N na1 CLKC VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2        ; NAND series, gate CLKC, as wide as MA1N
 MA1P outpb lp VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1      ; weak: low switching point, light on lp
-MA2P outpb CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1      ; strong: output reset in under 0.2 ns
+MA2P outpb CLKC VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1      ; strong: output reset in under 0.2 ns against the wider NMOS
 * na1 is emptied in every reset, so no decision leans on the last one (Design failures, Comparator,
 * item 11).
 MA5N na1 clkb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1      ; small: empties only na1 (~1 fF)
 MO1N OUTP outpb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1      ; 20 fF to VSS in ~30 ps at slow
 MO1P OUTP outpb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2      ; 20 fF to VDD in ~40 ps at slow
-MA3N outnb ln na3 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1      ; as MA1N
-MA4N na3 CLKC VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1      ; as MA2N
+MA3N outnb ln na3 VSS sg13_lv_nmos w=3u l=0.13u ng=2        ; as MA1N
+MA4N na3 CLKC VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2        ; as MA2N
 MA3P outnb ln VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1      ; as MA1P
-MA4P outnb CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1      ; as MA2P
+MA4P outnb CLKC VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1      ; as MA2P
 MA6N na3 clkb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1      ; as MA5N
 MO2N OUTN outnb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1      ; as MO1N
 MO2P OUTN outnb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2      ; as MO1P

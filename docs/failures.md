@@ -393,6 +393,48 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
      the x nodes as 0.515, under its floor of 1, so it counts the step as failed. Taken as read, that step
      totals 0.99 LSB rms, 0.95 of it the x nodes' reset noise referred through that gain. 0.1 to 0.55 V
      read 0.26 to 0.27 LSB. The block's design runs with the schematic's wire loads read 0.341 LSB.
-   - Cause: not found yet. Stage 2's behaviour at 0 V common mode changed once the wire loads went.
-   - Fix: none yet (signoff/pending, comparator_noise).
-   - Run: CI, .ci/run on a clean clone of commit 9dbb5c3 (noise bench at slow).
+   - Cause: the bench, not stage 2. It read the gain to the x nodes at the latch's decision (|lp-ln| =
+     0.1 V), when lp's rise, coupled through MH7's gate-drain capacitance, is pulling the winner's x node
+     back up: at 0 V, slow, xp-xn went from -8.7 mV (1.0 ns) through zero (about 1.06 ns, read there) to
+     +55 mV (1.2 ns). At the other common modes the crossing came later, so they read 3.6 to 4.8.
+   - Fix: the bench finds that gain by perturbation (the latch's response to 1 mV of input against its
+     response to 1 mV of charge on the x nodes, both at tlat, input-independent parts removed with a
+     -1 mV run): 12.2 at 0 V on the same cell, noise 0.306 LSB at slow. With the third cut's sizes 0.266
+     (comparator design notes, Third cut, 1).
+   - Runs: build/sim/noise_slow_base (the old bench, no figure); scratch wave and pert decks at slow;
+     build/sim/noise_slow_c3 (`signoff sim signoff/sharloop.toml noise --corner slow`, third cut).
+
+2. **The drift row failed in one sample of ten.**
+   - Symptom: comparator_offset_drift 0.558 mV in sample 7 (limit 0.49), tt.
+   - Cause: a stage-2 draw of 2.9 sigma (side difference 11.2 mV), referred through stage 1's gain, which
+     is lower at 0 V than at 0.5 V (0.259 against 0.219 mV per mV): 0.45 mV of drift from that pair alone.
+   - Fix: stage 2 at 2 x 3u/0.5u a side; MH7/MH8 1.25u and a wider output NAND to keep the delays. Worst
+     0.403 mV (sample 5), sigma 0.113.
+   - Runs: build/sim/off_tt_base, build/sim/off_tt_c3 (`... comparator_offset --corner tt -j 2 --samples 10`).
+
+3. **A weaker release let the latch decide on its own.**
+   - Symptom: with MH7/MH8 at 1u (attempt f of the notes' third cut), sample 5 drifted 0.577 mV, while
+     decision 1 at cold gained 45 ps.
+   - Cause: the latch is released before the x difference is large: the latch PMOS's threshold reaches the
+     input at 0.42 mV per mV (0.11 at 2u).
+   - Fix: 1.25u.
+   - Runs: scratch offq over the ten samples' headers, scratch sens at tt.
+
+4. **A smaller x precharge made the decision lean on the last one.**
+   - Symptom: comparator_history 9 wrong at slow and 11 at cold with MP3/MP4 at 0.6u (attempt g); every
+     second decision repeated the first.
+   - Cause: the x nodes, one near VSS after the decision, are not back at VDD within 0.46 ns of reset, so
+     the next decision starts with the last one's x difference.
+   - Fix: MP3/MP4 stay 1u.
+   - Runs: scratch histq at slow and cold (the comparator_history deck on a scratch copy of the cell).
+
+5. **After a decision, the offset still moves with common mode (open).**
+   - Symptom: offset_drift_seq_mv up to 2.31 mV (third cut, sigma 0.65); the row, from reset, is met.
+   - Cause: the ap/an hold devices MR1/MR2 release while current crosses them: after a decision at 0 V the
+     tail is left at 0.46 V (0.14 V after a long reset) and its charge is dumped into ap/an at the start
+     of the next decision; a threshold difference between MR1 and MR2 shifts their turn-off on clkd2's
+     edge (1.09 of 1.14 mV of drift sigma, scratch sens after a decision).
+   - Fix: not within this block's devices at the same speed: MR1/MR2 3u, 2u/0.26u, or released on clkb
+     cost 75 to 85 ps at cold (notes, Third cut, 5). Needs a tail returned to one state in every reset or
+     a sharper clkd2 (dynamic bias).
+   - Runs: build/sim/off_tt_c3; scratch sens, seqw and cmpq at tt and cold.

@@ -1,4 +1,8 @@
-# Comparator (`cells/comparator.spice`, `sharloop_comparator`): second cut (issue 6, part 1: L1, L3, L4)
+# Comparator (`cells/comparator.spice`, `sharloop_comparator`): second cut (issue 6, part 1: L1, L3, L4), third cut of its sizes
+
+The sections from "Circuit" to "Still unmet" describe the second cut with its schematic wire loads; the
+current state (third cut: the noise bench at 0 V common mode and the offset drift, without wire loads) is
+the section "Third cut" at the end.
 
 Ports `INP INN CLKC OUTP OUTN VDD VSS` (unchanged). CLKC high = compare, low = reset (both outputs low,
 leakage only). No static bias, so no bias-enable port is needed.
@@ -159,6 +163,174 @@ For the loop and the lead: the comparator needs no bias enable. The drawn core w
 ap/an, the tail and the kicked nodes; decision 1 at cold has 4 % of room under the row, and the channel's
 decisions_done at slow will not gain from this cut (0.78 to 0.85 ns a decision against 0.6 to 0.7 for
 the first cut in the same bench).
+
+## Third cut: the noise figure at 0 V common mode and the offset drift (issue 6, part 1)
+
+Starting point: the second cut without its schematic wire loads (commit 9dbb5c3, main's head 314fba3).
+Runs named `build/sim/NAME` are `signoff sim signoff/sharloop.toml BENCH --corner C -j 1 --out
+build/sim/NAME` from the worktree's root (offset: `--samples 10 -j 2`, fixed seeds 1 to 10). Runs marked
+(scratch) are decks under `build/dev` (not committed), built on the corner headers that signoff writes
+(same model sections, temperature and supply): `wave`/`w2` (one decision, nodes printed every 50 ps),
+`pert` (the perturbation described below), `sens` (offset referral of each device by perturbation),
+`offq` (the from-reset search of the comparator_offset deck, one sample's header) and `cmpq`/`histq`
+(the comparator and comparator_history decks on a scratch copy of the cell).
+
+### 1. Why the noise bench gave no figure at slow: it read the latch's kickback, not stage 2's gain
+
+At 0 V common mode, slow, 1 mV (scratch wave, second cut): |ap-an| peaks at 3.0 mV at 0.95 ns; xp-xn
+goes from +2.6 mV (the CLKC edge, input-independent, see 4.) to -8.7 mV at 1.0 ns, then back through
+zero to +55 mV at 1.2 ns while lp rises from 0.2 to 0.9 V. The bench took the gain to the x nodes at
+tlat, where |lp-ln| reaches 0.1 V (1.06 ns here): by then lp's rise, coupled into xp through MH7's
+gate-drain capacitance, is pulling the winner's x node back up, so xp-xn was passing through zero and
+read 0.515 mV per mV. At 0.1 to 0.55 V the same crossing falls later, which is why those read 3.6 to 4.8.
+Neither the foot fs (-0.17 V, as designed), nor ap/an at 0 V (stage 2 had taken its input at 0.34 V,
+inside the pair's saturation), nor the x nodes' reset (1.15 to 1.18 V, above VDD from the CLKC edge,
+the same at every common mode) was at fault: the measurement was.
+
+Fix (bench, not circuit): Ax, the gain from the input to the x nodes as the latch takes them, is found by
+perturbation. Two more transients a common mode: -1 mV, and 0 V input with a differential charge of
+about 1 mV put on xp/xn 20 ps after CLKC has opened their precharge (as their reset noise is). At tlat,
+Ax = (latch response to 1 mV of input) / (latch response to 1 mV on the x nodes), each less the mean of
+the +1 and -1 mV runs, which removes the input-independent kicks. The rest of the figure is unchanged
+(a .noise estimate over each window, stage 2 referred through stage 1's gain inside it, design review
+L4). Scratch pert, second cut, slow: the ratio settles at 12.2 (0 V) and 13.3 (0.3 V) once |lp-ln| is
+50 to 100 mV (8.8 / 11.3 / 12.2 / 12.2 at 5 / 20 / 50 / 100 mV, 0 V). The same perturbation on ap/an
+gives 3.9 at 0 V against the bench's A1 of 3.0, so the bench keeps its A1 (the larger kT/C term).
+
+| noise_lsb at slow (worst common mode) | second cut | third cut |
+|---|---|---|
+| old bench | no figure (0.995 at 0 V as read; 0.27 elsewhere; CI on 9dbb5c3, and build/sim/noise_slow_base) | - |
+| this bench | 0.306 at 0 V (scratch, noise deck on the second cut's cell) | **0.266** at 0 V (build/sim/noise_slow_c3); tt 0.236 (build/sim/noise_tt_c3) |
+
+Third cut at slow, by part at 0 V / 0.3 V / 0.55 V (LSB): stage 1 integration 0.217 / 0.214 / 0.216, its
+reset 0.097 / 0.069 / 0.062, stage 2 integration 0.100 / 0.095 / 0.097, x-node reset 0.066 / 0.064 /
+0.064; Ax 8.2 / 8.6 / 8.7; A1 3.1 / 4.4 / 5.0; T1 406 / 418 / 457 ps (build/sim/noise_slow_c3). Every
+common mode passes the bench's floors; 0.266 is under the 0.3 design target.
+
+### 2. What sets the offset drift: Pelgrom area by device
+
+Kit mismatch (the model library's mismatch section, per instance): threshold 3.9 mV um (lv NMOS) and
+2.2 mV um (lv PMOS) over sqrt(W L), current factor 0.5 % um / 0.33 % um, and W and L each with 4 nm
+and 2 nm per instance, not scaled by area. Fingers of one instance share one draw; the A/B halves are
+separate draws. Scratch sens: a 1 mV gate offset on one device (or on both halves of one side), the
+input-referred shift read by perturbation at tt, from reset, at 0 / 0.25 / 0.5 V; drift sigma = (shift
+at 0 V - shift at 0.5 V) x the pair's difference sigma. Second cut, tt, from reset:
+
+| pair | difference sigma (mV) | referral at 0 V / 0.5 V (mV per mV) | drift sigma (mV) |
+|---|---|---|---|
+| stage 1 MP1/MP2 (2 x 8u/0.2u) | 1.74 | 1.000 / 0.999 | 0.002 |
+| stage 2 MN3/MN4 (2 x 2u/0.5u) | 3.90 | 0.259 / 0.219 | **0.157** |
+| release MH7/MH8 (2u/0.13u) | 10.8 | 0.083 / 0.073 | 0.106 |
+| latch PMOS MP7/MP8 (3u/0.13u) | 4.98 | 0.112 / 0.099 | 0.067 |
+| ap/an hold MR1/MR2 (1u/0.13u) | 15.3 | 0.020 / 0.016 | 0.062 |
+| latch NMOS, MR3/MR4, MP3/MP4, output NAND | - | under 0.006 | under 0.005 each |
+| all (threshold only) | | | 0.21 |
+
+Stage 2's referral is 1/A1 at its decision, and A1 is lower at 0 V (the pair nears triode as ap/an rise
+towards its tail, 0.49 V at slow). The 10-sample row's worst, sample 7 (0.558 mV, build/sim/off_tt_base),
+is a stage-2 draw: MN3A/B -5.05/-2.90 mV, MN4A/B +9.53/+4.90 mV, a side difference of 11.2 mV (2.9 sigma),
+worth 0.45 mV of drift alone. The draws keep their normalised values when a device is resized (same
+instances, same order), so the sizes below were judged on all ten samples (scratch offq with each
+sample's header reproduces the bench: 0.558 for sample 7).
+
+### 3. Third cut: sizes (each reason is beside its device in the cell)
+
+- Stage 2 MN3/MN4: 2 x 2u/0.5u -> 2 x 3u/0.5u a side (Pelgrom area x 1.5). Drift sigma from this pair
+  0.157 -> 0.09 mV. Its gate capacitance on ap/an (C1 23 -> 28 fF) costs stage 1 about 25 ps at cold.
+- Release MH7/MH8: 2u -> 1.25u. With the larger stage 2, the latch can be released earlier without
+  deciding on its own PMOS (referral 0.23 mV per mV, 1.2 mV of static sigma): 20 ps at cold.
+- Output NAND: MA1N/MA2N (MA3N/MA4N) 1.5u -> 3u, two fingers; MA2P/MA4P 2u -> 3u so the reset keeps its
+  speed. 15 ps at slow, reset 0.173 -> 0.156 ns. CLKC gains about 2 fF of gate a side (CLKC energy
+  11.1 -> 12.3 fJ at tt).
+- Stage 1, x precharge, hold devices, latch pairs and every device of the dynamic bias unchanged.
+
+| figure | limit / budget | second cut, no wire loads | third cut | run (third cut) |
+|---|---|---|---|---|
+| noise_lsb, slow (worst cm) | 0.4 (target 0.3) | no figure (bench) | **0.266** (0 V) | build/sim/noise_slow_c3 |
+| noise_lsb, tt | - | - | 0.236 (0 V) | build/sim/noise_tt_c3 |
+| offset_drift_mv, tt, worst of 10 | 0.49 | 0.558 (sample 7) | **0.403** (sample 5; sigma 0.113) | build/sim/off_tt_c3 |
+| offset_drift_seq_mv, tt, worst of 10 | (0.49) | 1.877 (sample 8) | **2.307** (sample 5; sigma 0.654) | build/sim/off_tt_c3 |
+| offset_undecided | 0 | 0 | 0 | build/sim/off_tt_c3 |
+| delay_ns, slow (worst, cm 0.55) | - | 0.800 | 0.774 | build/sim/cmp_slow_c3 |
+| delay at slow, cm 0 / 0.3 (+1 mV) | 0.45 | 0.766 / 0.772 | 0.742 / 0.750 | build/sim/cmp_slow_c3 |
+| delay_cm055_ns (decision 1), cold | 1.0 (target 0.85) | 0.876 | 0.865 | build/sim/cmp_cold_c3 |
+| delay_cm055_ns, tt | 1.0 | 0.521 | 0.509 | build/sim/cmp_tt_c3 |
+| reset_ns, slow / cold / tt | 0.2 | 0.173 / 0.168 / 0.111 | 0.156 / 0.150 / 0.100 | cmp_slow_c3, cmp_cold_c3, cmp_tt_c3 |
+| energy_pj, tt / slow / cold | about 0.6 at tt | 0.617 / 0.489 / 0.520 | 0.629 / 0.498 / 0.532 | as above |
+| kickback_lsb, slow | 0.25 | 0.0017 | 0.0017 | build/sim/cmp_slow_c3 |
+| wrong_decisions, tt / slow / cold | 0 | 0 | 0 | as above |
+| history_wrong, tt / slow / cold | 0 | 0 | 0 | build/sim/hist_tt_c3, hist_slow_c3, hist_cold_c3 |
+
+Second-cut figures: build/sim/cmp_slow_base, build/sim/off_tt_base, build/sim/noise_slow_base; tt and
+cold from the comparator deck on the second cut's cell (scratch cmpq). The static offset sigma rose
+from about 1.2 to 1.9 mV (latch and release referral); the endpoint fit removes it and it is two orders
+under the range margin of the architecture (Architecture, Conversion, R2).
+
+Offsets by sample, third cut (build/sim/off_tt_c3; mV at 0 / 0.25 / 0.5 V, drift; after a decision, drift):
+
+| sample | from reset | drift | after a decision | drift |
+|---|---|---|---|---|
+| 1 | 2.138 / 1.973 / 1.891 | 0.247 | 1.479 / 1.543 / 1.836 | 0.357 |
+| 2 | 0.883 / 0.838 / 0.764 | 0.119 | 2.577 / 1.973 / 0.938 | 1.639 |
+| 3 | -1.195 / -1.057 / -0.993 | 0.201 | -1.900 / -1.515 / -1.076 | 0.824 |
+| 4 | 0.023 / 0.032 / 0.078 | 0.055 | -1.021 / -0.664 / 0.005 | 1.025 |
+| 5 | -4.024 / -3.813 / -3.621 | 0.403 | -6.129 / -5.205 / -3.822 | 2.307 |
+| 6 | -2.696 / -2.531 / -2.385 | 0.311 | -3.767 / -3.200 / -2.477 | 1.291 |
+| 7 | -1.561 / -1.369 / -1.268 | 0.293 | -2.367 / -1.790 / -1.314 | 1.053 |
+| 8 | 0.105 / 0.014 / -0.078 | 0.183 | 2.275 / 1.378 / 0.114 | 2.161 |
+| 9 | 1.140 / 1.039 / 0.984 | 0.156 | 1.900 / 1.488 / 1.012 | 0.888 |
+| 10 | 0.517 / 0.545 / 0.572 | 0.055 | 0.041 / 0.243 / 0.536 | 0.494 |
+
+### 4. Attempts on the way (scratch; offq = the row's from-reset search, cmpq = the comparator deck)
+
+| # | change (on the second cut unless named) | drift, tt (mV) | delay (ns) | verdict |
+|---|---|---|---|---|
+| a | stage 2 2 x 4u/0.5u | 0.348 (sample 7) | slow 0.877 | too slow |
+| b | stage 2 2 x 4u/1u | 0.229 (sample 7) | slow 1.153 | too slow |
+| c | stage 2 2 x 4u/0.25u (same area, shorter) | 0.549 (sample 7) | slow 0.799 | no gain: area, not W/L, sets it |
+| d | stage 2 2 x 3u/0.5u; 2 x 6u/0.33u | 0.412; 0.375 (sample 7) | slow 0.835; 0.907 | cost to buy back |
+| e | d (3u) + MH7/MH8 1.5u + NAND 3u | worst 0.330 of 10 (sample 7) | slow 0.790, cold 0.886, tt 0.521 | cold 10 ps over the second cut |
+| f | e + MH7/MH8 1u | worst 0.577 of 10 (sample 5) | cold 0.842 | latch decides on its own PMOS (0.42 mV per mV) |
+| g | e + x precharge MP3/MP4 0.6u | - | cold 0.875 | history_wrong 9 (slow), 11 (cold): x not back at VDD in 0.46 ns |
+| h | e + output inverter PMOS 5u | - | cold 0.883 | little |
+| i | e + MH7/MH8 1.25u (the third cut) | worst 0.403 of 10 (sample 5) | slow 0.774, cold 0.865, tt 0.509 | kept |
+| j | i + stage 2 2 x 3.5u | - | cold 0.895 | too slow |
+
+### 5. Still unmet: the offset after a decision (offset_drift_seq_mv), analysis and attempts
+
+The row (each decision from reset) is met. After a decision and 0.46 ns of reset the drift reaches
+2.3 mV (sigma 0.65, build/sim/off_tt_c3); the channel's decisions all follow a decision or the track.
+Scratch sens after a +10 mV decision (tt) puts almost all of it on the ap/an hold devices: MR1/MR2
+refer at 0.094 mV per mV at 0 V against 0.022 at 0.5 V, a drift sigma of 1.09 mV of 1.14 (third cut;
+from reset 0.019 / 0.016). Cause: after a decision at 0 V common mode the tail is left at 0.46 V (0.14 V
+after a long reset, scratch seqw, tt), so when CLKC rises the pair dumps the tail's charge into ap/an
+while MR1/MR2 still hold them; at the release (clkd2) ap/an sit at 0.17 V (0.03 V from reset) and a
+current flows through the hold devices. A threshold difference between MR1 and MR2 moves their
+turn-off instant on clkd2's edge, and that current, integrated over the difference, is the offset. It
+does not scale with the devices' width (below), as a resistive share would.
+
+| attempt (on the third cut) | after-a-decision drift sigma, scratch sens (mV) | decision 1, cold (ns) | verdict |
+|---|---|---|---|
+| none (third cut) | 1.14 (MR1/MR2 1.09) | 0.865 | - |
+| H1: MR1/MR2 3u/0.13u | 0.67 (MR 0.59; referral 0.087 mV per mV: area helps, width does not) | 0.952 | too slow (C1 and clkd2's load) |
+| H2: MR1/MR2 2u/0.26u | 0.59 (MR 0.52) | 0.941 | too slow |
+| H3: MR1/MR2 on clkb with MR3/MR4 (no hold) | 0.40 (MR 0.03); from reset 0.145 | 0.944 (slow 0.809) | too slow: the well kick reaches the free ap/an through the pair's drain junctions (-0.1 to -0.2 V); with the foot kick on clkb as well, 0.948 |
+
+What is left is outside this block's devices: a tail (dynamic bias) that each reset returns to the same
+state, or a sharper clkd2 edge at the release, so that no current, or the same current, crosses the hold
+at its release whatever the previous decision was. With that, H3 is the lever on this side.
+
+### 6. For the lead and the dynamic bias
+
+- The replica's cut devices MNBS/MNBS2 (gates xp and xn, stacked) load the x nodes unequally: an
+  input-independent x difference of +1.6 to +2.6 mV at the CLKC edge, about 0.2 mV of systematic offset
+  and 20 ps between +1 and -1 mV delays at every corner. Tied off in a scratch copy they also give back
+  25 ps at slow (less x capacitance). Not changed here (dynamic bias).
+- The second cut's wire loads that went with the drawn cell included 20 fF on nw, an estimate of the
+  n-well's junction to the substrate, which the MOS models do not hold; whether the capacitance-only
+  extraction holds it decides how far the well kick reaches (Design failures, Drawn core, item 2).
+- The third cut adds about 5 fF on ap/an (stage 2 gates) and 2 fF of CLKC gate a side; the drawn plan's
+  device rows for MN3/MN4 and the NAND grow (same names, A/B halves, even fingers).
 
 ## Design failures met on the way
 
