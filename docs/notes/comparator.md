@@ -257,6 +257,7 @@ sample's header reproduces the bench: 0.558 for sample 7).
 | delay_cm055_ns, tt | 1.0 | 0.521 | 0.509 | build/sim/cmp_tt_c3 |
 | reset_ns, slow / cold / tt | 0.2 | 0.173 / 0.168 / 0.111 | 0.156 / 0.150 / 0.100 | cmp_slow_c3, cmp_cold_c3, cmp_tt_c3 |
 | energy_pj, tt / slow / cold | about 0.6 at tt | 0.617 / 0.489 / 0.520 | 0.629 / 0.498 / 0.532 | as above |
+| delay_ns / reset_ns / energy_pj, fast | - | 0.372 / 0.081 / 0.808 | 0.353 / 0.074 / 0.835 | build/sim/cmp_fast_c3 |
 | kickback_lsb, slow | 0.25 | 0.0017 | 0.0017 | build/sim/cmp_slow_c3 |
 | wrong_decisions, tt / slow / cold | 0 | 0 | 0 | as above |
 | history_wrong, tt / slow / cold | 0 | 0 | 0 | build/sim/hist_tt_c3, hist_slow_c3, hist_cold_c3 |
@@ -314,7 +315,7 @@ does not scale with the devices' width (below), as a resistive share would.
 | none (third cut) | 1.14 (MR1/MR2 1.09) | 0.865 | - |
 | H1: MR1/MR2 3u/0.13u | 0.67 (MR 0.59; referral 0.087 mV per mV: area helps, width does not) | 0.952 | too slow (C1 and clkd2's load) |
 | H2: MR1/MR2 2u/0.26u | 0.59 (MR 0.52) | 0.941 | too slow |
-| H3: MR1/MR2 on clkb with MR3/MR4 (no hold) | 0.40 (MR 0.03); from reset 0.145 | 0.944 (slow 0.809) | too slow: the well kick reaches the free ap/an through the pair's drain junctions (-0.1 to -0.2 V); with the foot kick on clkb as well, 0.948 |
+| H3: MR1/MR2 on clkb with MR3/MR4 (no hold) | 0.40 (MR 0.03); from reset 0.145. Whole offset deck over the ten samples (scratch): worst 0.320 from reset, **1.29 after a decision** (2.31 in the third cut) | 0.944 (slow 0.809) | too slow: released on the edge of the well kick, the free ap/an follow it down through the pair's drain junctions (and the clkb edge through the reset devices): mean -0.125 V at 0.6 ns against -0.02 V with the hold (scratch dip, cold, 0.55 V); with the foot kick moved to clkb as well, 0.948 |
 
 What is left is outside this block's devices: a tail (dynamic bias) that each reset returns to the same
 state, or a sharper clkd2 edge at the release, so that no current, or the same current, crosses the hold
@@ -331,6 +332,9 @@ at its release whatever the previous decision was. With that, H3 is the lever on
   extraction holds it decides how far the well kick reaches (Design failures, Drawn core, item 2).
 - The third cut adds about 5 fF on ap/an (stage 2 gates) and 2 fF of CLKC gate a side; the drawn plan's
   device rows for MN3/MN4 and the NAND grow (same names, A/B halves, even fingers).
+- The r1 rows (comparator, loop and register, 14 to 18 CPU-minutes a corner) were not rerun: the outputs
+  now fall 7 ps sooner after CLKC at fast (reset 0.081 -> 0.074 ns) and 17 ps at slow, against an R1 hold
+  margin of 202 ps at fast on the last run.
 
 ## Design failures met on the way
 
