@@ -251,6 +251,7 @@ sample's header reproduces the bench: 0.558 for sample 7).
 | offset_drift_mv, tt, worst of 10 | 0.49 | 0.558 (sample 7) | **0.403** (sample 5; sigma 0.113) | build/sim/off_tt_c3 |
 | offset_drift_seq_mv, tt, worst of 10 | (0.49) | 1.877 (sample 8) | **2.307** (sample 5; sigma 0.654) | build/sim/off_tt_c3 |
 | offset_undecided | 0 | 0 | 0 | build/sim/off_tt_c3 |
+| offset_drift_mv, slow, worst of 10 (not a row) | (0.49) | - | 0.458 (sample 5; sigma 0.137); after a decision 3.26 (sample 2); undecided 1 (sample 3) | build/sim/off_slow_c3 |
 | delay_ns, slow (worst, cm 0.55) | - | 0.800 | 0.774 | build/sim/cmp_slow_c3 |
 | delay at slow, cm 0 / 0.3 (+1 mV) | 0.45 | 0.766 / 0.772 | 0.742 / 0.750 | build/sim/cmp_slow_c3 |
 | delay_cm055_ns (decision 1), cold | 1.0 (target 0.85) | 0.876 | 0.865 | build/sim/cmp_cold_c3 |
@@ -261,6 +262,7 @@ sample's header reproduces the bench: 0.558 for sample 7).
 | kickback_lsb, slow | 0.25 | 0.0017 | 0.0017 | build/sim/cmp_slow_c3 |
 | wrong_decisions, tt / slow / cold | 0 | 0 | 0 | as above |
 | history_wrong, tt / slow / cold | 0 | 0 | 0 | build/sim/hist_tt_c3, hist_slow_c3, hist_cold_c3 |
+| supply current in reset, fast (CLKC low, 10 ns of a transient, scratch leak) | leakage only | 0.199 uA | 0.259 uA (the wider stage 2 and NAND) | scratch |
 
 Second-cut figures: build/sim/cmp_slow_base, build/sim/off_tt_base, build/sim/noise_slow_base; tt and
 cold from the comparator deck on the second cut's cell (scratch cmpq). The static offset sigma rose
