@@ -246,6 +246,8 @@ while i < 7
   let k_w2 = w2
   destroy all
   * --- runs B (-1 mV) and C (0 V, charge on the x nodes): Ax by perturbation ---
+  * B and C only need to reach tlat
+  let tstop_bc = q_tl + 20e-12
   let r = 1
   while r < 3
     if r = 1
@@ -270,7 +272,7 @@ while i < 7
     alter l2fs = 1e-15
     alter l2g = 1e-15
     alter l2nw = 1e-15
-    tran 1p 2n
+    tran 1p $&tstop_bc
     let ldsg = v(xdut.lp)-v(xdut.ln)
     let xdsg = v(xdut.xp)-v(xdut.xn)
     meas tran lr find ldsg at=$&q_tl

@@ -39,7 +39,7 @@ mid-rail state.
 | bench | deck | prints | run time (one sample) |
 |---|---|---|---|
 | comparator | `benches/comparator.sp` | delay_ns, delay_cm055_ns, reset_ns, energy_pj, clkc_energy_pj, kickback_lsb, wrong_decisions | about 15 s |
-| noise | `benches/noise.sp` | noise_lsb, noise_cm_v, tint_ns, noise_stage2_lsb | about 60 s |
+| noise | `benches/noise.sp` | noise_lsb, noise_cm_v, tint_ns, noise_stage2_lsb | about 60 s (70 s at slow since the third cut's perturbation runs, 33 s before: scratch, timed) |
 | comparator_offset | `benches/comparator_offset.sp` | offset_cm0/cm025/cm05_mv, offset_drift_mv, offset_undecided, offset_seq_cm0/cm025/cm05_mv, offset_drift_seq_mv | about 60 s |
 | comparator_history | `benches/comparator_history.sp` | history_wrong, history_min_uv | about 25 s |
 
@@ -246,7 +246,7 @@ sample's header reproduces the bench: 0.558 for sample 7).
 
 | figure | limit / budget | second cut, no wire loads | third cut | run (third cut) |
 |---|---|---|---|---|
-| noise_lsb, slow (worst cm) | 0.4 (target 0.3) | no figure (bench) | **0.266** (0 V) | build/sim/noise_slow_c3 |
+| noise_lsb, slow (worst cm) | 0.4 (target 0.3) | no figure (bench) | **0.266** (0 V) | build/sim/noise_slow_c3, and build/sim/noise_slow_c3b with runs B and C cut at tlat (same figures) |
 | noise_lsb, tt | - | - | 0.236 (0 V) | build/sim/noise_tt_c3 |
 | offset_drift_mv, tt, worst of 10 | 0.49 | 0.558 (sample 7) | **0.403** (sample 5; sigma 0.113) | build/sim/off_tt_c3 |
 | offset_drift_seq_mv, tt, worst of 10 | (0.49) | 1.877 (sample 8) | **2.307** (sample 5; sigma 0.654) | build/sim/off_tt_c3 |
@@ -298,6 +298,8 @@ Offsets by sample, third cut (build/sim/off_tt_c3; mV at 0 / 0.25 / 0.5 V, drift
 | h | e + output inverter PMOS 5u | - | cold 0.883 | little |
 | i | e + MH7/MH8 1.25u (the third cut) | worst 0.403 of 10 (sample 5) | slow 0.774, cold 0.865, tt 0.509 | kept |
 | j | i + stage 2 2 x 3.5u | - | cold 0.895 | too slow |
+| k | i + MH7/MH8 2.5u/0.26u; 1.9u/0.2u (Pelgrom area x 4, x 2.3) | - | cold 1.046; 0.962 | too slow: the longer release holds the latch longer |
+| l | i + latch PMOS MP7/MP8 4u | 0.494 (sample 5) | cold 0.850 | latch escapes earlier: drift up |
 
 ### 5. Still unmet: the offset after a decision (offset_drift_seq_mv), analysis and attempts
 
