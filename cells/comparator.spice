@@ -88,8 +88,8 @@ MR4 ap clkb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1        ; as MR3
 * Two devices a side (drawn interdigitated).  l = 0.5u: above the steep part of the NMOS
 * reverse-short-channel curve and more current per width at 0.3 to 0.45 V than 0.13u.  W by Pelgrom
 * area: the pair's threshold difference reaches the input divided by stage 1's gain, which is lower at
-* 0 V common mode than at 0.5 V (tt: 0.29 against 0.26 mV per mV), so this pair sets most of the
-* offset drift.  2 x 3u a side (3 um^2, 2.25 mV sigma a side at 3.9 mV um): drift sigma from this
+* 0 V common mode than at 0.5 V (tt, from reset: 0.31 against 0.28 mV per mV of threshold), so this
+* pair set most of the offset drift.  2 x 3u a side (3 um^2, 2.25 mV sigma a side at 3.9 mV um): drift sigma from this
 * pair 0.09 mV (0.16 with 2 x 2u); the gate capacitance on ap/an costs stage 1 about 25 ps at cold,
 * bought back by MH7/MH8 and the output NAND (design notes, third cut).
 MN3A xp ap fs VSS sg13_lv_nmos w=3u l=0.5u ng=2             ; stage-2 pair, P side, first half
