@@ -29,12 +29,12 @@
 .subckt sharloop_comparator INP INN CLKC OUTP OUTN VDD VSS
 
 * ---- clocks: clkb = not CLKC; clkd = not clkb (tail kick); clkd2 = not clkd (release of ap/an) --
-MCKN clkb CLKC VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2     ; clkb fall starts the tail (critical edge)
-MCKP clkb CLKC VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2     ; clkb rise: reset of stage 2 foot and latch
-MCDN clkd clkb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2     ; drives CKT (26 fF) and clkd2
-MCDP clkd clkb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2     ; twice the NMOS: the rising edge does the work
-MCEN clkd2 clkd VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1    ; clkd2 fall releases ap/an and kicks fs
-MCEP clkd2 clkd VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1    ; clkd2 rise: ap/an reset (not critical)
+MCKN clkb CLKC VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4     ; clkb fall starts the tail (critical edge)
+MCKP clkb CLKC VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4     ; clkb rise: reset of stage 2 foot and latch
+MCDN clkd clkb VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2     ; drives CKT (26 fF) and clkd2
+MCDP clkd clkb VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4     ; twice the NMOS: the rising edge does the work
+MCEN clkd2 clkd VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2    ; clkd2 fall releases ap/an and kicks fs
+MCEP clkd2 clkd VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2    ; clkd2 rise: ap/an reset (not critical)
 
 * ---- stage 1 tail: current source MPT, mirrored from a replica that conducts only in compare --------
 * g is held at VDD in reset (MPG), so the tail is off and no current flows while CLKC is low.
@@ -55,10 +55,10 @@ MPT tail g VDD VDD sg13_lv_pmos w=16u l=0.3u ng=4          ; tail current source
 * CK: clkb's fall takes g to its operating value at once (the replica alone, against some 45 fF on
 * g, took 1 to 2 ns and left the second decision of a pair undecided at cold); 35 fF.  Bottom plate
 * (MINUS) on the driven clock.
-XCK g clkb cap_cmim w=4.8u l=4.8u                          ; ~35 fF, g kick at compare start
+XCK g clkb cap_cmim w=7.6u l=7.6u                          ; ~35 fF, g kick at compare start
 * CKT: clkd's rise returns to the tail the charge that the well kick (CNW) pulls out of it through the
 * pair's source junctions; in reset both edges reverse, so the tail keeps no memory of them.
-XCKT tail clkd cap_cmim w=4.1u l=4.1u                      ; ~26 fF, cancels the well kick on the tail
+XCKT tail clkd cap_cmim w=5.8u l=5.8u                      ; ~26 fF, cancels the well kick on the tail
 
 * ---- stage 1 pair: two devices a side for the common-centroid quad, n-well nw ---------------------
 * l = 0.2u: the most current per gate area near threshold at cold (0.6 uA/um at Vsg 0.5 V, above the
@@ -73,7 +73,7 @@ MP2B ap INN tail nw sg13_lv_pmos w=8u l=0.2u ng=4           ; pair, INN side, ma
 * CNW (41 fF against about 20 fF of well junction and 20 fF of source/drain junctions): forward body
 * bias of up to 0.4 V where the tail is near VDD, which sets decision 1 at cold (0.55 V common mode).
 MPNW nw CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1          ; n-well to VDD in reset
-XCNW nw clkb cap_cmim w=5.2u l=5.2u                           ; ~41 fF, well kick at compare start
+XCNW nw clkb cap_cmim w=9u l=9u                           ; ~41 fF, well kick at compare start
 * Reset of the integrating nodes.  MR1/MR2 (clkd2) hold ap/an for two gates into the compare phase,
 * while the well and tail kicks settle; MR3/MR4 (clkb) start the reset one gate after CLKC falls, so
 * ap/an, pulled up to about 0.9 V by the tail at the end of a decision, are back at VSS within a
@@ -95,8 +95,8 @@ MN4B xn an fs VSS sg13_lv_nmos w=2u l=0.5u ng=2             ; matched to MN3B
 * fs: at VSS in reset (MNF), left floating in compare and kicked down by clkd2's fall through CKF
 * (15 fF against about 75 fF on fs: about -0.2 V); CPF holds the kick while the x nodes discharge.
 MNF fs clkb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1          ; fs to VSS in reset
-XCKF fs clkd2 cap_cmim w=3.1u l=3.1u                        ; ~15 fF, foot kick
-XCPF fs VSS cap_cmim w=6.25u l=6.25u                        ; ~60 fF, foot charge store
+XCKF fs clkd2 cap_cmim w=6.2u l=6.2u                        ; ~15 fF, foot kick
+XCPF fs VSS cap_cmim w=10.3u l=10.3u                        ; ~60 fF, foot charge store
 * Precharge of xp/xn to VDD in reset (gate CLKC directly: no inverter delay on reset).
 MP3 xp CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1          ; precharges xp (~5 fF) within the reset
 MP4 xn CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1          ; as MP3

@@ -555,13 +555,17 @@ def pack_tracks(spans, fixed):
     return track
 
 
-def sym_tracks(spans, pairs, x_tie, axis):
+def sym_tracks(spans, pairs, x_tie, axis, low=(), high=(), shield_mid=False):
     """Track index of each net for a block drawn mirror-symmetric about an axis. A pair of mirrored nets (one a
     side) whose spans do not meet shares one track, so each sees what the other sees. The pairs that both cross
     the axis (stage 2's inputs and outputs, the cross-coupled latch) are nested on neighbouring tracks, the
     first pair outermost: S a1 a2 .. c2 c1 .. b2 b1 S, each net's neighbours the mirrors of its mirror's, with
     a VSS shield track S at both ends. Every other net, symmetric in itself, gets a track of its own, packed
-    left to right. Shields come back as extra nets "VSS~k" with their spans."""
+    left to right. Shields come back as extra nets "VSS~k" with their spans. `low` (nets, bottom up) take the
+    lowest free tracks first, next to the NMOS row, where most of their terminals are; `high` (bottom up) take
+    tracks above all others, next to the PMOS row. `shield_mid` puts a shield between the two halves of the nested
+    pairs too (S a1 .. S .. b1 S), so a net and its mirror, which swing apart, do not share a track edge. The
+    defaults pack as before."""
     occ = {}                                   # track -> list of (x0, x1)
     track, shields = {}, {}
 
@@ -579,7 +583,8 @@ def sym_tracks(spans, pairs, x_tie, axis):
     if crossing:
         x0 = min(spans[n][0] for p in crossing for n in p)
         x1 = max(spans[n][1] for p in crossing for n in p)
-        order = [a for a, _ in crossing] + [b for _, b in reversed(crossing)]
+        order = [a for a, _ in crossing] + ([f"VSS~{len(crossing) + 1}"] if shield_mid else []) + \
+            [b for _, b in reversed(crossing)]
         for i, n in enumerate(["VSS~0"] + order + [f"VSS~{len(order) + 1}"]):
             if n.startswith("VSS~"):
                 take(i, x_tie, x1)
@@ -597,8 +602,15 @@ def sym_tracks(spans, pairs, x_tie, axis):
     units = [(p, min(spans[p[0]][0], spans[p[1]][0])) for p in pairs if p not in crossing]
     paired = {n for p in pairs for n in p}
     units += [((n,), spans[n][0]) for n in spans if n not in paired]
-    for nets, _ in sorted(units, key=lambda u: u[1]):
-        k = 0
+    rank = {n: i for i, n in enumerate(low)}
+    top = {n: i for i, n in enumerate(high)}
+    ordered = sorted((u for u in units if u[0][0] in rank), key=lambda u: rank[u[0][0]]) + \
+        sorted((u for u in units if u[0][0] not in rank and u[0][0] not in top), key=lambda u: u[1])
+    floor = 0
+    for nets, _ in ordered + sorted((u for u in units if u[0][0] in top), key=lambda u: top[u[0][0]]):
+        if nets[0] in top and not floor:
+            floor = max(occ) + 1
+        k = floor
         while not all(free(k, *spans[n]) for n in nets):
             k += 1
         for n in nets:
@@ -751,7 +763,8 @@ class Tier:
                 side[n] = ("left", 0.0) if (a + b) / 2 < x_end / 2 else ("right", x_end)
                 spans[n] = (0.0, b) if side[n][0] == "left" else (a, x_end)
         if "pairs" in plan:
-            track, shields = sym_tracks(spans, plan["pairs"], X_TIE, plan["axis"])
+            track, shields = sym_tracks(spans, plan["pairs"], X_TIE, plan["axis"], plan.get("low", ()),
+                                        plan.get("high", ()), plan.get("shield_mid", False))
             spans.update(shields)
         else:
             track = pack_tracks(spans, plan.get("tracks", {}))
@@ -953,11 +966,11 @@ LOOP_T1 = {
 # reference MNB on the axis; the MIM kicks in a row under the VSS rail, centred on the axis. Mirrored nets share a track, or, where both cross
 # the axis, take neighbouring tracks between VSS shields.
 CMP = {
-    "n_left": ["MO1N", "MA1N", "MA2N", "MA5N", "MNBS", "MH7", "MN7", "MR4", "MR2", "MN3A", "MN3B",
-               "MCKN", "MCDN", "MCEN", "MNF"],
+    "n_left": ["MCKN", "MCDN", "MCEN", "MNF", "MR4", "MR2", "MN3A", "MN3B", "MNBS",
+               "MO1N", "MA5N", "MA2N", "MA1N", "MH7", "MN7"],
     "n_mid": ["MNB"],
-    "p_left": ["MO1P", "MA1P", "MA2P", "MP3", "MP7", "MPL", "MPT", "MPD", "MPG", "MPNW",
-               "MCKP", "MCDP", "MCEP"],
+    "p_left": ["MCKP", "MCDP", "MCEP", "MPNW", "MPG", "MPD", "MPT", "MP3", "MO1P", "MA2P", "MA1P",
+               "MPL", "MP7!"],
     "p_mid": [("gap", 2.2), ("quad", ["MP2A", "MP2B"], ["MP1A", "MP1B"]), ("gap", 2.2)],
     "mirror": {"MO1N": "MO2N", "MA1N": "MA3N", "MA2N": "MA4N", "MA5N": "MA6N", "MNBS": "MNBS2",
                "MH7": "MH8", "MN7": "MN8", "MR4": "MR3", "MR2": "MR1", "MN3A": "MN4A", "MN3B": "MN4B",
@@ -966,6 +979,9 @@ CMP = {
     "pairs": [("ap", "an"), ("xp", "xn"), ("lp", "ln"), ("outpb", "outnb"), ("na1", "na3"),
               ("OUTP", "OUTN"), ("INN", "INP")],
     "caps_below": ["XCPF", "XCKT", "XCK", "XCNW", "XCKF"],
+    "low": ["ap", "xp", "fs", "nb", "nb2", "na1", "outpb"],
+    "high": ["lt", "g", "tail", "nw"],
+    "shield_mid": True,
 }
 
 
