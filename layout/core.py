@@ -343,6 +343,11 @@ class Quad:
         # band order: each drain's neighbours are its own gate and the source, so A's and B's nets see
         # mirror images; every net has two risers from each sub-row, so their lengths add up the same
         nets = [body, ga, da, src, db_, gb]
+        if island:
+            # a second track of the body on the band's other edge, so that each gate's track has the body on
+            # one side and its own drain on the other (A's and B's nets see mirror images); each sub-row's
+            # dummies go to the body track next to it
+            nets.append("~body")
         lanes_l = [0.2, 0.7, 1.2]                    # Metal4 lanes: source, A's drain, A's gate
         x = 1.7
         rows = ("DABBAD", "DBAABD")
@@ -374,6 +379,7 @@ class Quad:
         for d, xd in made[1]:
             c.cell.insert(db.CellInstArray(d.cell.cell.cell_index(), db.Trans(um(xd), um(y2))))
             for n, px, py in d.ports:
+                n = "~body" if island and n == body else n
                 c.via(2, xd + px, y2 + py)
                 c.via(3, xd + px, y2 + py)
                 c.pad("Metal3", xd + px, y2 + py)
@@ -393,8 +399,9 @@ class Quad:
                 xk += 0.5
             for xt in (lanes_l[0], lanes_r[0]):
                 c.via(1, xt, y_tap)
-                c.vwire("Metal2", xt, y_tap - 0.145, band[body] + 0.145)
+                c.vwire("Metal2", xt, y_tap - 0.145, band["~body"] + 0.145)
                 c.via(2, xt, band[body])
+                c.via(2, xt, band["~body"])
             self.island = (-0.3, lanes_r[0] + 0.4)
         else:
             # the rail's band track tied to the rail at both ends (Metal2, at the lanes' columns)
@@ -411,12 +418,15 @@ class Quad:
                 c.vwire("Metal4", xl, band[n] - 0.145, self.top)
                 self.ports.append((n, xl, self.top))
         if island:
-            # the body leaves the band too (its kick and reset come from outside), on a lane right of B's
+            # the body leaves the band too (its kick and reset come from outside), on a lane right of B's and
+            # its mirror left of A's, so that both gates' lanes see the same body lane beside them
             xb = lanes_r[0] + 0.5
-            c.hwire("Metal3", lanes_r[0], xb + 0.145, band[body])
-            c.via(3, xb, band[body])
-            c.vwire("Metal4", xb, band[body] - 0.145, self.top)
-            self.ports.append((body, xb, self.top))
+            xa = lanes_l[0] - 0.5
+            c.hwire("Metal3", xa - 0.145, xb + 0.145, band[body])
+            for xl in (xa, xb):
+                c.via(3, xl, band[body])
+                c.vwire("Metal4", xl, band[body] - 0.145, self.top)
+                self.ports.append((body, xl, self.top))
             width = xb + 0.2
         self.width = width
         self.m4 = True
@@ -585,10 +595,13 @@ def sym_tracks(spans, pairs, x_tie, axis, low=(), high=(), shield_mid=False):
         x1 = max(spans[n][1] for p in crossing for n in p)
         order = [a for a, _ in crossing] + ([f"VSS~{len(crossing) + 1}"] if shield_mid else []) + \
             [b for _, b in reversed(crossing)]
+        # the shields start at the supply tie left of the devices and run as far right of the axis, so the
+        # nets beside them on either side see mirror images
+        xs1 = max(x1, 2 * axis - x_tie)
         for i, n in enumerate(["VSS~0"] + order + [f"VSS~{len(order) + 1}"]):
             if n.startswith("VSS~"):
-                take(i, x_tie, x1)
-                shields[n] = (x_tie, x1)
+                take(i, x_tie, xs1)
+                shields[n] = (x_tie, xs1)
             else:
                 take(i, *spans[n])
             track[n] = i
@@ -968,7 +981,7 @@ LOOP_T1 = {
 CMP = {
     "n_left": ["MCKN", "MCDN", "MCEN", "MNF", "MR4", "MR2", "MN3A", "MN3B", "MNBS",
                "MO1N", "MA5N", "MA2N", "MA1N", "MH7", "MN7"],
-    "n_mid": ["MNB"],
+    "n_mid": [("gap", 1.5), "MNB", ("gap", 1.5)],
     "p_left": ["MCKP", "MCDP", "MCEP", "MPNW", "MPG", "MPD", "MPT", "MP3", "MO1P", "MA2P", "MA1P",
                "MPL", "MP7!"],
     "p_mid": [("gap", 2.2), ("quad", ["MP2A", "MP2B"], ["MP1A", "MP1B"]), ("gap", 2.2)],
