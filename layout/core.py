@@ -447,12 +447,14 @@ def plan_mims_below(mims, axis, ports_p):
         x_t = xc + m.w + 1.2 + 0.21 + 0.45
         left = xc + wd / 2 < axis
         placed.append((m, xc, x_t, left))
-        terms.append((m.top, x_t, left))
+        # each terminal takes the side of the axis it lies on (a MIM that straddles the axis may have a
+        # terminal on the other side from its centre; its strip must not cross that side's rises)
+        terms.append((m.top, x_t, x_t < axis))
         if m.bottom == "VSS":
             pass
         else:
             xb = xc + 0.3 if not left else xc + m.w + 0.9       # the plate's edge nearer the axis
-            terms.append((m.bottom, xb, left))
+            terms.append((m.bottom, xb, xb < axis))
         x += wd
     # strips: on each side, the farthest terminal nearest the rail
     strips = []
