@@ -29,11 +29,13 @@
 .subckt sharloop_comparator INP INN CLKC OUTP OUTN VDD VSS
 
 * ---- clocks: clkb = not CLKC; clkd = not clkb (tail kick); clkd2 = not clkd (release of ap/an) --
-MCKN clkb CLKC VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4     ; clkb fall starts the tail (critical edge)
-MCKP clkb CLKC VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4     ; clkb rise: reset of stage 2 foot and latch
-MCDN clkd clkb VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2     ; drives CKT (26 fF) and clkd2
-MCDP clkd clkb VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4     ; twice the NMOS: the rising edge does the work
-MCEN clkd2 clkd VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2    ; clkd2 fall releases ap/an and kicks fs
+* Sized for the drawn cell's loads (comparator design notes, "Drawn cell"): the extraction adds 60 fF
+* of wire on clkb, 33 on clkd and 36 on clkd2, besides the kick MIMs each drives.
+MCKN clkb CLKC VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4     ; clkb fall starts the tail (critical edge): XCK + XCNW (210 fF) + 60 fF wire
+MCKP clkb CLKC VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4    ; clkb rise: reset of stage 2 foot and latch, same load
+MCDN clkd clkb VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2     ; drives CKT (51 fF), clkd2's gates and 33 fF of wire
+MCDP clkd clkb VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4    ; twice the NMOS: the rising edge does the work
+MCEN clkd2 clkd VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2    ; clkd2 fall releases ap/an and kicks fs: CKF (59 fF) + 36 fF wire
 MCEP clkd2 clkd VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2    ; clkd2 rise: ap/an reset (not critical)
 
 * ---- stage 1 tail: current source MPT, mirrored from a replica that conducts only in compare --------
@@ -53,12 +55,14 @@ MPD g g VDD VDD sg13_lv_pmos w=4u l=0.3u ng=2              ; replica diode, 1/4 
 * speed and lost the drift row.
 MPT tail g VDD VDD sg13_lv_pmos w=16u l=0.3u ng=4          ; tail current source (see above)
 * CK: clkb's fall takes g to its operating value at once (the replica alone, against some 45 fF on
-* g, took 1 to 2 ns and left the second decision of a pair undecided at cold); 35 fF.  Bottom plate
-* (MINUS) on the driven clock.
-XCK g clkb cap_cmim w=7.6u l=7.6u                          ; ~35 fF, g kick at compare start
+* g, took 1 to 2 ns and left the second decision of a pair undecided at cold).  Sized against the
+* drawn cell: g carries 27 fF of extracted wire (4 fF of it to CLKC, which kicks the other way) beside
+* MPT's and MPD's gates; 35 fF left g of the first drawn cell at 0.86 V 0.1 ns into compare at slow
+* (0.53 V on the schematic), 88 fF brings it to about 0.5 V.  Bottom plate (MINUS) on the driven clock.
+XCK g clkb cap_cmim w=7.6u l=7.6u                          ; ~88 fF, g kick at compare start
 * CKT: clkd's rise returns to the tail the charge that the well kick (CNW) pulls out of it through the
 * pair's source junctions; in reset both edges reverse, so the tail keeps no memory of them.
-XCKT tail clkd cap_cmim w=5.8u l=5.8u                      ; ~26 fF, cancels the well kick on the tail
+XCKT tail clkd cap_cmim w=5.8u l=5.8u                      ; ~51 fF, cancels the (larger) well kick on the tail
 
 * ---- stage 1 pair: two devices a side for the common-centroid quad, n-well nw ---------------------
 * l = 0.2u: the most current per gate area near threshold at cold (0.6 uA/um at Vsg 0.5 V, above the
@@ -70,10 +74,12 @@ MP1B an INP tail nw sg13_lv_pmos w=8u l=0.2u ng=4           ; pair, INP side, se
 MP2A ap INN tail nw sg13_lv_pmos w=8u l=0.2u ng=4           ; pair, INN side, matched to MP1A
 MP2B ap INN tail nw sg13_lv_pmos w=8u l=0.2u ng=4           ; pair, INN side, matched to MP1B
 * n-well: to VDD in reset (MPNW, 2u: back within a 0.25 ns reset), kicked down by clkb's fall through
-* CNW (41 fF against about 20 fF of well junction and 20 fF of source/drain junctions): forward body
-* bias of up to 0.4 V where the tail is near VDD, which sets decision 1 at cold (0.55 V common mode).
+* CNW against about 20 fF of well junction, 20 fF of source/drain junctions and, drawn, 43 fF of
+* wire (the quad's n-well island and its track): forward body bias of up to 0.5 V where the tail is
+* near VDD, which sets decision 1 at cold (0.55 V common mode).  41 fF gave 0.81 V 0.1 ns into compare
+* on the extraction at slow (0.43 V on the schematic).
 MPNW nw CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1          ; n-well to VDD in reset
-XCNW nw clkb cap_cmim w=9u l=9u                           ; ~41 fF, well kick at compare start
+XCNW nw clkb cap_cmim w=9u l=9u                            ; ~123 fF, well kick at compare start
 * Reset of the integrating nodes.  MR1/MR2 (clkd2) hold ap/an for two gates into the compare phase,
 * while the well and tail kicks settle; MR3/MR4 (clkb) start the reset one gate after CLKC falls, so
 * ap/an, pulled up to about 0.9 V by the tail at the end of a decision, are back at VSS within a
@@ -93,10 +99,12 @@ MN3B xp ap fs VSS sg13_lv_nmos w=2u l=0.5u ng=2             ; second half
 MN4A xn an fs VSS sg13_lv_nmos w=2u l=0.5u ng=2             ; N side, matched to MN3A
 MN4B xn an fs VSS sg13_lv_nmos w=2u l=0.5u ng=2             ; matched to MN3B
 * fs: at VSS in reset (MNF), left floating in compare and kicked down by clkd2's fall through CKF
-* (15 fF against about 75 fF on fs: about -0.2 V); CPF holds the kick while the x nodes discharge.
+* (59 fF against about 240 fF on fs drawn, 38 fF of it wire: about -0.2 V); CPF holds the kick while
+* the x nodes discharge: with 60 fF the x nodes' extracted charge lifted fs to 0.3 V, where stage 2
+* stops and the latch stays held (0.1 V with 160 fF).
 MNF fs clkb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1          ; fs to VSS in reset
-XCKF fs clkd2 cap_cmim w=6.2u l=6.2u                        ; ~15 fF, foot kick
-XCPF fs VSS cap_cmim w=10.3u l=10.3u                        ; ~60 fF, foot charge store
+XCKF fs clkd2 cap_cmim w=6.2u l=6.2u                        ; ~59 fF, foot kick
+XCPF fs VSS cap_cmim w=10.3u l=10.3u                        ; ~161 fF, foot charge store
 * Precharge of xp/xn to VDD in reset (gate CLKC directly: no inverter delay on reset).
 MP3 xp CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1          ; precharges xp (~5 fF) within the reset
 MP4 xn CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1          ; as MP3

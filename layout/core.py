@@ -971,15 +971,16 @@ LOOP_T1 = {
 }
 
 
-# The comparator, mirror-symmetric about the input quad at its axis: the P side's stages (ap's resets, stage 2's
-# xp, the latch's lp, the output gates to OUTP) on the left, the N side's mirrored on the right; the input pair
-# as the common-centroid quad in its own n-well (the kicked well nw); stage 2's pair mirrored, each side's two
-# devices side by side (interdigitated about the axis, A B | B A, the pair's nets both cross the axis and
-# their tracks differ by about 1 fF in the extraction, ap 20.6 against an 21.7 fF: more offset than the
-# gradients it cancels over 5 um); the devices that serve both sides (clock inverters, tail and mirror,
-# well reset, latch supply, stage-2 foot) each split into two halves, one a side, next to the axis; the
-# reference MNB on the axis; the MIM kicks in a row under the VSS rail, centred on the axis. Mirrored nets share a track, or, where both cross
-# the axis, take neighbouring tracks between VSS shields.
+# The comparator, mirror-symmetric about the input quad at its axis (comparator design notes, "Drawn cell"): the
+# input pair as the common-centroid quad in its own n-well (the kicked well nw) on the PMOS row's axis; the latch
+# (MN7/MH7 and their mirrors, MP7 and MPL) and the output gates next to the axis, so lp, ln and lt, the nets whose
+# extracted wire cost the most decision time, are short; stage 2 (each side's two devices side by side) and the
+# resets of ap/an and xp/xn outside them; the clock inverters and the dynamic bias's devices (tail source MPT,
+# replica MPD/MPG, well reset MPNW, foot reset MNF) split into two halves, one a side, at the row ends; the
+# reference MNB on the axis with a gap either side (its source and drain rise on one side of it); the MIM kicks in
+# a row under the VSS rail, centred on the axis. Mirrored nets share a track, or, where both cross the axis (the
+# latch), take tracks between VSS shields with a shield between them too. Nets mostly on NMOS terminals take the
+# tracks next to the NMOS row ("low"), the bias and latch supply nets those next to the PMOS row ("high").
 CMP = {
     "n_left": ["MCKN", "MCDN", "MCEN", "MNF", "MR4", "MR2", "MN3A", "MN3B", "MNBS",
                "MO1N", "MA5N", "MA2N", "MA1N", "MH7", "MN7"],

@@ -369,22 +369,77 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
 2. **The extracted comparator does not decide.**
    - Symptom: the comparator's block bench on the extraction of the drawn cell (mirror-symmetric plan, kick
      MIMs under the VSS rail, DRC and LVS clean) found no decision within the 2.5 ns compare phase at slow,
-     1 mV at 0 V common mode, either sign (`delay` not measured, latch difference at most 12 mV). The
-     schematic without wire loads decides in 0.80 ns there.
+     1 mV at 0 V common mode, either sign (`delay` not measured, latch difference at most 12 mV), nor at tt or
+     cold at any common mode (14 of 14 runs missing). The schematic without wire loads decides in 0.80 ns there.
    - Cause: the dynamic bias rests on clock kicks sized against the schematic's own capacitances, and the
      wiring adds about as much again. 0.1 ns into compare the mirror gate g is at 0.945 V (schematic 0.561 V)
      and the n-well nw at 0.893 V (0.460 V). 0.3 ns in, the tail is at 0.31 V (0.49 V): the tail source sees
      about 0.4 V of Vsg at slow and stays weak, and ap/an never get far from 0 V. Extracted wiring capacitance
      (capacitance-only extraction): g 35 fF against XCK's 35 fF (9.5 fF of it to CLKC, which kicks the other
      way), nw 37 fF against XCNW's 41 fF, tail 46 fF (7.7 fF to each of ap and an), clkb 49 fF, CLKC 51 fF.
-     The mirrored nets match: ap/an +0.44 fF, xp/xn -0.04, lp/ln -0.19, OUTP/OUTN -0.13; INN/INP +1.2 fF
-     (the quad's lanes).
-   - Fix: not yet made. Next: the tail source, its replica and XCK beside the quad, so g is short; the
-     kicks sized against the extracted totals (XCK and XCNW about twice, or a well kick from a stronger
-     clock); clkb's drivers sized for its extracted load. Until then the channel benches keep the comparator's
-     schematic (no layout key in the channel's configuration).
+     Once the kicks were resized (g and nw on the schematic's values), the cell still took 1.6 to 2.0 ns: the
+     latch's nets (lp, ln, lt 27 fF each, lp-ln 8.7 fF, the latch's halves 60 um apart) cost 0.55 ns, the
+     foot fs rose to 0.3 V under the x nodes' extracted charge and held the latch, clkd2 fell 0.25 ns late,
+     and ap/an's 22 fF (inside the quad) halve stage 1's gain.
+   - Fix (partial): kicks and clock drivers sized against the extracted totals; the latch and the output gates
+     at the axis; tracks by terminal side; shields between and beside lp and ln; mirrored nets matched within
+     0.6 fF (comparator design notes, "Drawn cell"). The extraction now decides at every corner and common
+     mode: 0.83 / 1.41 / 1.55 ns worst at tt / slow / cold, 1.51 ns at cold and 0.55 V against the row's 1.0
+     (unmet). The channel benches keep the comparator's schematic (no layout key in the channel's
+     configuration).
    - Runs: `signoff sim signoff/core.toml comparator --corner slow` (extracted) and the same deck with
-     the schematic netlist, each waveform read at 0.5 to 2.8 ns (scratch decks in build/dbg, not kept).
+     the schematic netlist, each waveform read at 0.5 to 2.8 ns (scratch decks in build/dbg, not kept);
+     after the fix, the same bench at tt, slow and cold on commit af89cb8 (fin_tt, fin_slow, fin_cold).
+
+3. **The MIM row under the VSS rail shorted g and nw.**
+   - Symptom: LVS failed after the kick MIMs were resized (XCKT, XCKF, XCPF back to smaller sizes): 26 nets
+     in the layout against 27, MPG and MPNW in parallel, XCK and XCNW in parallel.
+   - Cause: each terminal of a MIM took the side of the axis of the MIM's centre; XCK straddled the axis, so
+     its top plate's terminal lay right of the axis while its Metal5 strip ran to a lane left of it, across
+     the rise of XCNW's terminal.
+   - Fix: each terminal takes the side of the axis it lies on (`plan_mims_below`); LVS clean for every order of
+     the row tried.
+   - Run: `signoff run signoff/core.toml --only drc,lvs` (local).
+
+4. **Kicks sized for the drawn cell overdrive the schematic.**
+   - Symptom: with the kicks of commit cf9084c the schematic's history check fails (12, 3 and 7 of 24 wrong at
+     tt, slow and cold; 0 before) and its noise figure at slow reads 0.80 LSB at 0 V (0.27 to 0.29 LSB at 0.1
+     to 0.55 V before; no figure before, at 0 V).
+   - Cause: the schematic has none of the 27 to 63 fF of wire that the kicks were sized against: at tt g falls
+     to 0.43 V and nw to 0.25 V (0.63 and 0.49 V with the old kicks); ap/an rise within 0.1 ns, the x nodes
+     fall to VSS in 50 ps, and stage 1's difference is taken while the pair leaves saturation.
+   - Fix: none kept. Milder kicks (XCKT, XCKF, XCPF at their old sizes) restore the schematic's history (0 of
+     24 at all three corners) but not its noise, and the extraction then needs 1.05 / 1.71 / 1.80 ns at tt /
+     slow / cold at 0.55 V. A bias that does not rest on the kick's ratio is the fix that serves both.
+   - Runs: `signoff sim signoff/sharloop.toml comparator_history --corner C` and `noise --corner slow` on the
+     cell of cf9084c (a1s_hist_tt, a3s_hist_slow, a3s_hist_cold, a3s_noise_slow) and with the milder kicks
+     (b_s_hist_tt, b_s_hist_slow, b_s_hist_cold, b_s_noise_slow); the extraction with the milder kicks (b_tt,
+     b_slow, b_cold).
+
+5. **The extracted comparator leans on its last decision.**
+   - Symptom: comparator_history on the extraction (scratch configuration with the comparator's layout key):
+     9 of 24 wrong at tt (af89cb8), 12 at slow and at cold (a38dde2): the second decision follows the first
+     for +/-0.3 and +/-0.6 mV.
+   - Cause: ap/an, the x nodes and fs are not back at their reset values after 0.46 ns: their resets (MR1 to
+     MR4, MP3/MP4, MNF) are sized for the schematic's loads, and the wire adds 13 to 38 fF. At the start of the
+     second decision xp-xn is 6 to 9 mV, ap-an 0.3 to 0.5 mV and fs 0.16 V.
+   - Fix: not made (the resets are the other designer's devices). In a scratch netlist MR1 to MR4 and MP3/MP4
+     twice as wide and MNF three times left 3 of 24 wrong at tt: the residues are gone, and what is left is
+     the extraction's own offset (0.14 mV at 0 V, tt) with 0.15 mV of the first decision's kickback on the
+     plates.
+   - Runs: fin_x_hist_tt, a3x_hist_slow, a3x_hist_cold; scratch history decks on the extracted netlist
+     (build/x, not kept).
+
+6. **Offset drift and noise on the extraction.**
+   - Symptom: comparator_offset_drift on the extraction 0.961 mV worst (sample 9; 3 of 10 over 0.49), offsets
+     up to 7.3 mV (about 2 mV on the schematic); the noise bench gives no figure at slow on the extraction
+     (stage 2's gain to the x nodes 0.17 at 0.5 V, under its floor of 1).
+   - Cause: ap/an carry 22 fF of wire, most of it inside the quad (ap to tail 7.3 fF, to INN 5.0 fF), three
+     times their device load early in integration; stage 1's gain at the latch's decision halves, so stage 2's
+     and the latch's offset and noise refer to the input doubled.
+   - Fix: not made; a quad drawn with shorter drain wiring is the lever.
+   - Runs: `signoff sim <scratch copy of signoff/sharloop.toml> comparator_offset --corner tt --samples 10 -j 2`
+     (a1x_offset_tt, commit cf9084c) and `noise --corner slow` (a3x_noise_slow, a38dde2).
 
 ## Comparator, second cut without its wire loads
 

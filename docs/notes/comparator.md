@@ -160,6 +160,158 @@ ap/an, the tail and the kicked nodes; decision 1 at cold has 4 % of room under t
 decisions_done at slow will not gain from this cut (0.78 to 0.85 ns a decision against 0.6 to 0.7 for
 the first cut in the same bench).
 
+## Drawn cell (issue 6, part 4: the extraction does not decide)
+
+The drawn comparator (`layout/core.py`, plan CMP) of commit 9dbb5c3 was DRC and LVS clean but its extraction
+found no decision within the 2.5 ns compare phase at slow or cold at any common mode (Design failures, Drawn
+core, item 2). This section is the first cut that decides on its extraction. Runs: `signoff sim
+signoff/core.toml comparator --corner C -j 1` (extraction, capacitance only) or with `--schematic`, at the
+commit named; the channel's rows on the extraction from a scratch copy of `signoff/sharloop.toml` that gives
+the comparator cell `layout = "build/layout/sharloop_comparator.gds"` and `parasitics = "c"` (not committed;
+paths are taken from the project's root). Scratch decks (build/x, not kept) take the extracted netlist,
+scale a device or drop a net's wire capacitance, and print node voltages at fixed times ("probe").
+
+### Where the time went (scratch probes, slow and cold, 1 mV, on the extraction of 9dbb5c3 and of the re-plans)
+
+- **The dynamic bias** (the known cause): g at 0.86 V and nw at 0.81 V 0.1 ns into compare at slow (0.53 and
+  0.43 V on the schematic): the kicks XCK (35 fF) and XCNW (41 fF) against 35 and 37 fF of extracted wire, g's
+  9.5 fF to CLKC kicking the other way. XCK x 2.5 and XCNW x 2 (area) with clkb's driver x 2 put g and nw
+  back on the schematic's values; the delay did not follow (1.6 to 2.0 ns from CLKC), because:
+- **The clock chain**: clkb, clkd and clkd2 carry 49, 25 and 28 fF of wire beside their MIMs; clkd2 fell
+  0.25 ns later than on the schematic (ap/an released late, the fs kick late).
+- **The foot fs**: the x nodes' extracted charge (13 fF of wire each) lifted fs to 0.3 V, where stage 2
+  stops and the x nodes stall at 0.3 V, which holds the latch (MH7/MH8 still conduct); CPF x 2.7 keeps fs
+  near 0.1 V as on the schematic.
+- **The latch** (the largest item once the bias was right): lp, ln and lt each carried 27 fF of wire (the
+  latch's halves 60 um apart on either side of the quad; lp-ln 8.7 fF of Miller coupling). Dropping the
+  wire of lp, ln and lt from the extracted netlist took 0.55 ns off at slow (1.61 to 1.06 ns) and 0.57 ns at
+  cold 0.55 V; dropping that of xp and xn 0.19 ns; dropping the stage-1 and bias nets' wire gave nothing once
+  the kicks were resized.
+- **Stage 1**: ap/an carry 22 fF of wire, most of it inside the quad (ap to tail 7.3 fF, to INN 5.0 fF:
+  the band tracks and the device straps), three times the device load early in integration. At cold 0.55 V
+  ap reaches 0.2 V 0.22 ns after clkd2 (on the schematic before it); stage 1's peak ap-an falls from 2.9 to
+  about 1.3 mV at 0 V (1 mV in): the gain ahead of the latch halves.
+- **The outputs**: from lp-ln = 0.3 V to OUTP at VDD/2 0.37 ns on the extraction against 0.16 ns.
+
+### What changed (each size's reason is beside its device in the cell)
+
+| device | before | now | why |
+|---|---|---|---|
+| XCK (g kick) | 4.8u, 35 fF | 7.6u, 88 fF | g's extracted total; g at about 0.5 V 0.1 ns into compare at slow |
+| XCNW (well kick) | 5.2u, 41 fF | 9u, 123 fF | nw's 43 fF of wire; the forward body bias sets decision 1 at cold |
+| XCKT (tail) | 4.1u, 26 fF | 5.8u, 51 fF | cancels the larger well kick on the tail |
+| XCKF (foot kick) | 3.1u, 15 fF | 6.2u, 59 fF | fs's 38 fF of wire |
+| XCPF (foot store) | 6.25u, 60 fF | 10.3u, 161 fF | the x nodes' extracted charge (fs ends near 0.1 V, not 0.3 V) |
+| MCKN/MCKP | 4u/6u | 8u/12u | clkb: 210 fF of MIM and 60 fF of wire |
+| MCDN/MCDP | 2u/4u | 6u/12u | clkd: XCKT and 33 fF of wire |
+| MCEN/MCEP | 1u/2u | 4u/8u | clkd2: XCKF and 36 fF of wire |
+
+No device of the pairs, the latch or the outputs changed size. The plan (CMP) changed: the latch (MN7, MH7,
+MP7, MPL and mirrors) and the output gates next to the axis, stage 2 and the resets outside them, the clock
+inverters and the bias devices at the row ends; tracks chosen by the side of their terminals (plan keys
+`low` and `high`); a VSS shield between lp and ln as well as outside them (`shield_mid`), and shields as long
+right of the axis as left; MP7/MP8 drawn with source and drain exchanged (lp's riser beside lt's, not ln's);
+the quad's n-well track on both edges of its band and a body lane on each side; a gap either side of MNB;
+each MIM terminal of the row under the VSS rail takes the side of the axis it lies on (Design failures,
+Drawn core, item 3). Shared drawing code changed only behind options that the loop does not use; the loop's
+GDS is identical to main's (KLayout XOR of build/layout/sharloop_loop.gds, 0 differences).
+
+### Figures (commit af89cb8; extraction unless marked)
+
+| figure | target / limit | tt | slow | cold |
+|---|---|---|---|---|
+| delay_cm055_ns, extraction (row comparator_decision1_drawn) | 1.0 (tt, cold) | **0.827** (met) | 1.406 | **1.513** |
+| delay_ns, worst over cm 0..0.55, extraction | 0.45 at cm <= 0.3, slow | 0.827 | **1.406** | 1.554 |
+| delay at cm 0 / 0.1 / 0.2 / 0.3 / 0.4 / 0.5 / 0.55, +1 mV (ns) | | 0.821 / 0.820 / 0.819 / 0.820 / 0.821 / 0.824 / 0.827 | 1.392 / 1.389 / 1.389 / 1.390 / 1.392 / 1.399 / 1.406 | 1.554 / 1.546 / 1.539 / 1.532 / 1.525 / 1.516 / 1.513 |
+| the same, -1 mV (ns) | | 0.798 / 0.795 / 0.794 / 0.794 / 0.794 / 0.796 / 0.798 | 1.322 / 1.319 / 1.317 / 1.316 / 1.316 / 1.319 / 1.323 | 1.289 / 1.287 / 1.286 / 1.286 / 1.288 / 1.297 / 1.312 |
+| reset_ns | < 0.2 | 0.178 | **0.282** | **0.275** |
+| energy_pj (CLKC high 2.5 ns) | about 0.5 at tt | **1.375** | 1.094 | 1.115 |
+| kickback_lsb | < 0.25 | 0.022 | 0.022 | 0.022 |
+| wrong_decisions | 0 | 0 | 0 | 0 |
+| comparator_history (history_wrong), extraction | 0 | **9** (af89cb8) | **12** (a38dde2) | **12** (a38dde2) |
+| comparator_offset_drift, extraction, worst of 10 | 0.49 mV (tt) | **0.961** (cf9084c, sample 9; 3 of 10 over) | - | - |
+| comparator_noise, extraction | 0.4 LSB (slow) | - | **no figure** (a38dde2: stage 2's gain to x 0.17 at 0.5 V, under the bench's floor; 0.35 LSB at 0 V) | - |
+| schematic: delay_ns / delay_cm055_ns | | 0.425 / 0.401 | 0.718 / 0.664 | 0.824 / 0.710 |
+| schematic before this cut (314fba3) | | - | 0.800 / 0.800 | 0.876 / 0.876 |
+| schematic: energy_pj (before) | | 0.872 | 0.692 (0.489) | 0.669 (0.520) |
+| schematic: history_wrong (before: 0) | 0 | **12** | **3** | **7** |
+| schematic: noise_lsb at slow (before) | 0.4 | - | **0.804** at 0 V (no figure: 0.99 at 0 V under the gain floor, 0.27 to 0.29 at 0.1 to 0.55 V) | - |
+
+Runs: extraction fin_tt, fin_slow, fin_cold (comparator), fin_x_hist_tt, a3x_hist_slow, a3x_hist_cold
+(comparator_history, scratch configuration), a1x_offset_tt (comparator_offset, 10 samples, -j 2),
+a3x_noise_slow (noise); schematic a3s_tt, a1s_slow, fs_cold, sch_slow and sch_cold (314fba3),
+a1s_hist_tt, a3s_hist_slow, a3s_hist_cold, a3s_noise_slow, main_noise_slow (314fba3's cell). The schematic
+runs are of the cell of af89cb8 (the cell's sizes did not change after cf9084c). The drift on the
+schematic with these sizes and on af89cb8's extraction: see the end of this section.
+
+The kicks sized for the drawn cell overdrive the schematic, which has no wire: at tt g falls to 0.43 V and
+nw to 0.25 V (0.63 and 0.49 V with the old kicks), ap/an rise within 0.1 ns and the x nodes fall to VSS in
+50 ps, so stage 1's difference (1.8 mV peak at 1 mV in) is taken while the pair leaves saturation; the latch
+then decides on residues, and the schematic's history check fails (12 of 24 at tt). It decides faster
+(0.72 ns against 0.80 at slow) and its noise figure is lower at 0 V and higher at 0.1 to 0.55 V.
+
+### Mirrored nets (extracted wire capacitance, total to every other net, fF; af89cb8)
+
+| pair | P side | N side | difference |
+|---|---|---|---|
+| ap / an | 23.16 | 22.55 | +0.61 |
+| xp / xn | 13.57 | 13.63 | -0.06 |
+| lp / ln | 22.62 | 22.95 | -0.33 |
+| outpb / outnb | 17.79 | 17.85 | -0.06 |
+| na1 / na3 | 8.12 | 8.17 | -0.05 |
+| OUTP / OUTN | 7.46 | 7.47 | -0.01 |
+| INP / INN | 10.41 | 10.76 | -0.35 |
+
+9dbb5c3 had ap/an +0.44, lp/ln -0.19, INN larger than INP by 1.2 (the quad's n-well track beside INN's only: 3.6 fF to INN
+against 2.7 to INP, which the well kick turns into 0.5 mV on the plates). ap/an keep 0.44 fF of the quad's own
+(ap to INN 4.98 fF, an to INP 4.54). Other nets (fF): g 27, nw 44, tail 49, fs 38, clkb 63, clkd 33,
+clkd2 36, CLKC 49, lt 17. Without mismatch the extraction's offset at tt is 0.14 / 0.16 / 0.18 mV at
+0 / 0.25 / 0.5 V (a3x_off0_tt, a38dde2), yet its delays at cold differ by 0.26 ns between +1 and -1 mV.
+
+### Attempts (extraction; the decision row at cold is the one that stays unmet)
+
+1. **Kicks and drivers against the extracted loads, latch at the axis** (commit cf9084c): tt 0.80, slow
+   1.34, cold 1.41 (1.37 at 0.55 V) (a1_tt, a1_slow, a1_cold); drift 0.96 mV (a1x_offset_tt); history 9
+   wrong at tt (a1x_hist_tt); mirrored nets up to 1.2 fF apart.
+2. **The latch twice as wide** (MP7/MP8, MN7/MN8, MPL; the other designer's devices, not committed): slow
+   1.13, cold 1.18 (1.14 at 0.55 V) (a2_slow, a2_cold); drift 1.36 mV on the extraction (a2x_offset_tt,
+   offsets up to 14 mV). The latch's regeneration is set by its 23 fF of wire; three times as wide gave 1.05 ns
+   in a scratch probe. Not kept: the row is still missed, the drift gets worse and the devices are not mine.
+3. **Mirrored nets matched** (a38dde2, af89cb8): tt 0.83, slow 1.41, cold 1.51 at 0.55 V; pairs above.
+4. **Milder kicks for the schematic's sake** (XCKT, XCKF, XCPF back to their old sizes; not committed): the
+   schematic's history is right again (0 of 24 at tt, slow and cold), but its noise stays above the old
+   figure at 0.1 to 0.55 V (0.34 to 0.73 LSB), and the extraction loses: tt 1.05 (the row fails at tt too),
+   slow 1.71, cold 1.80 at 0.55 V (b_tt, b_slow, b_cold), history 12 wrong.
+   Scratch steps on the way: track pitch 0.6 um (lp unchanged at 22.9 fF); a shield between lp and ln (lp-ln
+   7.3 to 2.4 fF, cold 0.55 V -0.14 ns); output gates twice as wide (-0.02 ns); deeper foot kick (XCKF
+   x 6: nothing); tail source x 1.3 to 1.75 (nothing at cold, where the tail is at VDD).
+
+### Still unmet, and what is left
+
+- **comparator_decision1_drawn at cold: 1.51 ns** (best 1.37 ns in attempt 1, 1.14 ns with the latch
+  doubled) against 1.0. What is left is spread (attempt 1 at cold 0.55 V against the schematic of the same
+  sizes, 0.69 ns): 0.1 ns in the clock chain (clkd2), 0.22 ns in stage 1 (ap's wire inside the quad), 0.15 ns in
+  stage 2, 0.2 ns in the outputs after the latch (lp's and outpb's wire). A drawn quad with short drain straps,
+  or the latch's cross-coupled pair drawn in one place (it spans the quad today), is the next layout step;
+  a wider latch is the next circuit step, but it moves the offset.
+- **Slow, cm 0 to 0.3 V: 1.32 to 1.39 ns** against the 0.45 ns budget (the schematic itself is at 0.72).
+- **History on the extraction** (9 to 12 of 24 wrong): ap/an, the x nodes and fs are not back at their reset
+  values after 0.46 ns (their resets MR1 to MR4, MP3/MP4 and MNF are sized for the schematic's loads): at the
+  start of the second decision xp-xn is 6 to 9 mV and fs 0.16 V. In a scratch netlist MR1 to MR4 and MP3/MP4
+  twice as wide and MNF three times left 3 of 24 wrong at tt, the rest the extraction's own offset and
+  0.15 mV of kickback left on the plates. These are the other designer's devices.
+- **Drift and noise on the extraction**: stage 1's gain at the latch's decision halves (ap/an's wire), so
+  stage 2's and the latch's offsets and noise refer to the input doubled.
+- **The schematic with these kicks** fails its history check and its noise figure grows: a kick sized
+  against one capacitance cannot serve both. A bias that does not rest on the kick's ratio (a replica strong
+  enough to settle g within the first 0.1 ns, and a clamp on the well kick) is the fix that serves both;
+  not tried for lack of time.
+- **Energy** 1.375 pJ at tt on the extraction (0.87 on the schematic): the kick MIMs alone are about 320 fF
+  swung over VDD each decision.
+
+For the lead: keep the comparator's schematic in the channel's configuration (no layout key) until the
+decision row and history hold on the extraction.
+
 ## Design failures met on the way
 
 In the project's failure notes (Design failures, section Comparator).
