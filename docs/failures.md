@@ -403,8 +403,9 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
 
 4. **Kicks sized for the drawn cell overdrive the schematic.**
    - Symptom: with the kicks of commit cf9084c the schematic's history check fails (12, 3 and 7 of 24 wrong at
-     tt, slow and cold; 0 before) and its noise figure at slow reads 0.80 LSB at 0 V (0.27 to 0.29 LSB at 0.1
-     to 0.55 V before; no figure before, at 0 V).
+     tt, slow and cold; 0 before), its offset drift reads 2.34 mV worst of 10 at tt (offsets up to 12 mV;
+     0.558 in CI before) and its noise figure at slow reads 0.80 LSB at 0 V (0.27 to 0.29 LSB at 0.1 to
+     0.55 V before; no figure before, at 0 V).
    - Cause: the schematic has none of the 27 to 63 fF of wire that the kicks were sized against: at tt g falls
      to 0.43 V and nw to 0.25 V (0.63 and 0.49 V with the old kicks); ap/an rise within 0.1 ns, the x nodes
      fall to VSS in 50 ps, and stage 1's difference is taken while the pair leaves saturation.
@@ -413,8 +414,8 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
      slow / cold at 0.55 V. A bias that does not rest on the kick's ratio is the fix that serves both.
    - Runs: `signoff sim signoff/sharloop.toml comparator_history --corner C` and `noise --corner slow` on the
      cell of cf9084c (a1s_hist_tt, a3s_hist_slow, a3s_hist_cold, a3s_noise_slow) and with the milder kicks
-     (b_s_hist_tt, b_s_hist_slow, b_s_hist_cold, b_s_noise_slow); the extraction with the milder kicks (b_tt,
-     b_slow, b_cold).
+     (b_s_hist_tt, b_s_hist_slow, b_s_hist_cold, b_s_noise_slow); `comparator_offset --samples 10 -j 2` at tt
+     on the cell of af89cb8 (fin_s_offset_tt); the extraction with the milder kicks (b_tt, b_slow, b_cold).
 
 5. **The extracted comparator leans on its last decision.**
    - Symptom: comparator_history on the extraction (scratch configuration with the comparator's layout key):
@@ -431,15 +432,17 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
      (build/x, not kept).
 
 6. **Offset drift and noise on the extraction.**
-   - Symptom: comparator_offset_drift on the extraction 0.961 mV worst (sample 9; 3 of 10 over 0.49), offsets
-     up to 7.3 mV (about 2 mV on the schematic); the noise bench gives no figure at slow on the extraction
-     (stage 2's gain to the x nodes 0.17 at 0.5 V, under its floor of 1).
+   - Symptom: comparator_offset_drift on the extraction of cf9084c 0.961 mV worst (sample 9; 3 of 10 over
+     0.49), offsets up to 7.3 mV (about 2 mV on the schematic); the noise bench gives no figure at slow on the
+     extraction (stage 2's gain to the x nodes 0.17 at 0.5 V, under its floor of 1). On af89cb8 (mirrored
+     nets matched) the drift holds, 0.458 mV worst, offsets -4.0 to +0.6 mV; the noise has no figure still.
    - Cause: ap/an carry 22 fF of wire, most of it inside the quad (ap to tail 7.3 fF, to INN 5.0 fF), three
      times their device load early in integration; stage 1's gain at the latch's decision halves, so stage 2's
      and the latch's offset and noise refer to the input doubled.
    - Fix: not made; a quad drawn with shorter drain wiring is the lever.
    - Runs: `signoff sim <scratch copy of signoff/sharloop.toml> comparator_offset --corner tt --samples 10 -j 2`
-     (a1x_offset_tt, commit cf9084c) and `noise --corner slow` (a3x_noise_slow, a38dde2).
+     (a1x_offset_tt, commit cf9084c; fin_x_offset_tt, af89cb8) and `noise --corner slow` (a3x_noise_slow,
+     a38dde2).
 
 ## Comparator, second cut without its wire loads
 

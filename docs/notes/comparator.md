@@ -229,7 +229,8 @@ GDS is identical to main's (KLayout XOR of build/layout/sharloop_loop.gds, 0 dif
 | kickback_lsb | < 0.25 | 0.022 | 0.022 | 0.022 |
 | wrong_decisions | 0 | 0 | 0 | 0 |
 | comparator_history (history_wrong), extraction | 0 | **9** (af89cb8) | **12** (a38dde2) | **12** (a38dde2) |
-| comparator_offset_drift, extraction, worst of 10 | 0.49 mV (tt) | **0.961** (cf9084c, sample 9; 3 of 10 over) | - | - |
+| comparator_offset_drift, extraction, worst of 10 | 0.49 mV (tt) | 0.458 (sample 10; offsets -4.0 to +0.6 mV; one undecided search step in samples 1 and 2) | - | - |
+| comparator_offset_drift, schematic, worst of 10 (before: 0.558 in CI) | 0.49 mV (tt) | **2.344** (sample 5; offsets up to 12 mV) | - | - |
 | comparator_noise, extraction | 0.4 LSB (slow) | - | **no figure** (a38dde2: stage 2's gain to x 0.17 at 0.5 V, under the bench's floor; 0.35 LSB at 0 V) | - |
 | schematic: delay_ns / delay_cm055_ns | | 0.425 / 0.401 | 0.718 / 0.664 | 0.824 / 0.710 |
 | schematic before this cut (314fba3) | | - | 0.800 / 0.800 | 0.876 / 0.876 |
@@ -238,17 +239,18 @@ GDS is identical to main's (KLayout XOR of build/layout/sharloop_loop.gds, 0 dif
 | schematic: noise_lsb at slow (before) | 0.4 | - | **0.804** at 0 V (no figure: 0.99 at 0 V under the gain floor, 0.27 to 0.29 at 0.1 to 0.55 V) | - |
 
 Runs: extraction fin_tt, fin_slow, fin_cold (comparator), fin_x_hist_tt, a3x_hist_slow, a3x_hist_cold
-(comparator_history, scratch configuration), a1x_offset_tt (comparator_offset, 10 samples, -j 2),
-a3x_noise_slow (noise); schematic a3s_tt, a1s_slow, fs_cold, sch_slow and sch_cold (314fba3),
+(comparator_history, scratch configuration), fin_x_offset_tt (comparator_offset, 10 samples, -j 2),
+a3x_noise_slow (noise); schematic a3s_tt, a1s_slow, fs_cold, sch_slow and sch_cold (314fba3), fin_s_offset_tt,
 a1s_hist_tt, a3s_hist_slow, a3s_hist_cold, a3s_noise_slow, main_noise_slow (314fba3's cell). The schematic
-runs are of the cell of af89cb8 (the cell's sizes did not change after cf9084c). The drift on the
-schematic with these sizes and on af89cb8's extraction: see the end of this section.
+runs are of the cell of af89cb8 (the cell's sizes did not change after cf9084c).
 
 The kicks sized for the drawn cell overdrive the schematic, which has no wire: at tt g falls to 0.43 V and
 nw to 0.25 V (0.63 and 0.49 V with the old kicks), ap/an rise within 0.1 ns and the x nodes fall to VSS in
 50 ps, so stage 1's difference (1.8 mV peak at 1 mV in) is taken while the pair leaves saturation; the latch
-then decides on residues, and the schematic's history check fails (12 of 24 at tt). It decides faster
-(0.72 ns against 0.80 at slow) and its noise figure is lower at 0 V and higher at 0.1 to 0.55 V.
+then decides on residues: the schematic's history check fails (12 of 24 at tt) and its offsets grow to
+12 mV, its drift to 2.34 mV (0.558 before). It decides faster (0.72 ns against 0.80 at slow) and its noise
+figure is lower at 0 V and higher at 0.1 to 0.55 V. **The channel simulates the comparator's schematic
+until the layout key is given, so these cell sizes must not reach the channel on the schematic.**
 
 ### Mirrored nets (extracted wire capacitance, total to every other net, fF; af89cb8)
 
@@ -300,8 +302,10 @@ clkd2 36, CLKC 49, lt 17. Without mismatch the extraction's offset at tt is 0.14
   start of the second decision xp-xn is 6 to 9 mV and fs 0.16 V. In a scratch netlist MR1 to MR4 and MP3/MP4
   twice as wide and MNF three times left 3 of 24 wrong at tt, the rest the extraction's own offset and
   0.15 mV of kickback left on the plates. These are the other designer's devices.
-- **Drift and noise on the extraction**: stage 1's gain at the latch's decision halves (ap/an's wire), so
-  stage 2's and the latch's offsets and noise refer to the input doubled.
+- **Noise on the extraction** (no figure) and its offsets (-4.0 to +0.6 mV over the 10 samples, about
+  2 mV on the old schematic): stage 1's gain at the latch's decision halves (ap/an's wire), so stage 2's and
+  the latch's offsets and noise refer to the input doubled. The drift row holds on the extraction (0.458 mV),
+  with an undecided search step in two samples; on attempt 1's layout it read 0.961 mV.
 - **The schematic with these kicks** fails its history check and its noise figure grows: a kick sized
   against one capacitance cannot serve both. A bias that does not rest on the kick's ratio (a replica strong
   enough to settle g within the first 0.1 ns, and a clamp on the well kick) is the fix that serves both;
@@ -309,8 +313,18 @@ clkd2 36, CLKC 49, lt 17. Without mismatch the extraction's offset at tt is 0.14
 - **Energy** 1.375 pJ at tt on the extraction (0.87 on the schematic): the kick MIMs alone are about 320 fF
   swung over VDD each decision.
 
+### With the comparator's third cut (main at 4e4d1c9)
+
+main has merged the other designer's third cut (stage 2 3u, MH7/MH8 1.25u, the NAND 3u) since this branch
+left it. A scratch copy with the two cells merged (git merge-file: no conflict) and this plan: DRC and LVS
+clean, mirrored nets within 0.61 fF; extraction tt 0.778 ns, slow 1.33 (1.31 at 0.55 V), cold 1.47 (1.42 at
+0.55 V), reset 0.147 / 0.233 / 0.225 ns, history 12 of 24 wrong at tt; schematic at cold 0.834 (0.722 at
+0.55 V). Runs m_tt, m_slow, m_cold, m_s_cold, m_x_hist_tt (scratch, build/merge, not kept).
+
 For the lead: keep the comparator's schematic in the channel's configuration (no layout key) until the
-decision row and history hold on the extraction.
+decision row and history hold on the extraction, and do not let this branch's kick and driver sizes reach
+the channel while it simulates the schematic (drift 2.34 mV, history and noise fail there): merge the plan,
+hold the cell's sizes, or give the layout key at the same time.
 
 ## Design failures met on the way
 
