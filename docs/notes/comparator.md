@@ -284,6 +284,11 @@ clkd2 36, CLKC 49, lt 17. Without mismatch the extraction's offset at tt is 0.14
    schematic's history is right again (0 of 24 at tt, slow and cold), but its noise stays above the old
    figure at 0.1 to 0.55 V (0.34 to 0.73 LSB), and the extraction loses: tt 1.05 (the row fails at tt too),
    slow 1.71, cold 1.80 at 0.55 V (b_tt, b_slow, b_cold), history 12 wrong.
+5. **A replica four times as strong** (MPD 16u, MNB 0.8u, same tail current; scratch, schematic of af89cb8):
+   g is back at 0.53 V 0.1 ns into compare at tt on the schematic (0.43 V without), but the schematic's
+   history still fails, 12 of 24 at tt, and so it does with XCKT, or XCKF and XCPF, at their old sizes as
+   well (scratch history decks, build/x): the well's overdrive (nw at 0.25 V at tt) is not the replica's to
+   correct. A clamp on the well kick was not tried.
    Scratch steps on the way: track pitch 0.6 um (lp unchanged at 22.9 fF); a shield between lp and ln (lp-ln
    7.3 to 2.4 fF, cold 0.55 V -0.14 ns); output gates twice as wide (-0.02 ns); deeper foot kick (XCKF
    x 6: nothing); tail source x 1.3 to 1.75 (nothing at cold, where the tail is at VDD).
