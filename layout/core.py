@@ -343,6 +343,11 @@ class Quad:
         # band order: each drain's neighbours are its own gate and the source, so A's and B's nets see
         # mirror images; every net has two risers from each sub-row, so their lengths add up the same
         nets = [body, ga, da, src, db_, gb]
+        if island:
+            # a second track of the body on the band's other edge, so that each gate's track has the body on
+            # one side and its own drain on the other (A's and B's nets see mirror images); each sub-row's
+            # dummies go to the body track next to it
+            nets.append("~body")
         lanes_l = [0.2, 0.7, 1.2]                    # Metal4 lanes: source, A's drain, A's gate
         x = 1.7
         rows = ("DABBAD", "DBAABD")
@@ -374,6 +379,7 @@ class Quad:
         for d, xd in made[1]:
             c.cell.insert(db.CellInstArray(d.cell.cell.cell_index(), db.Trans(um(xd), um(y2))))
             for n, px, py in d.ports:
+                n = "~body" if island and n == body else n
                 c.via(2, xd + px, y2 + py)
                 c.via(3, xd + px, y2 + py)
                 c.pad("Metal3", xd + px, y2 + py)
@@ -393,8 +399,9 @@ class Quad:
                 xk += 0.5
             for xt in (lanes_l[0], lanes_r[0]):
                 c.via(1, xt, y_tap)
-                c.vwire("Metal2", xt, y_tap - 0.145, band[body] + 0.145)
+                c.vwire("Metal2", xt, y_tap - 0.145, band["~body"] + 0.145)
                 c.via(2, xt, band[body])
+                c.via(2, xt, band["~body"])
             self.island = (-0.3, lanes_r[0] + 0.4)
         else:
             # the rail's band track tied to the rail at both ends (Metal2, at the lanes' columns)
@@ -411,12 +418,15 @@ class Quad:
                 c.vwire("Metal4", xl, band[n] - 0.145, self.top)
                 self.ports.append((n, xl, self.top))
         if island:
-            # the body leaves the band too (its kick and reset come from outside), on a lane right of B's
+            # the body leaves the band too (its kick and reset come from outside), on a lane right of B's and
+            # its mirror left of A's, so that both gates' lanes see the same body lane beside them
             xb = lanes_r[0] + 0.5
-            c.hwire("Metal3", lanes_r[0], xb + 0.145, band[body])
-            c.via(3, xb, band[body])
-            c.vwire("Metal4", xb, band[body] - 0.145, self.top)
-            self.ports.append((body, xb, self.top))
+            xa = lanes_l[0] - 0.5
+            c.hwire("Metal3", xa - 0.145, xb + 0.145, band[body])
+            for xl in (xa, xb):
+                c.via(3, xl, band[body])
+                c.vwire("Metal4", xl, band[body] - 0.145, self.top)
+                self.ports.append((body, xl, self.top))
             width = xb + 0.2
         self.width = width
         self.m4 = True
@@ -437,12 +447,14 @@ def plan_mims_below(mims, axis, ports_p):
         x_t = xc + m.w + 1.2 + 0.21 + 0.45
         left = xc + wd / 2 < axis
         placed.append((m, xc, x_t, left))
-        terms.append((m.top, x_t, left))
+        # each terminal takes the side of the axis it lies on (a MIM that straddles the axis may have a
+        # terminal on the other side from its centre; its strip must not cross that side's rises)
+        terms.append((m.top, x_t, x_t < axis))
         if m.bottom == "VSS":
             pass
         else:
             xb = xc + 0.3 if not left else xc + m.w + 0.9       # the plate's edge nearer the axis
-            terms.append((m.bottom, xb, left))
+            terms.append((m.bottom, xb, xb < axis))
         x += wd
     # strips: on each side, the farthest terminal nearest the rail
     strips = []
@@ -555,13 +567,17 @@ def pack_tracks(spans, fixed):
     return track
 
 
-def sym_tracks(spans, pairs, x_tie, axis):
+def sym_tracks(spans, pairs, x_tie, axis, low=(), high=(), shield_mid=False):
     """Track index of each net for a block drawn mirror-symmetric about an axis. A pair of mirrored nets (one a
     side) whose spans do not meet shares one track, so each sees what the other sees. The pairs that both cross
     the axis (stage 2's inputs and outputs, the cross-coupled latch) are nested on neighbouring tracks, the
     first pair outermost: S a1 a2 .. c2 c1 .. b2 b1 S, each net's neighbours the mirrors of its mirror's, with
     a VSS shield track S at both ends. Every other net, symmetric in itself, gets a track of its own, packed
-    left to right. Shields come back as extra nets "VSS~k" with their spans."""
+    left to right. Shields come back as extra nets "VSS~k" with their spans. `low` (nets, bottom up) take the
+    lowest free tracks first, next to the NMOS row, where most of their terminals are; `high` (bottom up) take
+    tracks above all others, next to the PMOS row. `shield_mid` puts a shield between the two halves of the nested
+    pairs too (S a1 .. S .. b1 S), so a net and its mirror, which swing apart, do not share a track edge. The
+    defaults pack as before."""
     occ = {}                                   # track -> list of (x0, x1)
     track, shields = {}, {}
 
@@ -579,11 +595,15 @@ def sym_tracks(spans, pairs, x_tie, axis):
     if crossing:
         x0 = min(spans[n][0] for p in crossing for n in p)
         x1 = max(spans[n][1] for p in crossing for n in p)
-        order = [a for a, _ in crossing] + [b for _, b in reversed(crossing)]
+        order = [a for a, _ in crossing] + ([f"VSS~{len(crossing) + 1}"] if shield_mid else []) + \
+            [b for _, b in reversed(crossing)]
+        # the shields start at the supply tie left of the devices and run as far right of the axis, so the
+        # nets beside them on either side see mirror images
+        xs1 = max(x1, 2 * axis - x_tie)
         for i, n in enumerate(["VSS~0"] + order + [f"VSS~{len(order) + 1}"]):
             if n.startswith("VSS~"):
-                take(i, x_tie, x1)
-                shields[n] = (x_tie, x1)
+                take(i, x_tie, xs1)
+                shields[n] = (x_tie, xs1)
             else:
                 take(i, *spans[n])
             track[n] = i
@@ -597,8 +617,15 @@ def sym_tracks(spans, pairs, x_tie, axis):
     units = [(p, min(spans[p[0]][0], spans[p[1]][0])) for p in pairs if p not in crossing]
     paired = {n for p in pairs for n in p}
     units += [((n,), spans[n][0]) for n in spans if n not in paired]
-    for nets, _ in sorted(units, key=lambda u: u[1]):
-        k = 0
+    rank = {n: i for i, n in enumerate(low)}
+    top = {n: i for i, n in enumerate(high)}
+    ordered = sorted((u for u in units if u[0][0] in rank), key=lambda u: rank[u[0][0]]) + \
+        sorted((u for u in units if u[0][0] not in rank and u[0][0] not in top), key=lambda u: u[1])
+    floor = 0
+    for nets, _ in ordered + sorted((u for u in units if u[0][0] in top), key=lambda u: top[u[0][0]]):
+        if nets[0] in top and not floor:
+            floor = max(occ) + 1
+        k = floor
         while not all(free(k, *spans[n]) for n in nets):
             k += 1
         for n in nets:
@@ -751,7 +778,8 @@ class Tier:
                 side[n] = ("left", 0.0) if (a + b) / 2 < x_end / 2 else ("right", x_end)
                 spans[n] = (0.0, b) if side[n][0] == "left" else (a, x_end)
         if "pairs" in plan:
-            track, shields = sym_tracks(spans, plan["pairs"], X_TIE, plan["axis"])
+            track, shields = sym_tracks(spans, plan["pairs"], X_TIE, plan["axis"], plan.get("low", ()),
+                                        plan.get("high", ()), plan.get("shield_mid", False))
             spans.update(shields)
         else:
             track = pack_tracks(spans, plan.get("tracks", {}))
@@ -943,21 +971,22 @@ LOOP_T1 = {
 }
 
 
-# The comparator, mirror-symmetric about the input quad at its axis: the P side's stages (ap's resets, stage 2's
-# xp, the latch's lp, the output gates to OUTP) on the left, the N side's mirrored on the right; the input pair
-# as the common-centroid quad in its own n-well (the kicked well nw); stage 2's pair mirrored, each side's two
-# devices side by side (interdigitated about the axis, A B | B A, the pair's nets both cross the axis and
-# their tracks differ by about 1 fF in the extraction, ap 20.6 against an 21.7 fF: more offset than the
-# gradients it cancels over 5 um); the devices that serve both sides (clock inverters, tail and mirror,
-# well reset, latch supply, stage-2 foot) each split into two halves, one a side, next to the axis; the
-# reference MNB on the axis; the MIM kicks in a row under the VSS rail, centred on the axis. Mirrored nets share a track, or, where both cross
-# the axis, take neighbouring tracks between VSS shields.
+# The comparator, mirror-symmetric about the input quad at its axis (comparator design notes, "Drawn cell"): the
+# input pair as the common-centroid quad in its own n-well (the kicked well nw) on the PMOS row's axis; the latch
+# (MN7/MH7 and their mirrors, MP7 and MPL) and the output gates next to the axis, so lp, ln and lt, the nets whose
+# extracted wire cost the most decision time, are short; stage 2 (each side's two devices side by side) and the
+# resets of ap/an and xp/xn outside them; the clock inverters and the dynamic bias's devices (tail source MPT,
+# replica MPD/MPG, well reset MPNW, foot reset MNF) split into two halves, one a side, at the row ends; the
+# reference MNB on the axis with a gap either side (its source and drain rise on one side of it); the MIM kicks in
+# a row under the VSS rail, centred on the axis. Mirrored nets share a track, or, where both cross the axis (the
+# latch), take tracks between VSS shields with a shield between them too. Nets mostly on NMOS terminals take the
+# tracks next to the NMOS row ("low"), the bias and latch supply nets those next to the PMOS row ("high").
 CMP = {
-    "n_left": ["MO1N", "MA1N", "MA2N", "MA5N", "MNBS", "MH7", "MN7", "MR4", "MR2", "MN3A", "MN3B",
-               "MCKN", "MCDN", "MCEN", "MNF"],
-    "n_mid": ["MNB"],
-    "p_left": ["MO1P", "MA1P", "MA2P", "MP3", "MP7", "MPL", "MPT", "MPD", "MPG", "MPNW",
-               "MCKP", "MCDP", "MCEP"],
+    "n_left": ["MCKN", "MCDN", "MCEN", "MNF", "MR4", "MR2", "MN3A", "MN3B", "MNBS",
+               "MO1N", "MA5N", "MA2N", "MA1N", "MH7", "MN7"],
+    "n_mid": [("gap", 1.5), "MNB", ("gap", 1.5)],
+    "p_left": ["MCKP", "MCDP", "MCEP", "MPNW", "MPG", "MPD", "MPT", "MP3", "MO1P", "MA2P", "MA1P",
+               "MPL", "MP7!"],
     "p_mid": [("gap", 2.2), ("quad", ["MP2A", "MP2B"], ["MP1A", "MP1B"]), ("gap", 2.2)],
     "mirror": {"MO1N": "MO2N", "MA1N": "MA3N", "MA2N": "MA4N", "MA5N": "MA6N", "MNBS": "MNBS2",
                "MH7": "MH8", "MN7": "MN8", "MR4": "MR3", "MR2": "MR1", "MN3A": "MN4A", "MN3B": "MN4B",
@@ -966,6 +995,9 @@ CMP = {
     "pairs": [("ap", "an"), ("xp", "xn"), ("lp", "ln"), ("outpb", "outnb"), ("na1", "na3"),
               ("OUTP", "OUTN"), ("INN", "INP")],
     "caps_below": ["XCPF", "XCKT", "XCK", "XCNW", "XCKF"],
+    "low": ["ap", "xp", "fs", "nb", "nb2", "na1", "outpb"],
+    "high": ["lt", "g", "tail", "nw"],
+    "shield_mid": True,
 }
 
 
