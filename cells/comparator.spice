@@ -85,10 +85,10 @@ XCNW nw clkb cap_cmim w=9u l=9u                            ; ~123 fF, well kick 
 * while the well and tail kicks settle; MR3/MR4 (clkb) start the reset one gate after CLKC falls, so
 * ap/an, pulled up to about 0.9 V by the tail at the end of a decision, are back at VSS within a
 * 0.46 ns reset at cold (with MR1/MR2 alone the next decision leaned on the last one).
-MR1 an clkd2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1         ; holds an until clkd2 falls
-MR2 ap clkd2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1         ; as MR1
-MR3 an clkb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1        ; early reset of an
-MR4 ap clkb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1        ; as MR3
+MR1 an clkd2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2         ; holds an until clkd2 falls; 2u for the drawn ap/an
+MR2 ap clkd2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2         ; as MR1
+MR3 an clkb VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=2        ; early reset of an: 1.6u empties the drawn an (22 fF of wire)
+MR4 ap clkb VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=2        ; as MR3
 
 * ---- stage 2: NMOS pair on a foot kicked below VSS ----------------------------------------------
 * Two devices a side (drawn interdigitated).  l = 0.5u: above the steep part of the NMOS
@@ -106,12 +106,12 @@ MN4B xn an fs VSS sg13_lv_nmos w=3u l=0.5u ng=2             ; matched to MN3B
 * (59 fF against about 240 fF on fs drawn, 38 fF of it wire: about -0.2 V); CPF holds the kick while
 * the x nodes discharge: with 60 fF the x nodes' extracted charge lifted fs to 0.3 V, where stage 2
 * stops and the latch stays held (0.1 V with 160 fF).
-MNF fs clkb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1          ; fs to VSS in reset
+MNF fs clkb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2          ; fs to VSS in reset: 3u against the drawn kick MIMs
 XCKF fs clkd2 cap_cmim w=6.2u l=6.2u                        ; ~59 fF, foot kick
 XCPF fs VSS cap_cmim w=10.3u l=10.3u                        ; ~161 fF, foot charge store
 * Precharge of xp/xn to VDD in reset (gate CLKC directly: no inverter delay on reset).
-MP3 xp CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1          ; precharges xp (~5 fF) within the reset
-MP4 xn CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1          ; as MP3
+MP3 xp CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2          ; precharges xp within the reset (2u: drawn load)
+MP4 xn CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2          ; as MP3
 
 * ---- stage 3: double-tail latch (held at VSS while xp/xn are high, released as they fall) -------
 MPL lt clkb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2          ; latch supply: regeneration current

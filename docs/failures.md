@@ -453,12 +453,15 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
    - Cause: ap/an, the x nodes and fs are not back at their reset values after 0.46 ns: their resets (MR1 to
      MR4, MP3/MP4, MNF) are sized for the schematic's loads, and the wire adds 13 to 38 fF. At the start of the
      second decision xp-xn is 6 to 9 mV, ap-an 0.3 to 0.5 mV and fs 0.16 V.
-   - Fix: not made (the resets are the other designer's devices). In a scratch netlist MR1 to MR4 and MP3/MP4
-     twice as wide and MNF three times left 3 of 24 wrong at tt: the residues are gone, and what is left is
-     the extraction's own offset (0.14 mV at 0 V, tt) with 0.15 mV of the first decision's kickback on the
-     plates.
+   - Fix: MR1/MR2 2u, MR3/MR4 1.6u, MP3/MP4 2u (two fingers each) and MNF 3u, sized for the drawn loads.
+     On the extraction (channel configuration with the comparator's layout key) comparator_history reads 0
+     wrong of 24 at tt (12 before); at slow and cold it still reads 12: there the extracted comparator takes
+     1.3 to 1.5 ns at 1 mV, and the second decision at 0.3 and 0.6 mV is not taken within the bench's 1.5 ns
+     compare phase (the comparator's speed, item 2 and signoff/pending). Decision 1 at cold 1.470 ns against
+     1.416 before (wider resets on ap/an).
    - Runs: fin_x_hist_tt, a3x_hist_slow, a3x_hist_cold; scratch history decks on the extracted netlist
-     (build/x, not kept).
+     (build/x, not kept). With the fix: `signoff sim signoff/sharloop.toml comparator_history --corner C` at tt, slow and
+     cold, and `... comparator --corner cold`, on the channel configuration with both layout keys.
 
 6. **Offset drift and noise on the extraction.**
    - Symptom: comparator_offset_drift on the extraction of cf9084c 0.961 mV worst (sample 9; 3 of 10 over
