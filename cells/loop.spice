@@ -59,6 +59,12 @@ MN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u           ; minimum logic
 MP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u           ; twice the NMOS
 .ends sharloop_loop_inv1
 
+.subckt sharloop_loop_inv2 A Y VDD VSS
+* an inverter of twice the minimum
+MN Y A VSS VSS sg13_lv_nmos w=0.6u l=0.13u           ; twice minimum logic
+MP Y A VDD VDD sg13_lv_pmos w=1.2u l=0.13u           ; twice the NMOS
+.ends sharloop_loop_inv2
+
 .subckt sharloop_loop CLK EN OUTP OUTN ACK DONE STEP CLKC CLKS RDY RST VDD VSS
 
 * ---- input buffers --------------------------------------------------------------------------------------
@@ -67,10 +73,10 @@ MP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u           ; twice the NMOS
 * bench, Design failures). clki is the gated clock.
 MI1 clkb CLK ci1 VSS sg13_lv_nmos w=1u l=0.13u       ; CLK input: light load on the bench's clock
 MI1E ci1 eni VSS VSS sg13_lv_nmos w=1u l=0.13u       ; series pair: CLK rising is not the timed edge
-MI2 clkb CLK VDD VDD sg13_lv_pmos w=2u l=0.13u       ; CLK falling (the sampling instant) lifts clkb here
+MI2 clkb CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2  ; CLK falling (the sampling instant) lifts clkb here
 MI2E clkb eni VDD VDD sg13_lv_pmos w=0.6u l=0.13u    ; EN side of the NAND: static in operation
-MI3 clki clkb VSS VSS sg13_lv_nmos w=2u l=0.13u      ; drives the RST and CLKS gates and the delay line
-MI4 clki clkb VDD VDD sg13_lv_pmos w=4u l=0.13u      ; (about 25 fF): CLKS fell 0.43 ns after CLK at slow
+MI3 clki clkb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ; drives the RST and CLKS gates and the delay line
+MI4 clki clkb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; (about 25 fF): CLKS fell 0.43 ns after CLK at slow
 MI5 enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u       ; EN input
 MI6 enb EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u       ; twice the NMOS
 MI7 eni enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u      ; drives the EN gates of the loop
@@ -96,13 +102,13 @@ XD2 cd1 clkdel VDD VSS sharloop_loop_dlyl            ; second long stage: at lea
 MR1 rstn clki r1 VSS sg13_lv_nmos w=1.2u l=0.13u     ; clki on top: RST falls right after CLK falls
 MR2 r1 clkdel VSS VSS sg13_lv_nmos w=1.2u l=0.13u    ; as MR1
 MR3 rstn enbd VSS VSS sg13_lv_nmos w=0.6u l=0.13u    ; EN low: RST high (not timing-critical)
-MR4 rstn clki r2 VDD sg13_lv_pmos w=2.4u l=0.13u     ; rstn rising = RST falling: the fast edge
-MR5 rstn clkdel r2 VDD sg13_lv_pmos w=2.4u l=0.13u   ; as MR4
-MR6 r2 enbd VDD VDD sg13_lv_pmos w=2.4u l=0.13u      ; as MR4: in series on the fast edge
+MR4 rstn clki r2 VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 ; rstn rising = RST falling: the fast edge
+MR5 rstn clkdel r2 VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 ; as MR4
+MR6 r2 enbd VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 ; as MR4: in series on the fast edge
 * RST driver: ten slices' reset inverters (0.9u gates) and the first slice's arming inverter, about 20 fF
 * with the wire
-MR7 RST rstn VSS VSS sg13_lv_nmos w=2u l=0.13u       ; RST driver: ten slices, about 20 fF
-MR8 RST rstn VDD VDD sg13_lv_pmos w=4u l=0.13u       ; twice the NMOS
+MR7 RST rstn VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2  ; RST driver: ten slices, about 20 fF
+MR8 RST rstn VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2  ; twice the NMOS
 
 * ---- CLKS = clki and eni and rstdel ----------------------------------------------------------------------
 * rstdel: RST through one long stage and an inverter pair (about 0.5 ns at slow), the time the register's
@@ -118,8 +124,8 @@ MS6 clksb clki VDD VDD sg13_lv_pmos w=1u l=0.13u     ; clksb rising = CLKS falli
 MS7 clksb eni VDD VDD sg13_lv_pmos w=1u l=0.13u      ; as MS6
 MS8 clksb rstdel VDD VDD sg13_lv_pmos w=1u l=0.13u   ; as MS6
 * CLKS driver: two sampling switches' CLKS inputs (about 30 fF each) and the replica below
-MS9 CLKS clksb VSS VSS sg13_lv_nmos w=3u l=0.13u     ; falls in about 30 ps into 60 fF at slow
-MS10 CLKS clksb VDD VDD sg13_lv_pmos w=6u l=0.13u    ; twice the NMOS: CLKS rises in time for the track
+MS9 CLKS clksb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 ; falls in about 30 ps into 60 fF at slow
+MS10 CLKS clksb VDD VDD sg13_lv_pmos w=6u l=0.13u ng=4 ; twice the NMOS: CLKS rises in time for the track
 
 * ---- sampling-switch turn-off replica (R3) --------------------------------------------------------------
 * A quarter-scale copy of the bootstrap cell's gate pull-down, driven from CLKS as that cell is: an inverter
@@ -151,8 +157,8 @@ MY6 RDY rdyb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2  ; RDY rising frees the ACK 
 *                                                      precharge, about 15 fF): skewed for that edge
 
 * ---- first-decision flag F: NOR latch, set while RST is high, cleared by the first RDY --------------------
-MK1 rstsb RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u    ; RST as the slices see it, inverted
-MK2 rstsb RST VDD VDD sg13_lv_pmos w=0.6u l=0.13u    ; twice the NMOS
+MK1 rstsb RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u    ; RST as the slices see it, inverted; drives the start's
+MK2 rstsb RST VDD VDD sg13_lv_pmos w=1.2u l=0.13u    ; gates 25 um away (about 10 fF drawn): sized up
 * F = NOR(RDY, fq)
 MF1 fl RDY VSS VSS sg13_lv_nmos w=0.5u l=0.13u       ; NOR latch: small
 MF2 fl fq VSS VSS sg13_lv_nmos w=0.5u l=0.13u        ; as MF1
@@ -165,19 +171,20 @@ MF7 fq RST f2 VDD sg13_lv_pmos w=0.6u l=0.13u        ; series PMOS: twice the NM
 MF8 f2 fl VDD VDD sg13_lv_pmos w=0.6u l=0.13u        ; as MF7
 * earlyb = NAND3(F, rstsb, clkb): low once RST is released (at the slices' RST net) while CLK is low and
 * before the first decision; all three settle long before the replica has fallen
-MF9 earlyb fl f3 VSS sg13_lv_nmos w=0.6u l=0.13u     ; series of three: not timing-critical
-MF10 f3 rstsb f4 VSS sg13_lv_nmos w=0.6u l=0.13u     ; as MF9
-MF11 f4 clkb VSS VSS sg13_lv_nmos w=0.6u l=0.13u     ; as MF9
-MF13 earlyb fl VDD VDD sg13_lv_pmos w=0.5u l=0.13u   ; parallel PMOS: earlyb rises when RDY clears F
-MF14 earlyb rstsb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; as MF13
-MF15 earlyb clkb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; as MF13
+MF9 earlyb fl f3 VSS sg13_lv_nmos w=1u l=0.13u       ; series of three: the start's RST branch, drawn 10 fF
+MF10 f3 rstsb f4 VSS sg13_lv_nmos w=1u l=0.13u       ; as MF9
+MF11 f4 clkb VSS VSS sg13_lv_nmos w=1u l=0.13u       ; as MF9
+MF13 earlyb fl VDD VDD sg13_lv_pmos w=0.8u l=0.13u   ; parallel PMOS: earlyb rises when RDY clears F
+MF14 earlyb rstsb VDD VDD sg13_lv_pmos w=0.8u l=0.13u ; as MF13
+MF15 earlyb clkb VDD VDD sg13_lv_pmos w=0.8u l=0.13u ; as MF13
 * Switch-off detector and start: fs = NOR2(grep, earlyb). Its series PMOS make it a skewed detector: fs rises
 * only when grep is near 0.4 V, below threshold (as the inverter it replaces: 1u NMOS, 0.6u PMOS), and the
 * gate is also the start condition, so fs drives the first-decision leg of the CLKC node directly
-MG4 fs grep VSS VSS sg13_lv_nmos w=1u l=0.13u        ; strong NMOS: holds fs low until grep is low
-MG6 fs earlyb VSS VSS sg13_lv_nmos w=0.5u l=0.13u    ; earlyb high (no start): fs low
-MG5 fs grep g5 VDD sg13_lv_pmos w=1.2u l=0.13u       ; grep nearest the output: it is the late input
-MG7 g5 earlyb VDD VDD sg13_lv_pmos w=1.2u l=0.13u    ; in series: 1.2u each is the old detector's 0.6u
+MG4 fs grep VSS VSS sg13_lv_nmos w=1.5u l=0.13u      ; strong NMOS: holds fs low until grep is low
+MG6 fs earlyb VSS VSS sg13_lv_nmos w=0.75u l=0.13u   ; earlyb high (no start): fs low
+MG5 fs grep g5 VDD sg13_lv_pmos w=1.8u l=0.13u       ; grep nearest the output: it is the late input
+MG7 g5 earlyb VDD VDD sg13_lv_pmos w=1.8u l=0.13u    ; in series; the NOR is 1.5 times the old detector
+*                                                      (1u, two 1.2u): same threshold, drives fs's lane
 
 * ---- on-path delay line from ACK (active low), two taps ---------------------------------------------------
 * Array bench (driver input edge to 0.25 LSB, at slow): steps D8..D5 0.50, 0.55, 0.52, 0.47 ns; D4..D0 0.25 ns
@@ -187,7 +194,8 @@ MG7 g5 earlyb VDD VDD sg13_lv_pmos w=1.2u l=0.13u    ; in series: 1.2u each is t
 * then leads the next CLKC rise by the step's settling time plus at least 0.19 ns at slow and cold, and by
 * the array's own settling time at fast plus 0.13 ns (r1; the loop's design notes).
 XL1 ACK a1 VDD VSS sharloop_loop_inv1                ; small: ACK is the off-path's node
-XL2 a1 tsb VDD VSS sharloop_loop_inv1                ; short tap (active low): ACK + 2 stages
+XL2 a1 tsb VDD VSS sharloop_loop_inv2                ; short tap (active low): ACK + 2 stages; drives the
+*                                                      long stage, the tap gate and about 6 fF drawn
 XL3 tsb a3 VDD VSS sharloop_loop_dly                 ; long stages (l = 0.4u)
 XL4 a3 tlb VDD VSS sharloop_loop_dly                 ; long tap (active low): ACK + 4 stages
 * tap selection: long while STEP is low
@@ -198,10 +206,10 @@ MT3 ackd tsb t2 VSS sg13_lv_nmos w=0.5u l=0.13u      ; pull-down: two parallel p
 MT4 ackd sell t2 VSS sg13_lv_nmos w=0.5u l=0.13u     ; as MT3
 MT5 t2 tlb VSS VSS sg13_lv_nmos w=0.5u l=0.13u       ; as MT3
 MT6 t2 STEP VSS VSS sg13_lv_nmos w=0.5u l=0.13u      ; as MT3
-MT7 ackd tsb t3 VDD sg13_lv_pmos w=2u l=0.13u        ; ackd rising is the timed edge: tap nearest the output
-MT8 t3 sell VDD VDD sg13_lv_pmos w=2u l=0.13u        ; as MT7
-MT9 ackd tlb t4 VDD sg13_lv_pmos w=2u l=0.13u        ; as MT7
-MT10 t4 STEP VDD VDD sg13_lv_pmos w=2u l=0.13u       ; as MT7
+MT7 ackd tsb t3 VDD sg13_lv_pmos w=2u l=0.13u ng=2   ; ackd rising is the timed edge: tap nearest the output
+MT8 t3 sell VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2   ; as MT7
+MT9 ackd tlb t4 VDD sg13_lv_pmos w=2u l=0.13u ng=2   ; as MT7
+MT10 t4 STEP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2  ; as MT7
 
 * ---- run = NOR2(DONE, rsta): the CLKC node may be set; rsta = RST or CLK or not EN = NAND3(rstsb, clkb, eni) --
 MC1 rsta rstsb c1 VSS sg13_lv_nmos w=0.6u l=0.13u    ; series of three: not timing-critical
@@ -212,8 +220,8 @@ MC5 rsta clkb VDD VDD sg13_lv_pmos w=0.6u l=0.13u    ; as MC4
 MC6 rsta eni VDD VDD sg13_lv_pmos w=0.6u l=0.13u     ; as MC4
 MU1 run DONE VSS VSS sg13_lv_nmos w=1u l=0.13u       ; DONE: run falls within three stages of the tenth
 MU2 run rsta VSS VSS sg13_lv_nmos w=0.5u l=0.13u     ; capture, before the comparator's reset can set ck
-MU3 run DONE u1 VDD sg13_lv_pmos w=2u l=0.13u        ; series PMOS: run rises when RST falls, not timed
-MU4 u1 rsta VDD VDD sg13_lv_pmos w=2u l=0.13u        ; as MU3
+MU3 run DONE u1 VDD sg13_lv_pmos w=2u l=0.13u ng=2   ; series PMOS: run rises when RST falls, not timed
+MU4 u1 rsta VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2   ; as MU3
 
 * ---- the CLKC node ckb (CLKC = NOT ckb) ------------------------------------------------------------------
 * Off-path: ACK low pulls ckb high (CLKC low) while rdyb is low (RDY high): two stages from the domino node.
@@ -222,7 +230,7 @@ MU4 u1 rsta VDD VDD sg13_lv_pmos w=2u l=0.13u        ; as MU3
 * off-path needs rdyb low and the on-path rdyb high: they never conduct together. run low holds ckb high.
 MC7 ckb ACK c3 VDD sg13_lv_pmos w=4u l=0.13u ng=2    ; off-path: ACK nearest the output, it is the late input
 MC8 c3 rdyb VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2   ; rdyb falls with the decision, before ACK
-MC9 ckb run VDD VDD sg13_lv_pmos w=2u l=0.13u        ; held in reset (RST, CLK, not EN) and after DONE
+MC9 ckb run VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2   ; held in reset (RST, CLK, not EN) and after DONE
 MC10 ckb rdyb c4 VSS sg13_lv_nmos w=4.5u l=0.13u ng=2       ; on-path: rdyb (the comparator's reset) is the late input
 MC11 c4 ackd c5 VSS sg13_lv_nmos w=4.5u l=0.13u ng=2 ; the selected tap of the on-path delay
 MC12 c4 fs c5 VSS sg13_lv_nmos w=4.5u l=0.13u ng=2   ; first decision: RST released and the switch is off
@@ -231,6 +239,6 @@ MC14 ckb CLKC VSS VSS sg13_lv_nmos w=0.15u l=0.5u    ; keeper: loses to any pull
 MC15 ckb CLKC VDD VDD sg13_lv_pmos w=0.15u l=0.5u    ; as MC14
 * CLKC driver: the comparator's CLKC input (about 25 fF) and the wire
 MC18 CLKC ckb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 ; CLKC falling (reset) is on the off-path
-MC19 CLKC ckb VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 ; twice the NMOS: CLKC rise into about 35 fF
+MC19 CLKC ckb VDD VDD sg13_lv_pmos w=6u l=0.13u ng=4 ; twice the NMOS: CLKC rise into about 35 fF
 
 .ends sharloop_loop

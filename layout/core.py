@@ -651,6 +651,73 @@ def mirror_plan(devs, plan):
             "axis": axis}
 
 
+def row_width(devs, entries, kind):
+    """Extent of a row of devices placed from x = 0, each followed by GAP (a probe in a scratch layout)."""
+    if not entries:
+        return 0.0
+    scratch = Cell(db.Layout(), "probe")
+    scratch.ly.technology_name = "sg13g2"
+    return place_row(scratch, devs, entries, kind, 0.0, 0.0)[1]
+
+
+def gate_plan(devs, plan):
+    """The rows of a tier planned gate by gate: plan "gates" is a list, left to right, of (NMOS devices, PMOS
+    devices) of one gate, or ("mim", name) for a MIM drawn in line, in a gap of both rows. Each gate starts at
+    the same x in both rows (the shorter row of a gate is padded), so a gate's NMOS and PMOS face each other
+    across the channel and its nets' tracks are as short as the gate. Returns the tier's "n" and "p" rows, its
+    "x0" and "caps_at"."""
+    x0 = plan.get("x0", X_START)
+    n, p, caps_at = [], [], {}
+    x = x0
+    for g in plan["gates"]:
+        if g[0] == "mim":
+            m = devs[g[1]]
+            w = m.w + 1.2 + 0.21 + 0.45 + 0.82 + 0.4       # plate, island, TopMetal1, space to the next gate
+            caps_at[g[1]] = x
+            n.append(("gap", w))
+            p.append(("gap", w))
+            x += w
+            continue
+        wn, wp = row_width(devs, g[0], "n"), row_width(devs, g[1], "p")
+        w = max(wn, wp)
+        n += list(g[0]) + ([("gap", w - wn)] if w > wn else [])
+        p += list(g[1]) + ([("gap", w - wp)] if w > wp else [])
+        x += w
+    return {"n": n, "p": p, "x0": x0, "caps_at": caps_at}
+
+
+def free_lanes(devs, tiers, lanes):
+    """x of each Metal5 lane given as None: the x nearest the mean of its net's terminals in every tier, at
+    least 0.5 um from every PMOS riser (Metal4) of every tier, 0.7 um from the other lanes and clear of the
+    MIMs."""
+    ports, bars = [], []
+    for t in tiers:
+        for kind in ("n", "p"):
+            x0 = t.get(f"x0_{kind}", t.get("x0", X_START))
+            scratch = Cell(db.Layout(), "probe")
+            scratch.ly.technology_name = "sg13g2"
+            for _, pts in place_row(scratch, devs, t[kind], kind, 0.0, x0)[0]:
+                ports += [(n, x, kind) for n, x, _, _ in pts]
+        for c, xm in t.get("caps_at", {}).items():
+            bars.append((xm - 0.5, xm + devs[c].w + 1.2 + 0.21 + 0.45 + 0.82 + 0.5))
+    out = {n: x for n, x in lanes.items() if x is not None}
+    for net in [n for n, x in lanes.items() if x is None]:
+        xs = [x for n, x, _ in ports if n == net]
+        want = sum(xs) / len(xs)
+        ok = lambda x: (x > X_START and all(abs(x - px) >= 0.5 for _, px, k in ports if k == "p")
+                        and all(abs(x - xl) >= 0.7 for xl in out.values())
+                        and all(not a < x < b for a, b in bars))
+        for k in range(2000):
+            cand = [want + d for d in ((k * 0.05, -k * 0.05) if k else (0.0,))]
+            hit = [c for c in cand if ok(c)]
+            if hit:
+                out[net] = round(hit[0] * 200) / 200
+                break
+        else:
+            raise ValueError(f"no lane for {net}")
+    return out
+
+
 def check_plan(name, devs, tiers):
     """Every device of the schematic placed exactly once, each in a row of its kind; bodies on the rails, but
     in a quad (an n-well island of its own)."""
@@ -713,16 +780,23 @@ class Tier:
         mims = []
         xc = x_end + 0.6
         self.x_mim = xc
+        # a MIM listed in "caps_at" sits at the given x, in a gap its plan left in both rows (gate_plan);
+        # the others follow each other right of the rows
+        caps_at = plan.get("caps_at", {})
         for cname in caps:
             m = devs[cname]
-            x_t = xc + m.w + 1.2 + 0.21 + 0.45
-            mims.append((m, xc, x_t))
-            for net, x in ((m.top, x_t), (m.bottom, xc + 0.3)):
+            xm = caps_at.get(cname, xc)
+            x_t = xm + m.w + 1.2 + 0.21 + 0.45
+            mims.append((m, xm, x_t))
+            for net, x in ((m.top, x_t), (m.bottom, xm + 0.3)):
                 if net != "VSS":
                     a, b = spans.get(net, (x, x))
                     spans[net] = (min(a, x), max(b, x))
                     self.nets.add(net)
-            xc = x_t + 0.82 + 1.7
+            if cname not in caps_at:
+                xc = x_t + 0.82 + 1.7
+        if all(c in caps_at for c in caps):
+            self.x_mim = float("inf")       # no MIM right of the rows: a lane may run to the rows' end
         x_end = max(x_end, xc)
         # MIMs in a row under the VSS rail, centred on the axis (a mirror-symmetric tier): see draw_mims_below
         below = plan.get("caps_below", ())
@@ -744,6 +818,13 @@ class Tier:
                 # tracks stay mirror images (the channel's top level is not drawn: its wiring stands in the
                 # channel netlist's wire loads)
                 if (a + b) / 2 < plan["axis"]:
+                    side[n], spans[n] = ("left", a - 0.5), (a - 0.5, b)
+                else:
+                    side[n], spans[n] = ("right", b + 0.5), (a, b + 0.5)
+            elif plan.get("pins") == "ends":
+                # each port pinned at its own track's end nearer the cell's edge, not run to the edge (the
+                # channel's top level, not drawn, reaches it from above)
+                if a < x_end - b:
                     side[n], spans[n] = ("left", a - 0.5), (a - 0.5, b)
                 else:
                     side[n], spans[n] = ("right", b + 0.5), (a, b + 0.5)
@@ -845,6 +926,9 @@ def draw_block(name, schematic, tiers, lanes=None):
     top = Cell(ly, name)
     ports, devs = read_cell(os.path.join(ROOT, schematic), name)
     tiers = [dict(t, **mirror_plan(devs, t)) if "n_left" in t else t for t in tiers]
+    tiers = [dict(t, **gate_plan(devs, t)) if "gates" in t else t for t in tiers]
+    if any(x is None for x in lanes.values()):
+        lanes = free_lanes(devs, tiers, lanes)
     check_plan(name, devs, tiers)
     pinned = set()
     drawn = []
@@ -907,39 +991,44 @@ def draw_block(name, schematic, tiers, lanes=None):
 
 # ---- the plans ----------------------------------------------------------------------------------------------------
 
-# The loop in two tiers. Tier 0, the control: at its left the switch-off replica and the start detector (fs), the
-# first-decision flag and the reset gate (rsta), whose outputs go up to tier 1; then CLKS and the RST delay, RST,
-# the CLK delay, the CLK input and the EN input with its delay, CLK and EN entering at the right. Tier 1, the
-# decision loop: at its left the run gate, the ready detection and the CLKC node with its keeper and driver (the
-# gates that take fs, rsta and RDY across), then the on-path delay line and its tap selection. Each gate's NMOS
-# and PMOS sit in the same order in their rows. Three Metal5 lanes join the tiers left of the rows.
-LOOP_LANES = {"fs": 1.55, "rsta": 2.75, "RDY": 3.95}
+# The loop in two tiers, planned by net (design failures, drawn core, item 1): gate by gate, each gate's NMOS
+# and PMOS facing each other, each gate beside the gates it drives, so the nets that switch in every decision
+# or in the start are a few um long; the nets that are static while the channel converts (eni, enbd, run,
+# rstdel, clkdel, sell, STEP) take the long tracks. Every port is pinned at its own track's end.
+# Tier 0, the start: the reset gate (rsta), RST and its gate, the CLK delay and the CLK input, then the start's
+# chain clkb, clki, CLKS's gate and driver, the replica's inverter, the replica with its MIM in line, and the
+# start detector fs; right of it, the first-decision flag (earlyb, rstsb, the F latch) under the ready
+# detection of tier 1, so RDY comes down beside its flag.
+# Tier 1, the decisions: run, the EN input and its delay, then the on-path delay line folded about its tap
+# gate (the long stages left of it, the short tap's two inverters right of it, next to ACK's CLKC node), the
+# CLKC node above fs, CLKC's driver, the ready detection and RDY.
+# Five Metal5 lanes join the tiers, each at the mean of its net's terminals (free_lanes).
+LOOP_LANES = {"fs": None, "RDY": None, "run": None, "eni": None, "enbd": None}
 LOOP_T0 = {
-    "x0": 4.65,
-    "n": ["MG0N", "MG2", "MG3", "MG4", "MG6",
-          "MK1", "MF1", "MF2", "MF5", "MF6", "MF9", "MF10", "MF11",
-          "MC1", "MC2", "MC3",
-          "MS1", "XD3.MN", "MS3", "MS4", "MS5", "MS9",
-          "MR1", "MR2", "MR3", "MR7", "XD1.MN", "XD2.MN",
-          "MI1", "MI1E", "MI3",
-          "MI5", "MI7", "XD4.MN", "XD5.MN", "XD6.MN", "MI9", "MI11", "MI12"],
-    "p": ["MG0P", "MG1", "MG5", "MG7",
-          "MK2", "MF3", "MF4", "MF7", "MF8", "MF13", "MF14", "MF15",
-          "MC4", "MC5", "MC6",
-          "MS2", "XD3.MP", "MS6", "MS7", "MS8", "MS10",
-          "MR4", "MR5", "MR6", "MR8", "XD1.MP", "XD2.MP",
-          "MI2", "MI2E", "MI4",
-          "MI6", "MI8", "XD4.MP", "XD5.MP", "XD6.MP", "MI10", "MI13", "MI14"],
+    "pins": "ends",
+    "gates": [(["XD3.MN"], ["XD3.MP"]), (["MS1"], ["MS2"]), (["XD2.MN"], ["XD2.MP"]),
+              (["MR3", "MR2", "MR1"], ["MR6", "MR5", "MR4"]), (["MR7"], ["MR8"]), (["MK1"], ["MK2"]),
+              (["XD1.MN"], ["XD1.MP"]), (["MI1E", "MI1"], ["MI2E", "MI2"]), (["MI3"], ["MI4"]),
+              (["MS3", "MS4", "MS5"], ["MS6", "MS7", "MS8"]), (["MS9"], ["MS10"]),
+              (["MG0N"], ["MG0P"]), (["MG3", "MG2"], ["MG1"]), ("mim", "XCG"),
+              (["MG4", "MG6"], ["MG5", "MG7"]),
+              (["MF11", "MF10", "MF9"], ["MF15", "MF14", "MF13"]),
+              (["MC3", "MC2", "MC1"], ["MC6", "MC5", "MC4"]), (["MU2", "MU1"], ["MU4", "MU3"]),
+              (["MF5", "MF6"], ["MF7", "MF8"]), (["MF2", "MF1"], ["MF4", "MF3"])],
     "caps": ["XCG"],
 }
 LOOP_T1 = {
-    "x0": 4.65,
-    "n": ["MU2", "MU1", "MY5", "MY1", "MY2",
-          "MC12", "MC11", "MC13", "MC10", "MC14", "MC18",
-          "XL1.MN", "XL2.MN", "XL3.MN", "XL4.MN", "MT1", "MT3", "MT4", "MT5", "MT6"],
-    "p": ["MU4", "MU3", "MY6", "MY3", "MY4", "MY7", "MY8",
-          "MC9", "MC8", "MC7", "MC15", "MC19",
-          "XL1.MP", "XL2.MP", "XL3.MP", "XL4.MP", "MT2", "MT7", "MT8", "MT9", "MT10"],
+    "pins": "ends",
+    "x0": 9.4,                                   # the CLKC node over fs, RDY over its flag
+    "gates": [(["MI5"], ["MI6"]), (["MI7"], ["MI8"]),
+              (["XD4.MN"], ["XD4.MP"]), (["XD5.MN"], ["XD5.MP"]), (["XD6.MN"], ["XD6.MP"]),
+              (["MI9"], ["MI10"]), (["MI12", "MI11"], ["MI14", "MI13"]),
+              (["MT1"], ["MT2"]), (["XL3.MN"], ["XL3.MP"]), (["XL4.MN"], ["XL4.MP"]),
+              (["XL1.MN"], ["XL1.MP"]), (["XL2.MN"], ["XL2.MP"]),
+              (["MT6", "MT4", "MT3", "MT5"], ["MT10", "MT8", "MT7", "MT9"]),
+              (["MC13", "MC12", "MC11", "MC10", "MC14"], ["MC9", "MC7", "MC8", "MC15"]),
+              (["MC18"], ["MC19"]),
+              (["MY1", "MY2"], ["MY3", "MY4", "MY7", "MY8"]), (["MY5"], ["MY6"])],
 }
 
 
