@@ -42,9 +42,10 @@
 * have two fingers (ng=2): the shared inner drain halves the junction on the node they drive.
 
 .subckt sharloop_loop_dly A Y VDD VSS
-* one delay stage: about 123 ps at slow, 82 ps at tt, 74 ps at fast (fan-out of one like stage)
-MN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.4u            ; long channel: delay set by l, weak corner spread
-MP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.4u            ; twice the NMOS: balanced edges
+* one delay stage. l = 0.3u, not the first cut's 0.4u: the drawn loop's wiring (3 to 6 fF on a3 and tlb)
+* made each 0.4u stage about 0.1 ns slower at slow than on the schematic (loop's design notes, "Drawn cell")
+MN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.3u            ; long channel: delay set by l, weak corner spread
+MP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.3u            ; twice the NMOS: balanced edges
 .ends sharloop_loop_dly
 
 .subckt sharloop_loop_dlyl A Y VDD VSS
@@ -107,7 +108,8 @@ MR5 rstn clkdel r2 VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 ; as MR4
 MR6 r2 enbd VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 ; as MR4: in series on the fast edge
 * RST driver: ten slices' reset inverters (0.9u gates) and the first slice's arming inverter, about 20 fF
 * with the wire
-MR7 RST rstn VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2  ; RST driver: ten slices, about 20 fF
+MR7 RST rstn VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2  ; RST driver: ten slices, about 20 fF, and 18 fF drawn;
+*                                                      RST falling starts the start's RST branch
 MR8 RST rstn VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2  ; twice the NMOS
 
 * ---- CLKS = clki and eni and rstdel ----------------------------------------------------------------------
@@ -153,12 +155,12 @@ MY4 y1 OUTN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2   ; next step through this ed
 MY7 rdyb OUTN y2 VDD sg13_lv_pmos w=2u l=0.13u ng=2  ; as MY3, inputs swapped: symmetric loads
 MY8 y2 OUTP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2   ; as MY4
 MY5 RDY rdyb VSS VSS sg13_lv_nmos w=0.5u l=0.13u     ; RDY falling is not timed (the CLKC node sees rdyb)
-MY6 RDY rdyb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2  ; RDY rising frees the ACK domino (6u footer, 2u
+MY6 RDY rdyb VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2  ; RDY rising frees the ACK domino (6u footer, 2u
 *                                                      precharge, about 15 fF): skewed for that edge
 
 * ---- first-decision flag F: NOR latch, set while RST is high, cleared by the first RDY --------------------
-MK1 rstsb RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u    ; RST as the slices see it, inverted; drives the start's
-MK2 rstsb RST VDD VDD sg13_lv_pmos w=1.2u l=0.13u    ; gates 25 um away (about 10 fF drawn): sized up
+MK1 rstsb RST VSS VSS sg13_lv_nmos w=0.8u l=0.13u    ; RST as the slices see it, inverted; drives the start's
+MK2 rstsb RST VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 ; gates 25 um away (about 12 fF drawn): sized up
 * F = NOR(RDY, fq)
 MF1 fl RDY VSS VSS sg13_lv_nmos w=0.5u l=0.13u       ; NOR latch: small
 MF2 fl fq VSS VSS sg13_lv_nmos w=0.5u l=0.13u        ; as MF1
@@ -193,10 +195,10 @@ MG7 g5 earlyb VDD VDD sg13_lv_pmos w=1.8u l=0.13u    ; in series; the NOR is 1.5
 * serves the decisions of bits 9..6 (D8..D5) and adds about 0.09 ns at slow to that path: the driver edge
 * then leads the next CLKC rise by the step's settling time plus at least 0.19 ns at slow and cold, and by
 * the array's own settling time at fast plus 0.13 ns (r1; the loop's design notes).
-XL1 ACK a1 VDD VSS sharloop_loop_inv1                ; small: ACK is the off-path's node
+XL1 ACK a1 VDD VSS sharloop_loop_inv2                ; ACK is the off-path's node, yet a1 carries 3 fF drawn
 XL2 a1 tsb VDD VSS sharloop_loop_inv2                ; short tap (active low): ACK + 2 stages; drives the
 *                                                      long stage, the tap gate and about 6 fF drawn
-XL3 tsb a3 VDD VSS sharloop_loop_dly                 ; long stages (l = 0.4u)
+XL3 tsb a3 VDD VSS sharloop_loop_dly                 ; long stages (l = 0.3u)
 XL4 a3 tlb VDD VSS sharloop_loop_dly                 ; long tap (active low): ACK + 4 stages
 * tap selection: long while STEP is low
 MT1 sell STEP VSS VSS sg13_lv_nmos w=0.3u l=0.13u    ; sell = NOT STEP
@@ -212,16 +214,18 @@ MT9 ackd tlb t4 VDD sg13_lv_pmos w=2u l=0.13u ng=2   ; as MT7
 MT10 t4 STEP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2  ; as MT7
 
 * ---- run = NOR2(DONE, rsta): the CLKC node may be set; rsta = RST or CLK or not EN = NAND3(rstsb, clkb, eni) --
-MC1 rsta rstsb c1 VSS sg13_lv_nmos w=0.6u l=0.13u    ; series of three: not timing-critical
-MC2 c1 clkb c2 VSS sg13_lv_nmos w=0.6u l=0.13u       ; as MC1
-MC3 c2 eni VSS VSS sg13_lv_nmos w=0.6u l=0.13u       ; as MC1
+MC1 rsta rstsb c1 VSS sg13_lv_nmos w=1.2u l=0.13u    ; series of three: rsta falling raises run, which the
+*                                                      first CLKC waits for (drawn: rsta 8 fF, run 10 fF)
+MC2 c1 clkb c2 VSS sg13_lv_nmos w=1.2u l=0.13u       ; as MC1
+MC3 c2 eni VSS VSS sg13_lv_nmos w=1.2u l=0.13u       ; as MC1
 MC4 rsta rstsb VDD VDD sg13_lv_pmos w=0.6u l=0.13u   ; rsta rising (a reset) is the edge that matters
 MC5 rsta clkb VDD VDD sg13_lv_pmos w=0.6u l=0.13u    ; as MC4
 MC6 rsta eni VDD VDD sg13_lv_pmos w=0.6u l=0.13u     ; as MC4
 MU1 run DONE VSS VSS sg13_lv_nmos w=1u l=0.13u       ; DONE: run falls within three stages of the tenth
 MU2 run rsta VSS VSS sg13_lv_nmos w=0.5u l=0.13u     ; capture, before the comparator's reset can set ck
-MU3 run DONE u1 VDD sg13_lv_pmos w=2u l=0.13u ng=2   ; series PMOS: run rises when RST falls, not timed
-MU4 u1 rsta VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2   ; as MU3
+MU3 run DONE u1 VDD sg13_lv_pmos w=3u l=0.13u ng=2   ; series PMOS: run rises when RST falls, before the
+*                                                      first CLKC: sized for run's drawn 10 fF
+MU4 u1 rsta VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2   ; as MU3
 
 * ---- the CLKC node ckb (CLKC = NOT ckb) ------------------------------------------------------------------
 * Off-path: ACK low pulls ckb high (CLKC low) while rdyb is low (RDY high): two stages from the domino node.
