@@ -360,11 +360,17 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
      clkb, clki, fs, ackd, rdyb, RDY), most of it coupling between neighbouring tracks and riser crossings
      along tracks up to 90 um; the replica's grep track ran the whole tier to its MIM (18 fF of wire beside the
      12 fF load), which slowed the start.
-   - Fix: the wider track pitch (coupling down by a third) is kept; the placement by net and the sizes of the
-     long nets' drivers are the loop's next cut (design review V2: the time is found before the drawn loop is
-     accepted).
+   - Fix: the wider track pitch (coupling down by a third) is kept; the loop's third drawn cut: gates planned
+     by net (each gate's NMOS and PMOS facing, each beside the gates it drives), the replica's MIM in line
+     beside the replica, ports pinned at their tracks' ends, two fingers on the tall devices, and the
+     drivers of the start's branches, of RDY and of the long tap sized for their drawn loads, the long tap's
+     two stages at l = 0.3u (items 3 to 5; the loop's design notes, "Drawn cell"). Spare 2.72 ns at slow
+     and 2.68 ns at cold on the extraction (the same cell's schematic 4.82 and 4.62 ns; the loop's design
+     notes).
    - Runs: `signoff extract` and the loop bench (`benches/loop.sp`) at slow and cold in a development
-     configuration with the drawn loop (build/ltest, not kept).
+     configuration with the drawn loop (build/ltest, not kept); the first cut's figure again (spare 0.236
+     ns, start 1.78 ns, long tap 1.31 ns) and the third cut's, `signoff sim signoff/core.toml loop --corner
+     slow` and `cold` on commit 6647f34.
 
 2. **The extracted comparator does not decide.**
    - Symptom: the comparator's block bench on the extraction of the drawn cell (mirror-symmetric plan, kick
@@ -385,6 +391,59 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
      schematic (no layout key in the channel's configuration).
    - Runs: `signoff sim signoff/core.toml comparator --corner slow` (extracted) and the same deck with
      the schematic netlist, each waveform read at 0.5 to 2.8 ns (scratch decks in build/dbg, not kept).
+
+3. **Placement by net alone moved the late branch of the start, not the spare.**
+   - Symptom: the loop's second drawn cut (gates planned by net, the replica's MIM in line, ports at their
+     tracks' ends; 15 to 45% less wire on the fast nets) read spare 0.88 ns at slow and 1.11 ns at cold,
+     start 1.60 ns (first cut 0.24 ns, 1.78 ns).
+   - Cause: the start's RST branch. With the wiring of the drawn gates (rstsb 14 fF, earlyb 10 fF, fs 9 fF),
+     rstsb rose 0.23 ns after RST fell (a 0.3/0.6u inverter), earlyb fell 0.32 ns later (a NAND3 of 0.6u)
+     and fs rose 0.33 ns after that (two 1.2u PMOS in series), while the replica's grep, the late input on the
+     schematic, had fallen 0.34 ns before earlyb.
+   - Fix: rstsb's inverter beside RST and 0.8/2u, earlyb's NAND3 1u, fs's NOR 1.5 times with its ratio (and
+     so its threshold on grep) kept.
+   - Run: the slow run of that cut rerun with the loop's inner nodes saved (scratch copy of its deck, not
+     kept), edges at VDD/2 from CLK falling.
+4. **After the RST branch, run was the start's late input.**
+   - Symptom: with rstsb, earlyb and fs sized (item 3), spare 1.61 ns at slow and 1.78 ns at cold; at cold
+     run rose 1.05 ns after CLK fell, after fs (0.98 ns), and the first CLKC waited for it.
+   - Cause: rsta fell 0.23 ns after rstsb (a NAND3 of 0.6u into 8 fF drawn) and run rose 0.23 ns after
+     rsta (two 2u PMOS in series into 11 fF drawn and the CLKC node's 4.5u and 2u gates).
+   - Fix: rsta's stack 1.2u, run's pull-ups 3u, and RST's pull-down 3u (RST carries 18 fF drawn besides the
+     register).
+   - Run: the cold run of that cut rerun with the inner nodes saved, as item 3.
+5. **The long tap's l = 0.4u stages doubled their delay on the drawn loop.**
+   - Symptom: ACK falling to the next CLKC rise on the long tap 1.27 ns at slow on the second drawn cut,
+     0.73 ns on the schematic; four decisions a conversion take it.
+   - Cause: each stage (0.3/0.6u, l = 0.4u) drives the next one's gate and 3 to 6 fF of its own drawn
+     wiring, as much again: a3 rose 0.29 ns after tsb (schematic 0.17), tlb fell 0.25 ns after a3 (0.145);
+     the minimum inverters before them and the tap gate after them doubled the same way (a1 0.108 ns after
+     ACK against 0.057, ackd 0.20 ns after tlb against 0.105).
+   - Fix: the two stages at l = 0.3u, XL1 and XL2 twice minimum, the tap gate's long-tap devices facing XL4.
+     The long tap is an R5 delay: on the extraction it still leads the array's settling by more than the
+     schematic did (r1 at cold: settle_margin_ns 0.379 extracted, 0.144 on the schematic, which had 0.217 in
+     the loop's core deck at l = 0.4u); long tap 0.93 ns at slow on the extraction.
+   - Runs: as item 3 (inner nodes of the slow run), then `signoff sim signoff/core.toml loop --corner slow`
+     and `signoff sim signoff/sharloop.toml r1 --corner cold`, on the drawn loop's extraction and on the
+     schematic.
+
+6. **r1 at cold on the schematic: one step of the mid-scale sweep out of order.**
+   - Symptom: with the loop's third drawn cut, r1 at cold on the schematic reads monotonic_errors 1: the
+     mid-scale sweep (-0.08 to +0.08 LSB in 0.02 LSB steps) codes 511 up to +0.04 LSB, 512 at +0.06 and 511
+     at +0.08. The same bench with the loop of commit 314fba3 codes 511 over the whole sweep (0 errors), and
+     with this cut's extraction 511 up to +0.06 and 512 at +0.08 (0 errors). Pairs, captures and hold (492 ps)
+     hold; tt and fast hold.
+   - Cause: not established. Decision 1 of that sweep runs 1.76 ns at cold (1.17 ns with the old loop), a
+     near-metastable decision at 0.5 V common mode on an input of tens of uV; this cut moved the threshold
+     seen there from above +0.08 LSB into the sweep, where two neighbouring inputs, 39 uV apart, decide the
+     other way round. Suspected: the CLKC edge (its driver now four fingers, ckb's pull-up two) or the start
+     0.04 ns earlier move the comparator's clock feed-through offset by tens of uV, and what decides a step
+     that close to the threshold is the comparator's state left from the previous conversion (its history,
+     comparator design notes) or the integration itself (item 10 of "Channel, loop and register").
+   - Fix: not made. Next: r1 at cold with the CLKC driver's fingers as before, and the sweep rerun at
+     reltol 1e-5, to tell the two apart.
+   - Runs: `signoff sim signoff/sharloop.toml r1 --corner cold` on commit 6647f34; the same with the loop
+     of commit 314fba3 and with this cut's extraction (scratch copies of the configuration under build/).
 
 ## Comparator, second cut without its wire loads
 

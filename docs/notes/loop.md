@@ -227,3 +227,163 @@ ns on levels):
 | on-path stack 4.5u | 4.17 |
 | both (kept) | 4.36 |
 | f precharged in reset (item 17) | core: 4.28 to 4.23 at slow |
+
+## Drawn cell
+
+Issue 6 part 4: the drawn loop (`layout/core.py`, plans LOOP_T0, LOOP_T1, LOOP_LANES) leaves the spare the
+architecture's timing budget asks of it (design review V2): at least 2.5 ns at slow and cold on the loop's
+block bench (row loop_spare_drawn of signoff/core.toml, an ideal comparator of the budget's delays, the
+register's schematic as load) with the loop extracted (capacitance only). The first drawn loop read 0.236 ns
+at slow (Design failures, Drawn core, item 1).
+
+### Plan
+
+Two tiers of 80 um (the first cut: 90 and 45 um, tier 0 holding 39 of the 59 NMOS), each planned gate by
+gate (`gate_plan`): a gate's NMOS and PMOS start at the same x and face each other across the channel, and
+each gate sits beside the gates it drives. The nets that switch in every decision or in the start are a
+few um long; the nets that stand still while the channel converts (eni, enbd, run, rstdel, clkdel, sell,
+STEP) take the long tracks.
+
+- Tier 1, the decisions: the EN input and its delay at the left (static), then the on-path delay line in
+  order (XL1 to XL4) into its tap gate, whose long-tap devices face XL4; the CLKC node, its driver, the
+  ready detection and RDY. OUTP, OUTN, ACK, CLKC and RDY are all within 25 um.
+- Tier 0, the start: RST's delay, RST's gate and driver, rstsb beside RST (rstsb, not RST, carries the
+  start's RST branch to its gates), the CLK delay, the CLK input, clki, CLKS's gate and driver, the
+  replica's inverter, the replica with its MIM drawn in line (`caps_at`: grep was 18 fF of wire with the MIM
+  at the tier's end, now 7 fF), the start detector fs under the CLKC node, earlyb, the reset gate rsta and
+  run, and the first-decision flag under RDY.
+- Five Metal5 lanes join the tiers (fs, RDY, run, eni, enbd), each at the mean of its net's terminals,
+  clear of the PMOS risers (`free_lanes`).
+- Each port is pinned at its own track's end (`"pins": "ends"`), as the comparator's tier does, instead of a
+  track run to the cell's edge; the channel's top level, not drawn, reaches it from above.
+- Two fingers on every device of 2u and more (four on the 6u CLKS and CLKC pull-ups): the PMOS row was
+  7 um deep for MS10's one 6u finger, and every riser of the row was as long; now the rows are 3.0 um (PMOS) and 3.3 um (NMOS) deep.
+
+Result: 31.6 um high (39.3 before), 262 fF of wiring in all (325 before). Extracted capacitance of the
+nets that set the time (fF, capacitance-only extraction, `signoff extract signoff/core.toml sharloop_loop`):
+
+| net | first drawn loop | now | | net | first drawn loop | now |
+|---|---|---|---|---|---|---|
+| rdyb | 12.6 | 10.2 | | fs | 13.1 | 7.8 |
+| ckb | 10.0 | 9.9 | | earlyb | 12.6 | 8.4 |
+| CLKC | 9.2 | 5.8 | | rstsb | 12.7 | 12.6 |
+| ackd | 12.7 | 8.4 | | RST | 20.1 | 18.4 |
+| tsb | 7.1 | 6.8 | | rsta | 16.8 | 7.8 |
+| a1 / a3 / tlb | 3.8 / 3.7 / 5.8 | 3.3 / 3.1 / 4.6 | | run | 8.3 | 10.8 |
+| c4 / c5 | 7.3 / 7.1 | 5.3 / 6.5 | | clkb / clki | 19.7 / 16.3 | 14.0 / 11.1 |
+| RDY | 11.1 | 6.6 | | clksb / CLKS | 10.0 / 11.3 | 8.8 / 4.6 |
+| ACK | 7.0 | 6.1 | | grb / grep | 5.9 / 17.7 | 3.7 / 7.1 |
+
+Placement alone took about a third of the wiring off the fast nets, and the floor is the gates' own: a
+minimum device's poly bar, contact, Metal1 column, pads and riser are 2 to 3 fF a net, as much as the gate
+it drives. So the drivers of the start's branches and of the long tap were sized for their drawn loads
+(each size's reason is beside the device in the cell):
+
+- rstsb's inverter 0.8/2u (was 0.3/0.6u), earlyb's NAND3 1u stack and 0.8u pull-ups (0.6/0.5u), the start
+  detector fs 1.5 times (1.5u; two 1.8u in series; 0.75u), which keeps its ratio and so its threshold on
+  grep; rsta's stack 1.2u (0.6u), run's pull-ups 3u (2u); RST's pull-down 3u (2u).
+- RDY's pull-up 3u (2u): RDY rising frees the register's ACK domino in every decision.
+- XL1 and XL2 of the on-path delay line twice minimum; the long tap's two stages at l = 0.3u (0.4u).
+
+### The long tap and R5
+
+With l = 0.4u the drawn long tap took 1.27 ns from ACK to the next CLKC rise at slow (schematic 0.73 ns):
+each stage of the line and its tap gate took about twice its schematic time (inner nodes of the slow run
+rerun with them saved: a1 0.108 ns after ACK (0.057 on the schematic), tsb +0.17 (0.075), a3 +0.29 (0.17),
+tlb +0.25 (0.145), ackd +0.20 (0.105)). The long tap is an R5 delay, so what it must keep is its lead on the
+array's settling; the drawn line leads by more than the schematic did. At l = 0.3u the r1 bench's R5 figure
+(settle_margin_ns: driver edge to next CLKC rise less the slow settling time) reads, at cold:
+
+| r1 at cold | settle_margin_ns | settle_margin_corner_ns | run |
+|---|---|---|---|
+| schematic, this cell (l = 0.3u) | 0.144 | 0.170 | r1_cold |
+| drawn loop extracted, this cell | 0.379 | 0.405 | r1x_cold |
+
+The schematic keeps less of a lead than before (0.217 ns at cold in the core deck above); the drawn loop,
+which the channel is to simulate, keeps more.
+
+### Figures (loop bench, `signoff sim signoff/core.toml loop --corner C -j 1`, no samples)
+
+Runs are named by their output folder under build/sim of the worktree (not kept): "ext" on the drawn loop's
+extraction of this commit, "sch" with `--schematic` (the same cell without wiring).
+
+| figure (ns; the bench's names) | ext slow | ext cold | ext tt | ext fast | sch slow | sch cold | first drawn loop, slow | schematic of 314fba3, slow |
+|---|---|---|---|---|---|---|---|---|
+| spare_ns (row loop_spare_drawn: at least 2.5) | **2.719** | **2.683** | 6.377 | 8.201 | 4.821 | 4.622 | 0.236 | 4.431 |
+| first_clkc_ns (start: CLK falling to the first CLKC) | 1.142 | 1.147 | 0.707 | 0.497 | 0.770 | 0.767 | 1.783 | 0.853 |
+| rdy_ns (output rising to RDY rising) | 0.187 | 0.197 | 0.129 | 0.094 | 0.147 | 0.155 | 0.220 | 0.154 |
+| capture_ns (RDY rising to ACK falling) | 0.116 | 0.117 | 0.075 | 0.054 | 0.141 | 0.144 | 0.096 | 0.134 |
+| offpath_ns (ACK falling to CLKC falling) | 0.254 | 0.260 | 0.160 | 0.111 | 0.206 | 0.209 | 0.257 | 0.208 |
+| onpath_short_ns (RDY falling to CLKC rising) | -0.036 | -0.037 | -0.025 | -0.020 | -0.025 | -0.026 | -0.063 | -0.012 |
+| onpath_long_ns (ACK falling to CLKC rising) | 0.928 | 0.868 | 0.584 | 0.449 | 0.647 | 0.652 | 1.312 | 0.734 |
+| decision_ns (longest CLKC rise to CLKC rise) | 1.691 | 1.651 | 1.262 | 1.084 | 1.413 | 1.433 | 2.100 | 1.491 |
+| code_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+Runs: ext slow a3_slow, ext cold a3_cold, ext fast a3_fast, sch slow sch3_slow, sch cold sch3_cold (this
+commit's cell); ext tt pw_ext_tt, a scratch copy of the loop bench that also measures the supply current
+(the same deck otherwise, build/pw, not kept); first drawn loop base_slow and the schematic of commit 314fba3
+sch_slow (`--schematic`). Every conversion of the extracted runs at slow, cold and fast has ten CLKC rises and none
+after DONE (read from the runs' waveforms).
+
+Where the drawn loop still loses its time against the schematic of the same cell, at slow: the start 0.37
+ns (the RST branch, rstsb, rsta and run, carries 8 to 13 fF drawn on each net), the long tap 0.28 ns in each
+of four decisions (spread over the line, its tap gate and the CLKC node), and 0.05 to 0.1 ns in each
+other decision (RDY and the off-path). The spare at slow and cold is 0.18 to 0.22 ns over the row.
+
+### Attempts (loop bench on the extraction, slow and cold)
+
+| attempt | what | spare slow / cold (ns) | start (ns) | long tap (ns) | runs |
+|---|---|---|---|---|---|
+| first drawn loop (commit 314fba3) | two tiers of 90 and 45 um, devices listed by function, MIM at the tier's end, ports run to the edge | 0.236 / 0.415 | 1.78 | 1.31 | base_slow; item 1 |
+| 1 | gates planned by net (NMOS and PMOS facing), the replica's MIM in line, ports at their tracks' ends, two fingers on tall devices, fs's and RDY's gates under the CLKC node and RDY | 0.884 / 1.108 | 1.60 | 1.27 | a1_slow, a1_cold |
+| 2 (commit 34d17f5) | rstsb beside RST and sized; earlyb's NAND3 and fs's NOR sized (item 3); XL2 twice minimum; rsta and run beside the flag | 1.605 / 1.779 | 1.28 | 1.18 | a2_slow, a2_cold |
+| 3 (commit 6647f34, kept) | the long tap's stages at l = 0.3u, XL1 twice minimum, the tap gate's long-tap devices facing XL4 (item 5); rsta, run and RST drivers sized (item 4); RDY's pull-up 3u | **2.719 / 2.683** | 1.14 | 0.93 | a3_slow, a3_cold |
+
+Each attempt's inner nodes (the start's and the long tap's edges) came from its slow or cold run rerun with
+them saved (a scratch copy of the deck, not kept): they pointed at the next attempt's change.
+
+### R1 and the other duties of the schematic (this cell)
+
+| r1 (`signoff sim signoff/sharloop.toml r1 --corner C -j 1`) | tt | fast | cold | cold, drawn loop extracted | cold, loop of 314fba3 |
+|---|---|---|---|---|---|
+| pair_errors (0) | 0 | 0 | 0 | 0 | 0 |
+| captures_min (10) | 10 | 10 | 10 | 10 | 10 |
+| monotonic_errors (0) | 0 | 0 | **1** | 0 | 0 |
+| hold_margin_ps (at least 30) | 300.8 | 201.0 | 491.7 | 561.6 | 496.4 |
+| clkc_after_done (0) | 0 | 0 | 0 | 0 | 0 |
+| settle_margin_ns / _corner_ns (R5) | -0.108 / 0.087 | -0.230 / 0.064 | 0.144 / 0.170 | 0.379 / 0.405 | 0.185 / 0.211 |
+| run | r1_tt | r1_fast | r1_cold | r1x_cold | r1_old_cold |
+
+The extracted run used a scratch copy of signoff/sharloop.toml (build/, not committed) whose loop cell has
+`layout = "build/layout/sharloop_loop.gds"` and `parasitics = "c"` (paths are the project root's; the run's
+netlist is Magic's extraction). The loop of 314fba3 is the same copy with that commit's cells/loop.spice.
+The cold run on the schematic is not monotonic at one step of the mid-scale sweep (Design failures, Drawn
+core, item 6): open. R5 on the schematic (settle_margin_corner_ns, the array's own figure at each corner)
+keeps 0.06 to 0.17 ns with the l = 0.3u stages, down from 0.14 to 0.24; the drawn loop, which the channel
+is to simulate, keeps 0.41 ns at cold.
+
+Power and power-down, on scratch copies of the loop bench (build/pw, not kept; loop and register on VDD,
+the ideal comparator of the loop bench, CLKC's 28 fF, no DP/DN loads, so below the 232 uW of the figures
+above, which were taken on another deck):
+
+| figure | loop of 314fba3 (schematic) | this cell, schematic | this cell, extracted | runs |
+|---|---|---|---|---|
+| loop and register at tt, three conversions (uW) | 216.1 | 219.3 | 260.6 | pw_old_tt2, pw_sch_tt, pw_ext_tt |
+| loop and register at fast, EN low, CLK running (uA) | 0.868 | 0.899 | 0.895 | sl_old_fast, sl_new_fast, sl_ext_fast |
+
+On the schematic the sized gates cost 3 uW at tt; the drawn wiring costs 41 uW more (260.6 uW on this
+deck, over the architecture's 200 uW for loop and register once the DP/DN loads are added; the lead's power
+run judges the channel's 1 mW). The power-down current rises by 0.03 uA (the wider start gates; no device of a new kind, no shorter
+channel below 0.3u): the channel's 2.78 uA at fast would read about 2.81 uA.
+
+### Still open
+
+- r1 at cold on the schematic: one mid-scale step out of order (item 6).
+- The spare on the extraction is 0.18 ns (slow) and 0.22 ns (cold) over the row; the comparator's own
+  extraction is not in this bench.
+- Loop and register power on the extraction 261 uW at tt on the scratch deck (schematic 219 uW), against
+  about 200 uW in the power budget.
+- The levels bench (R5 on the real array, R3 against the real switch) on the drawn loop is the lead's
+  whole-channel run.
+- The ports are pinned at their tracks' ends inside the cell: the channel's top level (not drawn) must
+  reach them from above.
