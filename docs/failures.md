@@ -393,7 +393,7 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
      by net (each gate's NMOS and PMOS facing, each beside the gates it drives), the replica's MIM in line
      beside the replica, ports pinned at their tracks' ends, two fingers on the tall devices, and the
      drivers of the start's branches, of RDY and of the long tap sized for their drawn loads, the long tap's
-     two stages at l = 0.3u (items 3 to 5; the loop's design notes, "Drawn cell"). Spare 2.72 ns at slow
+     two stages at l = 0.3u (items 7 to 9; the loop's design notes, "Drawn cell"). Spare 2.72 ns at slow
      and 2.68 ns at cold on the extraction (the same cell's schematic 4.82 and 4.62 ns; the loop's design
      notes).
    - Runs: `signoff extract` and the loop bench (`benches/loop.sp`) at slow and cold in a development
@@ -482,7 +482,7 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
      (a1x_offset_tt, commit cf9084c; fin_x_offset_tt, af89cb8) and `noise --corner slow` (a3x_noise_slow,
      a38dde2).
 
-3. **Placement by net alone moved the late branch of the start, not the spare.**
+7. **Placement by net alone moved the late branch of the start, not the spare.**
    - Symptom: the loop's second drawn cut (gates planned by net, the replica's MIM in line, ports at their
      tracks' ends; 15 to 45% less wire on the fast nets) read spare 0.88 ns at slow and 1.11 ns at cold,
      start 1.60 ns (first cut 0.24 ns, 1.78 ns).
@@ -494,7 +494,7 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
      so its threshold on grep) kept.
    - Run: the slow run of that cut rerun with the loop's inner nodes saved (scratch copy of its deck, not
      kept), edges at VDD/2 from CLK falling.
-4. **After the RST branch, run was the start's late input.**
+8. **After the RST branch, run was the start's late input.**
    - Symptom: with rstsb, earlyb and fs sized (item 3), spare 1.61 ns at slow and 1.78 ns at cold; at cold
      run rose 1.05 ns after CLK fell, after fs (0.98 ns), and the first CLKC waited for it.
    - Cause: rsta fell 0.23 ns after rstsb (a NAND3 of 0.6u into 8 fF drawn) and run rose 0.23 ns after
@@ -502,7 +502,7 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
    - Fix: rsta's stack 1.2u, run's pull-ups 3u, and RST's pull-down 3u (RST carries 18 fF drawn besides the
      register).
    - Run: the cold run of that cut rerun with the inner nodes saved, as item 3.
-5. **The long tap's l = 0.4u stages doubled their delay on the drawn loop.**
+9. **The long tap's l = 0.4u stages doubled their delay on the drawn loop.**
    - Symptom: ACK falling to the next CLKC rise on the long tap 1.27 ns at slow on the second drawn cut,
      0.73 ns on the schematic; four decisions a conversion take it.
    - Cause: each stage (0.3/0.6u, l = 0.4u) drives the next one's gate and 3 to 6 fF of its own drawn
@@ -517,7 +517,7 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
      and `signoff sim signoff/sharloop.toml r1 --corner cold`, on the drawn loop's extraction and on the
      schematic.
 
-6. **r1 at cold on the schematic: one step of the mid-scale sweep out of order.**
+10. **r1 at cold on the schematic: one step of the mid-scale sweep out of order.**
    - Symptom: with the loop's third drawn cut, r1 at cold on the schematic reads monotonic_errors 1: the
      mid-scale sweep (-0.08 to +0.08 LSB in 0.02 LSB steps) codes 511 up to +0.04 LSB, 512 at +0.06 and 511
      at +0.08. The same bench with the loop of commit 314fba3 codes 511 over the whole sweep (0 errors), and

@@ -358,7 +358,7 @@ The extracted run used a scratch copy of signoff/sharloop.toml (build/, not comm
 `layout = "build/layout/sharloop_loop.gds"` and `parasitics = "c"` (paths are the project root's; the run's
 netlist is Magic's extraction). The loop of 314fba3 is the same copy with that commit's cells/loop.spice.
 The cold run on the schematic is not monotonic at one step of the mid-scale sweep (Design failures, Drawn
-core, item 6): open. R5 on the schematic (settle_margin_corner_ns, the array's own figure at each corner)
+core, item 10): open. R5 on the schematic (settle_margin_corner_ns, the array's own figure at each corner)
 keeps 0.06 to 0.17 ns with the l = 0.3u stages, down from 0.14 to 0.24; the drawn loop, which the channel
 is to simulate, keeps 0.41 ns at cold.
 
@@ -378,7 +378,7 @@ channel below 0.3u): the channel's 2.78 uA at fast would read about 2.81 uA.
 
 ### Still open
 
-- r1 at cold on the schematic: one mid-scale step out of order (item 6).
+- r1 at cold on the schematic: one mid-scale step out of order (Design failures, Drawn core, item 10).
 - The spare on the extraction is 0.18 ns (slow) and 0.22 ns (cold) over the row; the comparator's own
   extraction is not in this bench.
 - Loop and register power on the extraction 261 uW at tt on the scratch deck (schematic 219 uW), against
