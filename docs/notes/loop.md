@@ -336,8 +336,8 @@ other decision (RDY and the off-path). The spare at slow and cold is 0.18 to 0.2
 |---|---|---|---|---|---|
 | first drawn loop (commit 314fba3) | two tiers of 90 and 45 um, devices listed by function, MIM at the tier's end, ports run to the edge | 0.236 / 0.415 | 1.78 | 1.31 | base_slow; item 1 |
 | 1 | gates planned by net (NMOS and PMOS facing), the replica's MIM in line, ports at their tracks' ends, two fingers on tall devices, fs's and RDY's gates under the CLKC node and RDY | 0.884 / 1.108 | 1.60 | 1.27 | a1_slow, a1_cold |
-| 2 (commit 34d17f5) | rstsb beside RST and sized; earlyb's NAND3 and fs's NOR sized (item 3); XL2 twice minimum; rsta and run beside the flag | 1.605 / 1.779 | 1.28 | 1.18 | a2_slow, a2_cold |
-| 3 (commit 6647f34, kept) | the long tap's stages at l = 0.3u, XL1 twice minimum, the tap gate's long-tap devices facing XL4 (item 5); rsta, run and RST drivers sized (item 4); RDY's pull-up 3u | **2.719 / 2.683** | 1.14 | 0.93 | a3_slow, a3_cold |
+| 2 (commit 34d17f5) | rstsb beside RST and sized; earlyb's NAND3 and fs's NOR sized (Design failures, Drawn core, item 7); XL2 twice minimum; rsta and run beside the flag | 1.605 / 1.779 | 1.28 | 1.18 | a2_slow, a2_cold |
+| 3 (commit 6647f34, kept) | the long tap's stages at l = 0.3u, XL1 twice minimum, the tap gate's long-tap devices facing XL4 (item 9); rsta, run and RST drivers sized (item 8); RDY's pull-up 3u | **2.719 / 2.683** | 1.14 | 0.93 | a3_slow, a3_cold |
 
 Each attempt's inner nodes (the start's and the long tap's edges) came from its slow or cold run rerun with
 them saved (a scratch copy of the deck, not kept): they pointed at the next attempt's change.
