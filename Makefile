@@ -52,10 +52,13 @@ rtl/build/retime_gates.json: rtl/retime.sv rtl/synth.ys
 cells/retime_gates.spice: rtl/build/retime_gates.json rtl/gates2spice.py
 	$(PYTHON) rtl/gates2spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
-benches: benches/levels.sp benches/speed60.sp benches/r1.sp
+benches: benches/levels.sp benches/carry.sp benches/speed60.sp benches/r1.sp
 
 benches/levels.sp: measure/levels.py
 	$(PYTHON) -m measure.levels deck $@ levels
+
+benches/carry.sp: measure/levels.py
+	$(PYTHON) -m measure.levels deck $@ carry
 
 benches/speed60.sp: measure/levels.py
 	$(PYTHON) -m measure.levels deck $@ speed60

@@ -1,41 +1,59 @@
-"""The `levels` bench: its stimulus (written as the deck benches/levels.sp) and its figures.
+"""The `levels`, `carry` and `speed60` benches: their stimulus (written as benches/levels.sp, benches/carry.sp
+and benches/speed60.sp) and their figures.
 
-Architecture, "Benches" (levels) and "Timing budget"; design review R2, R3, R5, R6; issue case "The 32 levels
-miss every major carry".
+Architecture, "Benches" (levels, speed60) and "Timing budget"; design review R2, R3, R5, R6, L6, V1; issue case
+"The 32 levels miss every major carry".
 
-One deck, two transients of the whole channel at 40 MS/s (period 25 ns, CLK high 6 ns):
-  pass 1: two settling conversions, the 32 DC levels over 95% of full scale at code centres, in an order that
-          makes each track settle a large step (ends first, alternating sides), then the range points at
-          -0.99, +0.99, -0.97, +0.97 of full scale (R2), then five inputs a quarter LSB apart about the first
-          and about the last level, which locate the converter's transitions there: the endpoint fit runs
-          through those transitions (a line through the quantized end codes can lean by half an LSB at
-          each end, so a perfect quantizer could read 1 LSB off it);
-  pass 2: two settling conversions, then carry inputs at -3, -0.5 and +0.5 LSB from the converter's real
-          thresholds into the mid-scale, quarter-scale and eighth-scale codes (512; 256, 768; 128, 384, 640,
-          896). The thresholds are taken, inside the deck, from the endpoint line of the first and last of
-          the 32 levels of pass 1, so top-plate loading, offset and mismatch are included.
-Each input is applied at the rising CLK that starts its track phase and held for one period.
+Each deck runs the whole channel at its clock (CLK high for the track phase). Each input is applied at the
+rising CLK that starts its track phase and held for one period. The endpoint line, in every bench that has
+the fine sweeps, runs through the converter's own transitions next to the first and last of the 32 levels
+(`transition_line`): a line through the quantized end codes can lean by half an LSB at each end, so a perfect
+quantizer could read 1 LSB off it.
 
-Figures (printed by `post`, from the waveforms the deck writes):
-  error_lsb        worst |code - endpoint line| over the 32 levels only (rows dc_levels, dc_levels_typical)
-  spare_ns         least time from DONE (tenth decision) to the next rising CLK, over every conversion of
-                   both passes (row decisions_done). A conversion whose tenth decision does not come before
-                   the next rising CLK gets a negative spare, extrapolated from its decisions so far at their
-                   mean period (its log line says so)
-  decisions_min    fewest decisions (RDY rises) of a conversion before the next rising CLK
-  carry_error_lsb  worst |code - endpoint line of the 32 levels| over the carry inputs
-  code_slope       raw code slope of the 32 levels, codes per ideal LSB of input (1.0 for an unloaded array)
-  range_fs         largest |input| of the range points, as a fraction of full scale, whose code is not
-                   saturated (0 or 1023) and lies within 2 LSB of the endpoint line extended
-  settle_margin_ns least time, over steps 2 to 10 of every conversion (R5), from the array driver input edge
-                   of the step just switched (DP or DN at VDD/2) to the next CLKC rise, less that step's
+levels (40 MS/s, period 25 ns, track 6 ns; every corner and the five mismatch samples), one transient of 44
+periods: two settling conversions, the 32 DC levels over 95% of full scale at code centres, in an order that
+makes each track settle a large step (ends first, alternating sides), then five inputs a quarter LSB apart
+about the first and about the last level, which locate the end transitions.
+
+carry (40 MS/s as levels; the four corners, no samples; design review L6, V1: the range points and carry inputs
+prove nothing the mismatch samples are judged on, so they left the levels deck), two transients:
+  pass 1 (18 periods): two settling conversions, the first and last of the 32 levels, the range points at
+          -0.99, +0.99, -0.97, +0.97 of full scale (R2), then the fine sweeps about the two levels as in levels,
+          so its endpoint line is the same transition line;
+  pass 2 (23 periods): two settling conversions, then carry inputs at -3, -0.5 and +0.5 LSB from the
+          converter's real thresholds into the mid-scale, quarter-scale and eighth-scale codes (512; 256, 768;
+          128, 384, 640, 896). The thresholds are taken, inside the deck, from the line through the codes of
+          the first and last level of pass 1, so top-plate loading, offset and mismatch are included.
+
+speed60 (60 MS/s, period 16.667 ns, track 4 ns, the stretch row): as carry, with eight of the 32 levels (0, 31,
+4, 27, 8, 23, 12, 19) in pass 1 and no range points or fine sweeps (its line is through its end codes).
+
+Figures (printed by `post`, from the waveforms the deck writes), and the benches that print them:
+  error_lsb        (levels, speed60) worst |code - endpoint line| over the bench's levels (rows dc_levels,
+                   dc_levels_typical, dc_levels_mismatch on levels)
+  spare_ns         (all) least time from DONE (tenth decision) to the next rising CLK, over every conversion
+                   of the bench's passes (rows decisions_done on levels, carry_decisions_done on carry,
+                   speed_60msps on speed60). A conversion whose tenth decision does not come before the next
+                   rising CLK gets a negative spare, extrapolated from its decisions so far at their mean period
+                   (its log line says so)
+  decisions_min    (all) fewest decisions (RDY rises) of a conversion before the next rising CLK
+  carry_error_lsb  (carry, speed60) worst |code - endpoint line| over the carry inputs (rows carry_levels,
+                   carry_levels_typical on carry)
+  code_slope       (all) raw code slope of the endpoint line, codes per ideal LSB of input (1.0 for an unloaded
+                   array); levels and carry print the same transition line's slope (R2)
+  range_fs         (carry, speed60) largest |input| of the range points, as a fraction of full scale, whose
+                   code is not saturated (0 or 1023) and lies within 2 LSB of the endpoint line extended
+                   (speed60 has no range points and prints 0)
+  settle_margin_ns (all) least time, over steps 2 to 10 of every conversion (R5), from the array driver input
+                   edge of the step just switched (DP or DN at VDD/2) to the next CLKC rise, less that step's
                    settling time to 0.25 LSB from the driver input edge in the array's block bench at the
                    run's corner (SETTLE_NS)
-  first_rdy_ns     worst time from CLK falling to the first RDY (R6)
-  start_margin_ns  least time from the later of (RST released at the last register slice, both sampling
-                   switch gates below threshold) to the first CLKC rise (R3)
+  first_rdy_ns     (all) worst time from CLK falling to the first RDY, over every conversion (R6)
+  start_margin_ns  (all) least time from the later of (RST released at the last register slice, both sampling
+                   switch gates below threshold) to the first CLKC rise, over every conversion (R3)
+The timing figures of levels and carry together cover every conversion the single levels deck once held.
 Codes are read from the raw bits B, 50 ps before the rising CLK that ends each conversion: that is the edge
-at which the retiming block captures them. The deck simulates the converter core (cells/channel.spice,
+at which the retiming block captures them. The decks simulate the converter core (cells/channel.spice,
 sharloop_core); the retiming block's capture (D against B, R3) is judged by the power bench on the whole
 channel.
 """
@@ -81,20 +99,23 @@ SWITCH_VTH = 0.3     # gate-to-source voltage below which a sampling switch coun
 
 
 class Bench:
-    """Clock and level set of one bench written by this module.
+    """Clock, inputs and figures of one bench written by this module (see the module's docstring).
 
-    levels: 40 MS/s (25 ns, 6 ns track), all 32 levels and the range points.
-    speed60: 60 MS/s (16.667 ns, 4 ns track, the stretch row), the carry inputs and eight of the 32 levels
-    (0, 31, 4, 27, 8, 23, 12, 19), the first two of which set the endpoint line for the carry inputs.
+    level_idx: the levels of pass 1, in the order applied; range_points: the range points after them (fractions
+    of full scale); fine: the fine sweeps about levels 0 and 31 after those; carry: a second pass with the carry
+    inputs, placed from the codes of levels 0 and 31 of pass 1; level_error: error_lsb printed over the levels.
     """
 
-    def __init__(self, name, period, track, level_idx, range_points, fine):
-        self.fine = fine
+    def __init__(self, name, period, track, level_idx, range_points, fine, carry, level_error, title):
         self.name = name
         self.period = period
         self.track = track
         self.level_idx = level_idx
         self.range_points = range_points
+        self.fine = fine
+        self.carry = carry
+        self.level_error = level_error
+        self.title = title
 
 
 def _all_levels_order():
@@ -105,8 +126,18 @@ def _all_levels_order():
 
 
 BENCHES = {
-    "levels": Bench("levels", 25e-9, 6e-9, _all_levels_order(), RANGE_POINTS, True),
-    "speed60": Bench("speed60", 50e-9 / 3, 4e-9, [0, 31, 4, 27, 8, 23, 12, 19], [], False),
+    "levels": Bench("levels", 25e-9, 6e-9, _all_levels_order(), [], True, False, True,
+                    ["levels: the channel at 40 MS/s, the 32 DC levels and the fine sweeps about the end levels "
+                     "(generated by measure/levels.py, make benches; do not edit)",
+                     "* Architecture, Benches (levels); design review R3, R5, R6, L6. The figures are printed by the"]),
+    "carry": Bench("carry", 25e-9, 6e-9, [0, 31], RANGE_POINTS, True, True, False,
+                   ["carry: the channel at 40 MS/s, the end levels, range points and carry inputs (generated by "
+                    "measure/levels.py, make benches; do not edit)",
+                    "* Architecture, Benches (levels); design review R2, R3, R5, R6, L6, V1. The figures are printed by the"]),
+    "speed60": Bench("speed60", 50e-9 / 3, 4e-9, [0, 31, 4, 27, 8, 23, 12, 19], [], False, True, True,
+                     ["speed60: the channel at 60 MS/s with a 4 ns track phase, eight levels and the carry inputs "
+                      "(generated by measure/levels.py, make benches; do not edit)",
+                      "* Architecture, Benches (speed60); the stretch row speed_60msps. The figures are printed by the"]),
 }
 B = BENCHES["levels"]
 
@@ -122,7 +153,8 @@ def level_inputs():
 
 
 def level_order():
-    """Indices of the levels in the order applied: 0, 31, 1, 30, ..., so each track settles a large step."""
+    """Indices of the bench's levels in the order applied (levels: 0, 31, 1, 30, ..., so each track settles a
+    large step; carry: 0, 31)."""
     return list(B.level_idx)
 
 
@@ -136,12 +168,16 @@ def fine_inputs():
 
 
 def pass1_inputs():
+    """Inputs of pass 1 in the order applied: the settling conversions, the levels, range points, fine sweeps."""
     levels = level_inputs()
     return [0.0, 0.5] + [levels[i] for i in level_order()] + [r * FS for r in B.range_points] + fine_inputs()
 
 
 def carry_plan():
-    """(code, offset) of each carry input, in the order applied: far thresholds alternate, so steps are large."""
+    """(code, offset) of each carry input, in the order applied: far thresholds alternate, so steps are large.
+    Empty for a bench without the carry inputs (no pass 2)."""
+    if not B.carry:
+        return []
     thresholds = []
     lo, hi = 0, len(CARRY_CODES) - 1
     while lo <= hi:
@@ -165,32 +201,25 @@ def write_deck(path):
     p1 = pass1_inputs()
     plan = carry_plan()
     n1 = len(p1)
-    n2 = SETTLE + len(plan)
+    n2 = SETTLE + len(plan) if plan else 0
     nslots = max(n1, n2)
     levels = level_inputs()
     order = level_order()
-    slot_lo = SETTLE + order.index(0)     # slot of the most negative level
-    slot_hi = SETTLE + order.index(31)    # slot of the most positive level
     # each pass ends just after the rising CLK that captures its last conversion (the code is read 50 ps
     # before it, the timing figures look 0.3 ns past it)
     t_end1 = slot_start(n1) + 0.5e-9
     t_end2 = slot_start(n2) + 0.5e-9
-    L = []
-    if B.name == "levels":
-        L.append("levels: the channel at 40 MS/s, 32 DC levels, range points and carry inputs (generated by "
-                 "measure/levels.py, make benches; do not edit)")
-        L.append("* Architecture, Benches (levels); design review R2, R3, R5, R6. The figures are printed by the")
-    else:
-        L.append("speed60: the channel at 60 MS/s with a 4 ns track phase, eight levels and the carry inputs "
-                 "(generated by measure/levels.py, make benches; do not edit)")
-        L.append("* Architecture, Benches (speed60); the stretch row speed_60msps. The figures are printed by the")
+    L = list(B.title)
     L.append(f"* bench's post script, python3 -m measure.levels post {B.name}, from the waveforms written here.")
     L.append(".include ../cells/channel.spice")
     L.append("VDD vdd 0 {vdd}")
     L.append("VREF vref 0 {vref}")
     L.append(f"VEN en 0 PWL(0 0 {EN_RISE:.4g} 0 {EN_RISE + 50e-12:.4g} {{vdd}})")
     L.append(f"VCLK clk 0 PULSE(0 {{vdd}} {T_FIRST - 15e-12:.6g} 30p 30p {B.track - 30e-12:.6g} {B.period:.6g})")
-    L.append("* input slot values (differential volts); pass 2 alters them to the carry inputs")
+    if plan:
+        L.append("* input slot values (differential volts); pass 2 alters them to the carry inputs")
+    else:
+        L.append("* input slot values (differential volts)")
     for i in range(nslots):
         v = p1[i] if i < n1 else 0.0
         L.append(f".param pv{i} = {v:.9f}")
@@ -221,6 +250,17 @@ def write_deck(path):
     # on the drawn core with "timestep too small" 2.35 ns after EN rose (Design failures, CI time, item 2)
     L.append(f"tran 100p {t_end1:.6g}")
     L.append("wrdata levels_pass1.txt " + vectors(saves))
+    if plan:
+        _carry_pass(L, plan, levels, order, n2, nslots, t_end2, saves)
+    L.append(".endc")
+    L.append(".end")
+    write_lines(path, L)
+
+
+def _carry_pass(L, plan, levels, order, n2, nslots, t_end2, saves):
+    """The deck's pass 2: the carry inputs placed from the codes of levels 0 and 31 of pass 1."""
+    slot_lo = SETTLE + order.index(0)     # slot of the most negative level
+    slot_hi = SETTLE + order.index(31)    # slot of the most positive level
     # endpoint line from the first and last levels, read from B just before their capture edges
     L.append("let half = {vdd}/2".replace("{vdd}", "v(vdd)[0]"))
     for tag, slot in (("lo", slot_lo), ("hi", slot_hi)):
@@ -246,9 +286,6 @@ def write_deck(path):
     L.append("reset")
     L.append(f"tran 100p {t_end2:.6g}")
     L.append("wrdata levels_pass2.txt " + vectors(saves))
-    L.append(".endc")
-    L.append(".end")
-    write_lines(path, L)
 
 
 # ---------------------------------------------------------------------------------------------------------
@@ -390,20 +427,14 @@ def transition_line(f1, nlev, fallback, log):
     return slope, k0 - slope * x0
 
 
-def post(run_dir, vdd):
-    lines = []
-    log = lambda s: lines.append("levels: " + s)
-    p1_in = pass1_inputs()
-    plan = carry_plan()
-    ps1 = Pass(os.path.join(run_dir, "levels_pass1.txt"), vdd)
-    ps2 = Pass(os.path.join(run_dir, "levels_pass2.txt"), vdd)
-    f1 = conversion_figures(ps1, len(p1_in), log)
-    f2 = conversion_figures(ps2, SETTLE + len(plan), log)
+def level_figures(f1, log):
+    """Codes of the bench's levels and the endpoint line: (x_levels, q_pairs, err, line), levels sorted by input.
 
+    The line is the transition line where the bench has the fine sweeps, else the line through the end codes. A
+    level read two ways (a bit moving at the capture edge) is fitted at its mean and judged at its worse reading.
+    """
     levels = level_inputs()
     order = level_order()
-    # the levels sorted by input, so the endpoint line runs through the most negative and most positive;
-    # a level read two ways (a bit moving at the capture edge) is fitted at its mean and judged at its worse
     ranked = sorted(range(len(order)), key=lambda pos: order[pos])
     q_pairs = []
     for pos in ranked:
@@ -413,17 +444,20 @@ def post(run_dir, vdd):
         q_pairs.append(q)
     q_lo = np.array([a for a, b in q_pairs], dtype=float)
     q_hi = np.array([b for a, b in q_pairs], dtype=float)
-    q_levels = (q_lo + q_hi) / 2
     x_levels = np.array([levels[order[pos]] for pos in ranked])
-    line = endpoint_line(x_levels, q_levels)
+    line = endpoint_line(x_levels, (q_lo + q_hi) / 2)
     if B.fine:
         line = transition_line(f1, len(order), line, log)
     e_lo = endpoint_errors(x_levels, q_lo, line)
     e_hi = endpoint_errors(x_levels, q_hi, line)
     err = np.where(np.abs(e_lo) > np.abs(e_hi), e_lo, e_hi)
-    slope_raw = line[0] * LSB  # codes per ideal input LSB
+    return x_levels, q_pairs, err, line
 
-    # the carry inputs as applied: the differential input of pass 2 in the middle of each track phase
+
+def carry_figures(ps2, f2, line, log):
+    """Worst |code - line| over the carry inputs, each read at the differential input of pass 2 in the middle
+    of its track phase (the input as applied)."""
+    plan = carry_plan()
     carries = np.array([value_at(ps2.t, ps2.v("vinp") - ps2.v("vinn"), slot_start(SETTLE + n) + B.track / 2)[0]
                         for n in range(len(plan))])
     c_pairs = [f2["codes"][SETTLE + n] for n in range(len(plan))]
@@ -432,36 +466,56 @@ def post(run_dir, vdd):
     ec_lo = endpoint_errors(carries, np.array([a for a, b in c_pairs], dtype=float), line)
     ec_hi = endpoint_errors(carries, np.array([b for a, b in c_pairs], dtype=float), line)
     err_carry = np.where(np.abs(ec_lo) > np.abs(ec_hi), ec_lo, ec_hi)
-    q_carry = np.array([(a + b) / 2 for a, b in c_pairs])
+    for n, (code, off) in enumerate(plan):
+        a, b = c_pairs[n]
+        log(f"carry {code} {off:+.1f} LSB: input {carries[n]:+.6f} V, code {int((a + b) / 2)}, "
+            f"{err_carry[n]:+.2f} LSB")
+    return float(np.abs(err_carry).max())
 
+
+def range_figure(f1, line, log):
+    """Largest |range point| (fraction of full scale) whose code is unsaturated and within 2 LSB of the line
+    extended (R2); 0 when none is, or the bench has none."""
     range_ok = []
     for n, r in enumerate(B.range_points):
-        qa, qb = f1["codes"][SETTLE + len(order) + n]
+        qa, qb = f1["codes"][SETTLE + len(level_order()) + n]
         x = r * FS
         ea, eb = (q - (line[0] * x + line[1]) for q in (qa, qb))
         if all(0 < q < 1023 for q in (qa, qb)) and max(abs(ea), abs(eb)) <= 2.0:
             range_ok.append(abs(r))
         log(f"range point {r:+.2f} FS: code {qa}" + (f"/{qb}" if qb != qa else "") + f", {ea:+.2f} LSB from the line")
-    range_fs = max(range_ok) if range_ok else 0.0
+    return max(range_ok) if range_ok else 0.0
 
-    settle = np.array(f1["settle"] + f2["settle"])
-    for n, (code, off) in enumerate(plan):
-        log(f"carry {code} {off:+.1f} LSB: input {carries[n]:+.6f} V, code {int(q_carry[n])}, "
-            f"{err_carry[n]:+.2f} LSB")
+
+def post(run_dir, vdd):
+    lines = []
+    log = lambda s: lines.append(f"{B.name}: " + s)
+    passes = [(Pass(os.path.join(run_dir, "levels_pass1.txt"), vdd), len(pass1_inputs()))]
+    if B.carry:
+        passes.append((Pass(os.path.join(run_dir, "levels_pass2.txt"), vdd), SETTLE + len(carry_plan())))
+    # the timing figures of every conversion of every pass
+    fs = [conversion_figures(ps, n, log) for ps, n in passes]
+    f1 = fs[0]
+    joined = {k: sum((f[k] for f in fs), []) for k in ("spare", "decisions", "settle", "first_rdy", "start_margin")}
+
+    x_levels, q_pairs, err, line = level_figures(f1, log)
+    figures = {}
+    if B.level_error:
+        figures["error_lsb"] = float(np.abs(err).max())
+    figures["spare_ns"] = float(min(joined["spare"]))
+    figures["decisions_min"] = int(min(joined["decisions"]))
+    if B.carry:
+        figures["carry_error_lsb"] = carry_figures(passes[1][0], fs[1], line, log)
+    figures["code_slope"] = float(line[0] * LSB)  # codes per ideal input LSB
+    if B.carry:
+        figures["range_fs"] = float(range_figure(f1, line, log))
+    settle = np.array(joined["settle"])
+    figures["settle_margin_ns"] = float(settle.min()) if len(settle) else float("nan")
+    figures["first_rdy_ns"] = float(max(joined["first_rdy"]))
+    figures["start_margin_ns"] = float(min(joined["start_margin"]))
+
     log("level codes, by input: " + " ".join(f"{a}" if a == b else f"{a}/{b}" for a, b in q_pairs))
     log("level errors, by input: " + " ".join(f"{e:+.2f}" for e in err))
-    spares = f1["spare"] + f2["spare"]
-    figures = {
-        "error_lsb": float(np.abs(err).max()),
-        "spare_ns": float(min(spares)),
-        "decisions_min": int(min(f1["decisions"] + f2["decisions"])),
-        "carry_error_lsb": float(np.abs(err_carry).max()),
-        "code_slope": float(slope_raw),
-        "range_fs": float(range_fs),
-        "settle_margin_ns": float(settle.min()) if len(settle) else float("nan"),
-        "first_rdy_ns": float(max(f1["first_rdy"] + f2["first_rdy"])),
-        "start_margin_ns": float(min(f1["start_margin"] + f2["start_margin"])),
-    }
     for s in lines:
         print(s)
     for k, v in figures.items():
@@ -479,7 +533,7 @@ def main(argv):
     elif len(argv) == 1 and argv[0] == "post":
         run_post("levels", post)
     else:
-        sys.exit("usage: python3 -m measure.levels deck PATH [levels|speed60] | post [levels|speed60]")
+        sys.exit("usage: python3 -m measure.levels deck PATH [levels|carry|speed60] | post [levels|carry|speed60]")
 
 
 if __name__ == "__main__":
