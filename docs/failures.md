@@ -376,6 +376,39 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
      scratch configuration giving the two cells their layout keys, and its first 30 ns by hand with each
      step (build/cpu and a scratch worktree, not kept).
 
+3. **The carry inputs and range points leave the levels deck for a bench of their own, carry (design review L6,
+   V1).**
+   - Symptom: as item 2; 27 of a levels run's 71 periods (the four range points, and pass 2's two settling
+     conversions and 21 carry inputs) prove nothing the five mismatch samples are judged on (dc_levels_mismatch
+     reads error_lsb only), yet each sample simulated them.
+   - Cause: one deck held every figure, so every run of it (four corners, five samples) paid for all of them.
+   - Fix: levels keeps pass 1's two settling conversions, the 32 levels and the two fine sweeps (44 periods, one
+     transient; its transition line is built as before). The new bench carry (benches/carry.sp, written by
+     measure/levels.py; four corners, no samples) holds the range points (range_fs, code_slope, R2) and the
+     carry inputs: pass 1 of 18 periods (two settling conversions, levels 0 and 31, the range points, the two
+     fine sweeps) and pass 2 as before (23 periods), the carries placed from the codes of levels 0 and 31 as
+     before and judged against the same transition line. Both print spare_ns, decisions_min, settle_margin_ns,
+     first_rdy_ns and start_margin_ns over their own conversions; the new row carry_decisions_done holds carry's
+     spare to decisions_done's 2.0 ns. It is needed: in CI of commit 9dbb5c3 the least spare at slow (2.42 ns)
+     and at cold (2.40 ns) was in a conversion that is now carry's (at slow, the carry -3 LSB below mid-scale);
+     the levels' own conversions read 2.52 and 2.45 ns there (the old run's waveforms, split by slot).
+   - Result at tt, against the old deck rerun on the same cells (the run of commit 4e4d1c9, scratch copy):
+     every level code, both fine sweeps, every carry code and range point code identical; error_lsb 0.572456,
+     spare_ns 8.33436, carry_error_lsb 0.6281, range_fs 0.97, code_slope 1.02364, decisions_min 10 and
+     first_rdy_ns 1.44834 identical. Only two timing figures moved, by under 1 ps, inside the floor of item 1
+     (the time grid changed, no code did): settle_margin_ns 0.175493 (old, at a fine-sweep input about level 31)
+     against 0.175848 (levels) and 0.175815 (carry); start_margin_ns 0.249773 against 0.250447 (levels) and
+     0.24975 (carry).
+   - CPU (`python3 -m measure.ledger`, one thread a run, the machine shared): old deck 19.2 minutes, levels 11.5,
+     carry 11.8. A CI saves 5 samples x 27 periods = 135 periods and the carry bench adds 4 x (41 - 27) = 56
+     periods at the corners (its own settling conversions, end levels and fine sweeps): 79 periods, about 20
+     CPU-minutes at CI's 0.258 minutes a period (164.7 minutes over nine 71-period runs, item 2); by the tt runs
+     above, 9 x (19.2 - 11.5) - 4 x 11.8 = 22. CI stays over 200 (about 230 of item 2's 249.8): ci_cpu_budget
+     stays pending.
+   - Runs: `signoff sim signoff/sharloop.toml levels --corner tt --samples 0 -j 1` (build/sim/new_levels_tt) and
+     `... carry --corner tt --samples 0 -j 1` (build/sim/new_carry_tt) on commit df6f2fb; the old deck the same
+     way from a scratch copy of commit 4e4d1c9 (build/sim/old_levels_tt); not kept.
+
 ## Drawn core
 
 1. **The first drawn loop lost its spare to wiring.**
