@@ -405,9 +405,28 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
      CPU-minutes at CI's 0.258 minutes a period (164.7 minutes over nine 71-period runs, item 2); by the tt runs
      above, 9 x (19.2 - 11.5) - 4 x 11.8 = 22. CI stays over 200 (about 230 of item 2's 249.8): ci_cpu_budget
      stays pending.
+   - At slow (no old-deck baseline on these cells): carry spare_ns 2.59181 (carry_decisions_done met),
+     carry_error_lsb 1.11649, range_fs 0.97, code_slope 1.02261, 12.6 CPU-minutes. At fast: item 4.
    - Runs: `signoff sim signoff/sharloop.toml levels --corner tt --samples 0 -j 1` (build/sim/new_levels_tt) and
-     `... carry --corner tt --samples 0 -j 1` (build/sim/new_carry_tt) on commit df6f2fb; the old deck the same
-     way from a scratch copy of commit 4e4d1c9 (build/sim/old_levels_tt); not kept.
+     `... carry --corner tt --samples 0 -j 1` (build/sim/new_carry_tt), carry at slow the same way
+     (build/sim/new_carry_slow), on commit df6f2fb; the old deck the same way from a scratch copy of commit
+     4e4d1c9 (build/sim/old_levels_tt); not kept.
+
+4. **At fast, the carry inputs' transient stops with "timestep too small" on the current cells, old deck or
+   new.**
+   - Symptom: carry at fast: pass 2 stopped at 566.939 ns ("timestep too small", timestep 1.25e-22 s, node
+     xch.topp), 0.94 ns into the conversion of the last carry input (512 +0.5 LSB, +0.953 mV), so no figure and
+     rows carry_levels and carry_decisions_done not measured. The old deck (commit 4e4d1c9, scratch copy) at
+     fast stops at the same instant on the same node, which voids its whole run: decisions_done and dc_levels
+     at fast are then not measured either. CI of commit 9dbb5c3 (the comparator's second cut) ran it.
+   - Cause: not found. Pass 2 is the same in both decks (endpoint codes 13 and 1010, the same 21 inputs); a
+     carry deck whose last input ramps to 0 V at 585 ns as in the old deck stops at the same instant, so the
+     split did not bring it. The cells changed since that CI (the comparator's third cut, commit cbdc311) are
+     the candidates; the kit note's reltol 1e-4 was not tried here (it would change every code, item 1).
+   - Fix: none yet (the channel's owner); with the split, levels at fast (pass 1 only) no longer depends on it.
+   - Runs: `signoff sim signoff/sharloop.toml carry --corner fast --samples 0 -j 1` (build/sim/new_carry_fast),
+     the old deck the same way from the scratch copy (build/sim/old_levels_fast), and the padded carry deck from
+     a scratch configuration (build/sim/var_carry_fast); not kept.
 
 ## Drawn core
 
