@@ -423,7 +423,9 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
      carry deck whose last input ramps to 0 V at 585 ns as in the old deck stops at the same instant, so the
      split did not bring it. The cells changed since that CI (the comparator's third cut, commit cbdc311) are
      the candidates; the kit note's reltol 1e-4 was not tried here (it would change every code, item 1).
-   - Fix: none yet (the channel's owner); with the split, levels at fast (pass 1 only) no longer depends on it.
+   - Fix: none yet (the channel's owner); with the split, levels at fast no longer depends on it: levels at
+     fast ran (error_lsb 0.615819, spare_ns 11.2172, 13.3 CPU-minutes; build/sim/new_levels_fast, commit
+     40b268e).
    - Runs: `signoff sim signoff/sharloop.toml carry --corner fast --samples 0 -j 1` (build/sim/new_carry_fast),
      the old deck the same way from the scratch copy (build/sim/old_levels_fast), and the padded carry deck from
      a scratch configuration (build/sim/var_carry_fast); not kept.
