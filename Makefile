@@ -19,7 +19,7 @@ KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 sim: layout
 	signoff sim $(CONFIG) levels --corner tt --samples 0
-	@echo "== codes and errors of each level and carry input (the bench's post script):"
+	@echo "== codes and errors of each of the 32 levels and the fine sweeps (the bench's post script):"
 	@cat build/signoff/sharloop.sim.levels/spec/levels/tt/post.log
 
 test: layout pytest signoff signoff-core
