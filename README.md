@@ -41,64 +41,72 @@ retiming block on sg13g2_stdcell.
 
 ## Results
 
-Schematic (the comparator's second cut, the loop's redesign, the bootstrap's second cut; the comparator and
-the loop are drawn but their extractions are not in the channel benches yet, see signoff/pending, drawn_core),
-from CI: `.ci/run` on a clean clone of commit 9dbb5c3, 2026-12-24 (`make test`); rows this run did not print
-are marked as such. The extracted column waits for the layout keys. The power figure at fast is the same bench run for R3 (the power row is
-judged at tt). **Unmet** rows are on `signoff/pending` with their reasons; the channel is not signed off.
+Two runs of the whole sign-off (`make test`, from `.ci/run` on a clean clone): **schematic**, CI of commit
+9dbb5c3 (the comparator's second cut, every block on its schematic); **drawn core**, CI of commit fa002df (the
+comparator's third cut with its kicks and resets sized for the drawn cell, the loop's drawn cut; both drawn by
+`layout/core.py` and simulated from their capacitance-only extractions in every channel bench, the other blocks
+on their schematics). Each cell gives tt / slow / cold / fast where the row runs there; "-" is a run that gave no
+figure (the reason is in `signoff/pending`). **Unmet** rows are on `signoff/pending`; the channel is not signed
+off. The drawn core's comparator is three times its decision budget at slow (1.3 to 1.5 ns against 0.45), so
+conversions do not finish at slow and cold: that is where most of the misses below come from.
 
-| row (specification) | limit | tt | slow | cold | fast | state |
-|---|---|---|---|---|---|---|
-| decisions_done: spare after the tenth decision | >= 2 ns | 8.09 | 2.42 | 2.40 | 10.38 | met |
-| dc_levels: 32 levels, endpoint fit | <= 2 LSB | 0.59 | 0.59 | 0.59 | 1.04 | met |
-| dc_levels_typical | <= 1 LSB at tt | 0.59 | | | | met |
-| dc_levels_mismatch: 5 samples at tt | <= 1 LSB | 0.66, 0.64, 0.73, 0.78, 0.73 | | | | met |
-| comparator_noise | <= 0.4 LSB rms at slow | | **no figure** (0.99 at 0 V as read) | | | **unmet** |
-| wake_first_code | <= 2 LSB | 0 | 0 | 0 | 0 | met |
-| wake_valid | <= 75 ns | 50.4 | 50.6 | 50.6 | 50.3 | met |
-| sleep_current | <= 5 uA at fast | | | | 2.98 | met |
-| power (supply plus reference) | <= 1.0 mW at tt | 0.516 | | | | met |
-| sndr, model_agreement (model) | >= 55 dB; <= 1 LSB | not built | | | | **pending** |
-| retime_bench, retime_setup, retime_hold, retime_drc | 0; >= 0; >= 0; 0 | not built | | | | **pending** |
-| speed_60msps (stretch) | >= 1 ns at tt | 1.76 | | | | stretch, met |
-| dnl (stretch, model) | <= 0.5 LSB | not built | | | | stretch |
+| row (specification) | limit | schematic (9dbb5c3) tt / slow / cold / fast | drawn core (fa002df) tt / slow / cold / fast | state |
+|---|---|---|---|---|
+| decisions_done: spare after the tenth decision | >= 2 ns | 8.09 / 2.42 / 2.40 / 10.38 | 4.04 / **-5.32** / **-4.58** / 8.51 | **unmet** |
+| dc_levels: 32 levels, endpoint fit | <= 2 LSB | 0.59 / 0.59 / 0.59 / 1.04 | 1.57 / **6.31** / **3.93** / 1.51 | **unmet** |
+| dc_levels_typical | <= 1 LSB at tt | 0.59 | **1.57** | **unmet** |
+| dc_levels_mismatch: 5 samples at tt | <= 1 LSB | 0.66, 0.64, 0.73, 0.78, 0.73 | **1.11, 1.62, 1.48, 1.89, 1.01** | **unmet** |
+| comparator_noise | <= 0.4 LSB rms at slow | no figure (bench's gain read at the wrong instant) | 0.249 | met |
+| wake_first_code | <= 2 LSB | 0 / 0 / 0 / 0 | 0 / **-** / **-** / 0 | **unmet** |
+| wake_valid | <= 75 ns | 50.4 / 50.6 / 50.6 / 50.3 | 50.4 / **99.9** / **-** / 50.3 | **unmet** |
+| sleep_current | <= 5 uA at fast | 2.98 | 3.12 | met |
+| power (supply plus reference) | <= 1.0 mW at tt | 0.516 | 0.907 | met |
+| sndr, model_agreement (model) | >= 55 dB; <= 1 LSB | not built | not built | **pending** |
+| retime_bench, retime_setup, retime_hold, retime_drc | 0; >= 0; >= 0; 0 | not built | not built | **pending** |
+| speed_60msps (stretch) | >= 1 ns at tt | 1.76 | **-1.84** | stretch, missed |
+| dnl (stretch, model) | <= 0.5 LSB | not built | not built | stretch |
 
-| project row (signoff/sharloop.toml) | limit | tt | slow | cold | fast | state |
-|---|---|---|---|---|---|---|
-| carry_levels (carries at -3, -0.5, +0.5 LSB of the real 1/8-scale thresholds) | <= 2 LSB; 1 at tt | 0.63 | 0.88 | 0.88 | 0.97 | met |
-| wake_valid_cleared (R4) | 0 | 0 | 0 | 0 | 0 | met |
-| top_plate_stress: VDD less the highest top plate (issue case 2) | >= 0 V | 0.239 | 0.122 | 0.118 | 0.364 | met |
-| retime_capture: D against B, VALID (R3) | 0 errors | 0 | | | 0 | met |
-| r1_pairs, r1_captures, r1_monotonic, r1_hold_margin (R1) | 0, 10, 0, >= 30 ps | 0, 10, 0, 303 ps | | 0, 10, 0, 496 ps | 0, 10, 0, 202 ps | met |
-| comparator_decision1 (R6), 1 mV at 0.55 V | <= 1.0 ns | 0.521 | | 0.876 | | met |
-| comparator_history (no lean on the last decision) | 0 wrong | 0 | 0 | 0 | | met |
-| comparator_offset_drift (R8), 10 samples | <= 0.49 mV | 0.018 to **0.558** | | | | **unmet** |
-| bootstrap_stress (L5): largest voltage between two terminals | <= 1.65 V | 1.533 | 1.524 | 1.574 | 1.557 | met |
+| project row (signoff/sharloop.toml) | limit | schematic (9dbb5c3) | drawn core (fa002df) | state |
+|---|---|---|---|---|
+| carry_levels (carry bench since fa002df) | <= 2 LSB; 1 at tt | 0.63 / 0.88 / 0.88 / 0.97 | **1.00007** / **4.00** / **3.50** / 1.41 | **unmet** |
+| carry_decisions_done (new with the carry bench) | >= 2 ns | in decisions_done | 4.08 / **-4.48** / **-4.73** / 8.51 | **unmet** |
+| wake_valid_cleared (R4) | 0 | 0 / 0 / 0 / 0 | 0 / 0 / **-** / 0 | **unmet** (cold) |
+| top_plate_stress: VDD less the highest top plate | >= 0 V | 0.239 / 0.122 / 0.118 / 0.364 | 0.241 / 0.127 / **-** / 0.368 | **unmet** (cold) |
+| retime_capture: D against B, VALID (R3) | 0 errors | 0 (tt, fast) | 0 (tt, fast) | met |
+| r1_pairs, r1_captures, r1_monotonic, r1_hold_margin (R1) | 0, 10, 0, >= 30 ps | tt 0, 10, 0, 303 ps; cold 0, 10, 0, 496; fast 0, 10, 0, 202 | tt **-**; cold **-**; fast 0, 10, 0, 284 ps | **unmet** |
+| comparator_decision1 (R6), 1 mV at 0.55 V | <= 1.0 ns | 0.521 / - / 0.876 / - | 0.785 / - / **1.470** / - | **unmet** |
+| comparator_history | 0 wrong | 0 / 0 / 0 | 0 / **12** / **12** | **unmet** |
+| comparator_offset_drift (R8), 10 samples | <= 0.49 mV | 0.018 to **0.558** | 0.018 to **1.126** | **unmet** |
+| bootstrap_stress (L5) | <= 1.65 V | 1.533 / 1.524 / 1.574 / 1.557 | 1.574 worst (block unchanged) | met |
 
-Other figures of the same runs: code slope 1.026 at tt (top-plate parasitic 2.6% of the array; 2.9% at
-fast), range 0.97 of full scale at every corner (R2), first RDY 1.24 ns after CLK falls at tt and 2.07 /
-2.95 ns at slow / cold (R6), first CLKC 0.38 ns after RST release and the switch gates are off at tt, 0.25
-ns at fast, 0.63 ns at cold (R3), every step's driver edge to the next CLKC at least 0.16 ns longer than
-its settling time from the array bench (R5). One levels run at slow took 11.3 CPU-minutes alone (`signoff sim ...
-levels --corner slow`, before the last loop changes); in the sign-off run, eight at once on 8 cores, each
-levels run took 14 to 18 minutes of wall time, from its deck written to its last waveform (R7, in the local
-sign-off run of commit e2eb67e, which gave the same figures as CI).
+The drawn core alone (`signoff run signoff/core.toml`, on the same clean clone after its CI): DRC, LVS and
+extraction clean for both cells; comparator_decision1_drawn 0.785 ns at tt and **1.470** at cold (limit 1.0);
+loop_spare_drawn 2.72 ns at slow and 2.68 at cold (limit 2.5), met on its figure but held open by signoff
+because the loop's bench takes the register's schematic, which is not drawn. Verdict SIGNOFF OPEN. On their
+own block benches, the schematic comparator's third cut (no wire) reads noise 0.266 LSB at slow and offset
+drift 0.403 mV in the worst of ten samples (comparator design notes, "Third cut"). CPU: 331.8 CPU-minutes for
+the channel's sign-off on the drawn core (ledger by bench in docs/review.md, R7), against a budget of 200.
 
+Layouts (generated by `make pictures`, layout/png.py): [comparator](docs/layout_comparator.png),
+[loop](docs/layout_loop.png).
 
 ## Commands
 
-Set up and run the main job, the whole channel converting 32 DC levels, the range points and the carry
-inputs at the typical corner (about 13 CPU-minutes), printing its codes and errors:
+Set up and run the main job, the whole channel (drawn core extracted) converting its 32 DC levels and the
+fine sweeps about the end levels at the typical corner (about 18 CPU-minutes), printing its codes and errors
+(`make sim` draws the core first):
 
     make sim
 
-Run the tests, as CI does: the measurement tests (pytest), then the sign-off of every row at its corners
-and mismatch samples (about 25 minutes on 8 cores):
+Run the tests, as CI does: the drawn core's GDS (`make layout`), the measurement tests (pytest), the
+sign-off of every row of the channel at its corners and mismatch samples (`signoff/sharloop.toml`), then the
+drawn core's own sign-off (`signoff/core.toml`); about 50 minutes for the first and 6 for the second on 8 cores:
 
     make test
 
 `.ci/run` installs what these use (Python packages into a venv of the checkout; make and venv from Debian if
-missing), runs `make test`, prints `signoff/pending` and fails on SIGNOFF FAIL or ERROR. `make netlists`
+missing), runs `make test`, prints `signoff/pending`, its CPU time and the CPU ledger by bench, and fails on
+SIGNOFF FAIL or ERROR or a missing verdict. `make netlists`
 rebuilds the two generated netlists (the array, the retiming gates) and `make benches` the generated decks.
 
 ## Sign-off
@@ -122,7 +130,9 @@ holds the parts of the specification not built yet. This channel is not signed o
 | cells/channel.spice | `sharloop_core` (the converter) and `sharloop_channel` (core and retiming): the top, included by the decks |
 | cells/retime_gates.spice | the retiming block as sg13g2_stdcell instances (generated by rtl/gates2spice.py from Yosys) |
 | rtl/retime.sv, rtl/synth.ys | `sharloop_retime`: D capture, EN synchroniser, clock gate, VALID |
-| benches/ | plain ngspice decks: levels, speed60, r1 (generated by measure/), wake, sleep, power, noise, comparator and the block benches |
-| measure/ | code extraction, endpoint fit, the benches' post scripts, and their tests |
+| benches/ | plain ngspice decks: levels, carry, speed60, r1 (generated by measure/), wake, sleep, power, noise, comparator and the block benches |
+| measure/ | code extraction, endpoint fit, the benches' post scripts, the CPU ledger by bench, and their tests |
 | signoff/ | the locked limits, the sign-off configuration, the pending list |
-| docs/ | the review table, the design failures, the blocks' design notes |
+| layout/core.py, layout/png.py | the drawn core: the comparator and the loop drawn with the kit's PCells (`make layout`, GDS under build/, never committed); their pictures in docs/ (`make pictures`) |
+| signoff/core.toml | the drawn core's own sign-off: DRC, LVS, extraction and one row on each block's bench |
+| docs/ | the review table, the design failures, the blocks' design notes, the layout pictures |
