@@ -589,6 +589,22 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
    - Runs: `signoff sim signoff/sharloop.toml r1 --corner cold` on commit 6647f34; the same with the loop
      of commit 314fba3 and with this cut's extraction (scratch copies of the configuration under build/).
 
+11. **The channel on the drawn core: conversions unfinished at slow and cold, two decks without an operating
+    point at cold.**
+    - Symptom: CI of commit fa002df (the comparator's and the loop's extractions in every channel bench):
+      decisions_done -5.32 ns at slow and -4.58 at cold, seven or eight decisions of ten before the next track
+      phase (2.2 to 2.4 ns a decision at slow, from the levels post log); dc_levels 1.57 LSB at tt; the wake and
+      r1 decks at cold stop before their transient ("Transient op failed": gmin and source stepping fail,
+      r1's trouble at CLKS); r1 at tt reads 512 over its whole mid-scale window and 255 over its quarter-scale
+      search, so its post finds no transition.
+    - Cause: the drawn comparator decides in 1.3 to 1.5 ns at slow and cold against its 0.45 ns budget
+      (items 2 to 6). The operating point at cold and r1's windows at tt are not understood yet (the levels
+      deck at cold converges after dynamic gmin stepping; r1's windows assume a comparator offset within about
+      0.1 LSB with its ideal array).
+    - Fix: none in this issue; every row it leaves unmet is on signoff/pending with its figure.
+    - Runs: CI, .ci/run on a clean clone of commit fa002df; the r1 operating point at cold by hand at reltol
+      1e-4 and 1e-3 (build/pre, not kept).
+
 ## Comparator, second cut without its wire loads
 
 1. **The noise bench gives no figure at slow.**
