@@ -1,5 +1,8 @@
 * Sharloop comparator: three-stage dynamic comparator (second cut, schematic; third cut of the stage-2,
 * latch and output sizes for the offset drift, issue 6 part 1).
+* The dynamic bias (the kick MIMs and the clock inverters) and the resets are sized for the drawn cell's
+* extracted loads (layout/core.py); the schematic, which has no wire, is overdriven by them: it is not a
+* stand-in for the drawn cell (comparator design notes, "Drawn cell").
 * Ports: INP INN CLKC OUTP OUTN VDD VSS.  CLKC high = compare, CLKC low = reset.
 * Reset: both outputs low, no static current (leakage only).
 * Compare: OUTP goes to VDD if INP > INN, else OUTN; it stays there until CLKC falls.
