@@ -22,7 +22,9 @@ sim: layout
 	@echo "== codes and errors of each of the 32 levels and the fine sweeps (the bench's post script):"
 	@cat build/signoff/sharloop.sim.levels/spec/levels/tt/post.log
 
-test: layout pytest signoff signoff-core
+# both sign-offs run even when the first fails, so CI always prints both verdicts; the status is the worse one
+test: layout pytest
+	signoff run $(CONFIG); s=$$?; signoff run $(CORE) || s=$$?; exit $$s
 
 pytest:
 	$(PYTHON) -m pytest -q measure

@@ -13,6 +13,10 @@ wake: the channel waking from power-down at three enable phases, and EN dropped 
 *   EN falls at 235.3 ns, just after CLK rises at 235 ns (the top-plate case)
 *   wake 3, mid-conversion: EN rises at 270 ns (conversion 266 to 285 ns)
 .include ../cells/channel.spice
+* KLU, not Sparse 1.3: on the drawn core at cold Sparse found no operating point (every node NaN after gmin
+* and source stepping); KLU finds it after dynamic gmin stepping (Design failures, CI time and the benches'
+* numerics, item 5).
+.options klu
 VDD vdd 0 {vdd}
 VREF vref 0 {vref}
 VEN en 0 PWL(0 0 34.97n 0 35.0n {vdd} 134.9n {vdd} 134.93n 0 163n 0 163.03n {vdd} 235.3n {vdd}

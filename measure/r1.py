@@ -3,15 +3,17 @@
 The real comparator, loop and register, with an ideal array: each top plate is the sampled input less the
 switched units, VREF/512 a unit, from a behavioural source (through 200 ohm into 20 fF), so the transitions
 sit at the ideal thresholds plus the comparator's own lean. At 40 MS/s, after two settling conversions, the
-differential input is swept in 0.02 LSB steps from -0.08 to +0.08 LSB about the mid-scale threshold (code 511
-to 512, 0 V), where decision 1 is the near-metastable one, and about the lower quarter-scale threshold (code
-255 to 256, -0.5 V), where decision 2 is, right after a full-scale decision 1. The comparator's decision
-after a large one leans against it by a fraction of an LSB that depends on how long the loop resets it, so
-the quarter-scale transition is located first: pass 1 holds the mid-scale sweep and a coarse sweep in 0.15 LSB
-steps from -0.6 to +0.3 LSB about -0.5 V; pass 2 sweeps in 0.02 LSB steps over +/-0.08 LSB about the midpoint
-of the coarse step where the code rises to 256 (the deck finds it from pass 1's bits). A coarse sweep that
-does not rise to 256 within its range voids the run. 29 conversions. The inputs sit so close to a threshold
-that one decision of each conversion is near-metastable.
+differential input is swept in 0.02 LSB steps over +/-0.08 LSB about the mid-scale threshold (code 511 to
+512, near 0 V), where decision 1 is the near-metastable one, and about the lower quarter-scale threshold (code
+255 to 256, near -0.5 V), where decision 2 is, right after a full-scale decision 1. Neither threshold sits
+where the ideal array puts it: the comparator's own offset moves the mid-scale one (on the drawn comparator
+by more than 0.08 LSB at fast), and its decision after a large one leans by a fraction of an LSB that depends
+on how long the loop resets it (more than 0.3 LSB at tt on the drawn comparator). So both are located first:
+pass 1 holds a coarse sweep in 0.15 LSB steps about each, from -0.45 to +0.45 LSB about 0 V and from -0.45 to
++1.35 LSB about -0.5 V; pass 2 sweeps each in 0.02 LSB steps over +/-0.08 LSB about the midpoint of the
+coarse step where its code first rises to the code above the threshold (the deck finds both from pass 1's
+bits). A coarse sweep that does not rise within its range voids the run. 42 conversions. The inputs sit so
+close to a threshold that one decision of each conversion is near-metastable.
 
 Written as the deck benches/r1.sp by `python3 -m measure.r1 deck benches/r1.sp` (make benches). Figures, over
 both passes:
@@ -70,29 +72,31 @@ SETTLE_IN = [0.3, -0.3]
 # where the first cut had eleven (design review L6: the bench's CPU time at three corners)
 STEPS = [round(-0.08 + 0.02 * k, 2) for k in range(9)]
 COARSE_STEP = 0.15
-COARSE = [round(-0.6 + COARSE_STEP * k, 2) for k in range(7)]   # coarse sweep, LSB about the quarter-scale threshold
-MID = 0.0        # mid-scale threshold (code 511 to 512), differential volts
-QUARTER = -0.5   # lower quarter-scale threshold (code 255 to 256)
-QCODE = 256      # the code just above the quarter-scale threshold
+MID = 0.0        # mid-scale threshold (code 511 to 512) of the ideal array, differential volts
+QUARTER = -0.5   # lower quarter-scale threshold (code 255 to 256) of the ideal array
+# the two transitions: (name, ideal threshold in volts, code just above it, coarse sweep in LSB about it)
+SWEEPS = [("mid-scale", MID, 512, [round(-0.45 + COARSE_STEP * k, 2) for k in range(7)]),
+          ("quarter-scale", QUARTER, 256, [round(-0.45 + COARSE_STEP * k, 2) for k in range(13)])]
 READ_BEFORE = 50e-12  # codes are read from B this long before the capture edge
 ACK_EDGE = -1  # ACK is active low: its falling edge is the capture
 def pass1_inputs():
-    """Pass 1: settling conversions, the mid-scale fine sweep, the quarter-scale coarse sweep (volts)."""
-    return SETTLE_IN + [MID + k * LSB for k in STEPS] + [QUARTER + k * LSB for k in COARSE]
+    """Pass 1: settling conversions, then the coarse sweep about each transition (volts)."""
+    return SETTLE_IN + [v0 + k * LSB for _, v0, _, coarse in SWEEPS for k in coarse]
 
 
-def quarter_centre(coarse_codes):
-    """Midpoint (LSB about -0.5 V) of the coarse step where the code first reaches QCODE, or None if the
-    coarse sweep never reaches it or starts above it (the same rule as the deck's own)."""
-    below = sum(1 for c in coarse_codes if c < QCODE)
-    if below == 0 or below == len(coarse_codes):
+def coarse_centre(coarse, codes, code_above):
+    """Midpoint (LSB about the ideal threshold) of the coarse step where the code rises to code_above: the
+    number of coarse codes below it sets the step (the same rule as the deck's own), or None if the sweep
+    never reaches it or starts above it."""
+    below = sum(1 for c in codes if c < code_above)
+    if below == 0 or below == len(codes):
         return None
-    return COARSE[0] - COARSE_STEP / 2 + COARSE_STEP * below
+    return coarse[0] - COARSE_STEP / 2 + COARSE_STEP * below
 
 
-def pass2_inputs(centre):
-    """Pass 2: settling conversions and the quarter-scale fine sweep about centre (LSB)."""
-    return SETTLE_IN + [QUARTER + (centre + k) * LSB for k in STEPS]
+def pass2_inputs(centres):
+    """Pass 2: settling conversions and the fine sweep about each transition's centre (LSB)."""
+    return SETTLE_IN + [v0 + (c + k) * LSB for (_, v0, _, _), c in zip(SWEEPS, centres) for k in STEPS]
 
 
 def slot_start(i):
@@ -107,8 +111,7 @@ SAVES = ["vdd", "clk", "outp", "outn", "ack", "done", "rdy", "clkc"] + \
 def write_deck(path):
     vin = pass1_inputs()
     n1 = len(vin)
-    n2 = len(pass2_inputs(0.0))
-    c0 = SETTLE + len(STEPS)  # first slot of the coarse sweep
+    n2 = len(pass2_inputs([0.0] * len(SWEEPS)))
     L = ["r1: comparator, loop and register with an ideal array, swept through the mid-scale and a quarter-scale "
          "transition (generated by measure/r1.py, make benches; do not edit)",
          "* Design review R1. The figures are printed by the bench's post script, python3 -m measure.r1 post.",
@@ -118,10 +121,14 @@ def write_deck(path):
          "* The sweep steps are 0.02 LSB, 39 uV: the sign-off options' reltol of 1e-3 allows errors of that",
          "* order on nodes near 0.5 V, so this deck tightens it to 1e-4 (1e-5 took over 20 CPU-minutes)",
          ".options reltol=1e-4",
+         "* KLU, not Sparse 1.3: on the drawn core at cold Sparse found no operating point (trouble at CLKS after",
+         "* gmin and source stepping); KLU finds it after dynamic gmin stepping (Design failures, CI time and the",
+         "* benches' numerics, item 5)",
+         ".options klu",
          "VDD vdd 0 {vdd}",
          "VEN en 0 PWL(0 0 3n 0 3.05n {vdd})",
          f"VCLK clk 0 PULSE(0 {{vdd}} {T_FIRST - 15e-12:.6g} 30p 30p {TRACK - 30e-12:.6g} {PERIOD:.6g})",
-         "* input slot values (differential volts); pass 2 alters them to the quarter-scale fine sweep"]
+         "* input slot values (differential volts); pass 2 alters them to the fine sweeps"]
     for i, v in enumerate(vin):
         L.append(f".param pv{i} = {v:.9f}")
     pts = []
@@ -162,22 +169,29 @@ def write_deck(path):
     L.append("save " + vectors(SAVES))
     L.append(f"tran 100p {slot_start(n1) + 1e-9:.6g}")
     L.append("wrdata r1_pass1.txt " + vectors(SAVES))
-    L.append("* the quarter-scale transition: coarse slots whose code is below 256, read from B before each capture")
+    L.append("* each transition: coarse slots whose code is below the code above it, read from B before each capture")
     L.append("let half = v(vdd)[0]/2")
-    L.append("let below = 0")
-    for k in range(len(COARSE)):
-        t_read = slot_start(c0 + k + 1) - READ_BEFORE
-        for j in range(9, -1, -1):
-            L.append(f"meas tran m{k}_{j} FIND v(b{j}) AT={t_read:.6g}")
-        code = " + ".join(f"{2 ** j}*(m{k}_{j} gt half)" for j in range(9, -1, -1))
-        L.append(f"let below = below + (({code}) lt {QCODE})")
-    L.append(f"let centre = {COARSE[0] - COARSE_STEP / 2} + {COARSE_STEP}*below")
-    L.append("echo \"r1 pass 1: coarse codes below 256: $&below; fine sweep about $&centre LSB\"")
+    slot = SETTLE
+    for n, (name, v0, code_above, coarse) in enumerate(SWEEPS):
+        L.append(f"let below{n} = 0")
+        for k in range(len(coarse)):
+            t_read = slot_start(slot + 1) - READ_BEFORE
+            slot += 1
+            for j in range(9, -1, -1):
+                L.append(f"meas tran m{n}_{k}_{j} FIND v(b{j}) AT={t_read:.6g}")
+            code = " + ".join(f"{2 ** j}*(m{n}_{k}_{j} gt half)" for j in range(9, -1, -1))
+            L.append(f"let below{n} = below{n} + (({code}) lt {code_above})")
+        L.append(f"let centre{n} = {coarse[0] - COARSE_STEP / 2} + {COARSE_STEP}*below{n}")
+        L.append(f"echo \"r1 pass 1: {name} coarse codes below {code_above}: $&below{n}; "
+                 f"fine sweep about $&centre{n} LSB\"")
     for i in range(SETTLE):
         L.append(f"alterparam pv{i} = {SETTLE_IN[i]}")
-    for k, st in enumerate(STEPS):
-        L.append(f"let q{k} = {QUARTER} + (centre + ({st}))*{LSB!r}")
-        L.append(f"alterparam pv{SETTLE + k} = $&q{k}")
+    slot = SETTLE
+    for n, (name, v0, code_above, coarse) in enumerate(SWEEPS):
+        for k, st in enumerate(STEPS):
+            L.append(f"let q{n}_{k} = {v0} + (centre{n} + ({st}))*{LSB!r}")
+            L.append(f"alterparam pv{slot} = $&q{n}_{k}")
+            slot += 1
     for i in range(n2, n1):
         L.append(f"alterparam pv{i} = 0")
     L.append("reset")
@@ -235,20 +249,26 @@ def post(run_dir, vdd):
     w1 = read_wrdata(os.path.join(run_dir, "r1_pass1.txt"))
     vin1 = pass1_inputs()
     codes1, pe1, cap1, mar1, ad1 = conversions(w1, vin1, vdd, SETTLE)
-    mid = codes1[:len(STEPS)]
-    coarse = codes1[len(STEPS):]
-    print(f"r1: sweep about {MID:+.2f} V (LSB {STEPS[0]:+.2f} to {STEPS[-1]:+.2f}): codes " + " ".join(map(str, mid)))
-    print(f"r1: coarse sweep about {QUARTER:+.2f} V (LSB {COARSE[0]:+.1f} to {COARSE[-1]:+.1f}): codes "
-          + " ".join(map(str, coarse)))
-    centre = quarter_centre(coarse)
-    if centre is None:
-        raise ValueError(f"the coarse sweep about {QUARTER} V did not locate the transition to code {QCODE}")
+    segs, centres, at = [], [], 0
+    for name, v0, code_above, coarse in SWEEPS:
+        seg = codes1[at:at + len(coarse)]
+        at += len(coarse)
+        segs.append(seg)
+        print(f"r1: {name} coarse sweep about {v0:+.2f} V (LSB {coarse[0]:+.2f} to {coarse[-1]:+.2f}): codes "
+              + " ".join(map(str, seg)))
+        c = coarse_centre(coarse, seg, code_above)
+        if c is None:
+            raise ValueError(f"the {name} coarse sweep about {v0} V did not locate the transition to code "
+                             f"{code_above}")
+        centres.append(c)
     w2 = read_wrdata(os.path.join(run_dir, "r1_pass2.txt"))
-    vin2 = pass2_inputs(centre)
+    vin2 = pass2_inputs(centres)
     codes2, pe2, cap2, mar2, ad2 = conversions(w2, vin2, vdd, SETTLE)
-    print(f"r1: sweep about {QUARTER:+.2f} V {centre:+.2f} LSB (LSB {centre + STEPS[0]:+.2f} to "
-          f"{centre + STEPS[-1]:+.2f}): codes " + " ".join(map(str, codes2)))
-    for name, seg in (("mid-scale", mid), ("quarter-scale", codes2)):
+    for n, ((name, v0, _, _), c) in enumerate(zip(SWEEPS, centres)):
+        seg = codes2[n * len(STEPS):(n + 1) * len(STEPS)]
+        segs.append(seg)
+        print(f"r1: {name} sweep about {v0:+.2f} V {c:+.3f} LSB (LSB {c + STEPS[0]:+.3f} to {c + STEPS[-1]:+.3f}): "
+              "codes " + " ".join(map(str, seg)))
         if min(seg) == max(seg):
             print(f"r1: the {name} fine sweep holds no transition")
     margins = mar1 + mar2
@@ -259,7 +279,7 @@ def post(run_dir, vdd):
     print_timing([per1, per2])
     print(f"pair_errors = {pe1 + pe2}")
     print(f"captures_min = {min(cap1 + cap2)}")
-    print(f"monotonic_errors = {falls(mid) + falls(coarse) + falls(codes2)}")
+    print(f"monotonic_errors = {sum(falls(seg) for seg in segs)}")
     print(f"hold_margin_ps = {min(margins):.6g}")
     print(f"clkc_after_done = {ad1 + ad2}")
 

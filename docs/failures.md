@@ -430,6 +430,57 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
      the old deck the same way from the scratch copy (build/sim/old_levels_fast), and the padded carry deck from
      a scratch configuration (build/sim/var_carry_fast); not kept.
 
+5. **On the drawn core at cold, Sparse 1.3 found no operating point for the wake and r1 decks.**
+   - Symptom: CI of commit fa002df: the wake deck at cold and the r1 deck at cold stopped before their transient
+     ("Transient op failed": dynamic gmin, true gmin and source stepping all fail; every node NaN; the wake
+     deck's trouble at the N switch's isolation diode, r1's at CLKS), so wake_valid_cleared, top_plate_stress and
+     the r1 rows had no figure at cold. The levels deck at cold converged after dynamic gmin stepping.
+   - Cause: the linear solver. The wake deck's first 20 ns by hand at cold (the run.sp of that CI): Sparse 1.3
+     fails with gmin and source stepping at 100 steps each, with gmin 1e-13, and with abstol 1e-11 and vntol
+     1e-5; the KLU solver, nothing else changed, converges after dynamic gmin stepping. The r1 deck's first
+     20 ns at cold the same: KLU converges. (KLU gave no CPU saving on the drawn core: the levels deck's first
+     110 ns at tt took 84 s with KLU and 78 s with Sparse.)
+   - Fix: the wake and r1 decks set `.options klu` beside the sign-off options (KLU breaks .noise, so not in the
+     sign-off options). Wake at cold then ran: wake_valid_cleared 0 (met), top_plate_stress 0.118 V of headroom
+     (met), wake_valid 99.9 ns and no first code (conversions unfinished: the comparator's speed, Drawn core).
+   - Runs: the CI's run.sp of wake and r1 at cold by hand (build/x, not kept); `signoff sim
+     signoff/sharloop.toml wake --corner cold --samples 0 -j 1` on main with the option (build/sim/wake_cold_klu,
+     7.1 CPU-minutes).
+
+6. **The r1 sweeps missed both transitions on the drawn comparator.**
+   - Symptom: CI of commit fa002df, r1 at tt: code 512 over the whole mid-scale sweep (-0.08 to +0.08 LSB) and
+     255 over the whole quarter-scale search (-0.6 to +0.3 LSB), so the post found no transition and the run gave
+     no figure; at fast the mid-scale sweep held no transition either (512 throughout).
+   - Cause: the bench placed its mid-scale sweep where the ideal array puts the threshold, and its quarter-scale
+     search for a lean of up to 0.3 LSB; the drawn comparator's own offset and its lean after a full-scale
+     decision move them further.
+   - Fix: pass 1 now locates both transitions with a coarse sweep in 0.15 LSB steps (-0.45 to +0.45 LSB about
+     0 V, -0.45 to +1.35 LSB about -0.5 V), and pass 2 sweeps each in 0.02 LSB steps over +/-0.08 LSB about the
+     coarse step where its code rises (42 conversions, 29 before). r1 at tt on main with the drawn core: pass 1
+     found the mid-scale transition between -0.3 and -0.15 LSB and the quarter-scale one between +0.6 and +0.75
+     LSB; both fine sweeps hold their step (511 to 512 at -0.185 LSB, 255 to 256 at +0.695 LSB); 0 pair errors,
+     10 captures, 0 monotonic errors, hold margin 431 ps (rows r1_* met at tt); 25.4 CPU-minutes with the
+     machine shared (about 13.5 a corner before, 29 conversions).
+   - Runs: CI of commit fa002df; `signoff sim signoff/sharloop.toml r1 --corner tt --samples 0 -j 1`
+     (build/sim/r1_tt_new).
+
+7. **The drawn core's CPU: no tolerance buys it back (design review L6, V1).**
+   - Symptom: CI of commit fa002df: 331.8 CPU-minutes (ci_cpu_budget); a levels period on the drawn core costs
+     0.38 CPU-minutes against 0.26 on the schematic.
+   - Attempts on the drawn core (the levels run.sp of that CI at tt, its first 110 ns, four conversions, by hand,
+     one thread each, the machine shared): the sign-off options as they are, 78 to 86 s and 2798 timepoints
+     (codes 512, 775, 9, 1014); KLU, 84 s; abstol 1e-10 with vntol 1e-5, 85 s and 2791 timepoints (no gain);
+     trtol 14, 70 s and code 1012 for the fourth conversion; chgtol 1e-13, 47 s and 1395 timepoints, code 1013
+     (item 1: on the full run chgtol 1e-13 stopped with "timestep too small"). None kept: the two that save time
+     move a code by one or two LSB, inside item 1's floor but not "the same codes".
+   - Cause: the device load. The channel core the levels deck simulates holds 761 PSP transistors: the register
+     387 of them, the loop's extraction 155 (106 on the schematic), the comparator's 107 (49: the extraction
+     gives each finger its own device), the array drivers 34 a side and the switches 22 a side. Each costs its model
+     evaluation at every Newton iteration of every timepoint.
+   - Fix: none in this issue. What is left is fewer devices (a register with fewer devices a slice, drawn
+     devices with fewer fingers) or fewer periods; ci_cpu_budget stays on the pending list with the ledger.
+   - Runs: by hand in build/x (not kept).
+
 ## Drawn core
 
 1. **The first drawn loop lost its spare to wiring.**
