@@ -274,14 +274,21 @@ def post(run_dir, vdd):
     margins = mar1 + mar2
     if not margins:
         raise ValueError("no slice set was seen")
-    per1 = timing(w1, vdd, len(vin1))
-    per2 = timing(w2, vdd, len(vin2))
-    print_timing([per1, per2])
+    # the rows' figures first: a conversion left unfinished is counted by them (captures, pair errors)
     print(f"pair_errors = {pe1 + pe2}")
     print(f"captures_min = {min(cap1 + cap2)}")
     print(f"monotonic_errors = {sum(falls(seg) for seg in segs)}")
     print(f"hold_margin_ps = {min(margins):.6g}")
     print(f"clkc_after_done = {ad1 + ad2}")
+    # the loop's timing split (no row reads it) needs every decision of every conversion; where one is
+    # missing, the split is not printed and the log says why
+    try:
+        per1 = timing(w1, vdd, len(vin1))
+        per2 = timing(w2, vdd, len(vin2))
+    except ValueError as e:
+        print(f"r1: timing split not printed: {e}")
+        return
+    print_timing([per1, per2])
 
 
 TIMING = ["comp", "rdy_ack", "ack_clkcf", "clkcf_rdyf", "rdyf_clkcr", "decision",
