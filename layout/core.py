@@ -713,10 +713,15 @@ def gate_plan(devs, plan):
     return {"n": n, "p": p, "x0": x0, "caps_at": caps_at}
 
 
-def free_lanes(devs, tiers, lanes):
-    """x of each Metal5 lane given as None: the x nearest the mean of its net's terminals in every tier, at
-    least 0.5 um from every PMOS riser (Metal4) of every tier, 0.7 um from the other lanes and clear of the
-    MIMs."""
+def lane_list(lanes):
+    """(net, x) of each Metal5 lane: a net's value is its lane's x, or a tuple of the x of its lanes."""
+    return [(n, x) for n, v in lanes.items() for x in (v if isinstance(v, tuple) else (v,))]
+
+
+def free_lanes(devs, tiers, lanes, keep_out=(), near=None):
+    """x of each Metal5 lane given as None: the x nearest the mean of its net's terminals in every tier (or the
+    x given for it in near), at least 0.5 um from every PMOS riser (Metal4) of every tier, 0.7 um from the other
+    lanes and clear of the MIMs and of the spans (x0, x1) in keep_out."""
     ports, bars = [], []
     for t in tiers:
         for kind in ("n", "p"):
@@ -727,12 +732,13 @@ def free_lanes(devs, tiers, lanes):
                 ports += [(n, x, kind) for n, x, _, _ in pts]
         for c, xm in t.get("caps_at", {}).items():
             bars.append((xm - 0.5, xm + devs[c].w + 1.2 + 0.21 + 0.45 + 0.82 + 0.5))
+    bars += list(keep_out)
     out = {n: x for n, x in lanes.items() if x is not None}
     for net in [n for n, x in lanes.items() if x is None]:
         xs = [x for n, x, _ in ports if n == net]
-        want = sum(xs) / len(xs)
+        want = sum(xs) / len(xs) if net not in (near or {}) else near[net]
         ok = lambda x: (x > X_START and all(abs(x - px) >= 0.5 for _, px, k in ports if k == "p")
-                        and all(abs(x - xl) >= 0.7 for xl in out.values())
+                        and all(abs(x - xl) >= 0.7 for _, xl in lane_list(out))
                         and all(not a < x < b for a, b in bars))
         for k in range(2000):
             cand = [want + d for d in ((k * 0.05, -k * 0.05) if k else (0.0,))]
@@ -794,7 +800,7 @@ class Tier:
                 spans[n] = (min(a, x), max(b, x))
         self.nets = set(spans)
         # lanes: a lane's stack must stay clear of the PMOS row's Metal4 risers in this channel
-        for n, xl in lanes.items():
+        for n, xl in lane_list(lanes):
             if n in spans:
                 for _, pts in pprobe:
                     for pn, px, _, _ in pts:
@@ -890,7 +896,7 @@ class Tier:
                     cell.pad("Metal3", x, y)
                 cell.vwire("Metal4", x, ty[n] - 0.145, y + (0.145 if tag == "Metal2" else 0.0))
                 cell.via(3, x, ty[n])
-        for n, xl in lanes.items():
+        for n, xl in lane_list(lanes):
             if n in self.nets:
                 cell.via(3, xl, ty[n])
                 cell.pad("Metal4", xl, ty[n])
@@ -940,20 +946,31 @@ class Tier:
             x0 = xe - 0.145 if sd == "left" else xe - 0.355
             cell.pin("Metal3", n, x0, ty[n] - W_MX / 2, x0 + 0.5, ty[n] + W_MX / 2)
         self.ty, self.y_vss, self.y_vdd, self.x_end, self.ntr = ty, y_vss, y_vdd, x_end, ntr
+        self.well_gaps = gaps
 
 
-def draw_block(name, schematic, tiers, lanes=None):
+def draw_block(name, schematic, tiers, lanes=None, common_axis=False, vdd_gap=0.0):
     """Draw block `name` from its schematic and its plan and write its GDS. tiers: bottom to top, each a dict
     of its NMOS row "n", PMOS row "p" (left to right), MIMs "caps" and fixed "tracks"; every other tier is drawn
     upside down, so neighbouring tiers share a rail. lanes: {net: x} for each net found in more than one tier,
-    a Metal5 lane joining its tracks. Each port is pinned on its track, at the cell's nearer edge, in the
-    first tier that has it."""
+    a Metal5 lane joining its tracks; a callable instead is given the tiers' plans (with their axis) and returns
+    that dict. Each port is pinned on its track, at the cell's nearer edge, in the first tier that has it.
+    common_axis: the mirror-symmetric tiers share one axis (the widest tier's). vdd_gap: the tiers that meet at
+    their VDD rails do not share it: the upper tier's rail lies vdd_gap um from the lower one's, the two are
+    joined by Metal1 straps and the n-well between them is filled, but for 1.8 um (the kit's well space for
+    different nets) round an n-well island of the lower tier. The defaults draw as before."""
     lanes = lanes or {}
     ly = db.Layout()
     ly.technology_name = "sg13g2"
     top = Cell(ly, name)
     ports, devs = read_cell(os.path.join(ROOT, schematic), name)
     tiers = [dict(t, **mirror_plan(devs, t)) if "n_left" in t else t for t in tiers]
+    if common_axis:
+        a_max = max(max(t["axis"], t.get("axis_min", 0.0)) for t in tiers if "axis" in t)
+        tiers = [dict(t, x0_n=t["x0_n"] + a_max - t["axis"], x0_p=t["x0_p"] + a_max - t["axis"], axis=a_max)
+                 if "axis" in t else t for t in tiers]
+    if callable(lanes):
+        lanes = lanes(devs, tiers)
     tiers = [dict(t, **gate_plan(devs, t)) if "gates" in t else t for t in tiers]
     if any(x is None for x in lanes.values()):
         lanes = free_lanes(devs, tiers, lanes)
@@ -984,11 +1001,31 @@ def draw_block(name, schematic, tiers, lanes=None):
             prev = drawn[k - 1]
             y_shared = y_of[-1](prev.y_vdd if not flip else prev.y_vss)
             flip = not flip
-            ybase = y_shared + (t.y_vdd if flip else -t.y_vss)
+            gap = vdd_gap if flip else -vdd_gap if vdd_gap else 0.0
+            ybase = y_shared + gap + (t.y_vdd if flip else -t.y_vss)
+            if vdd_gap:
+                # the two VDD rails joined by Metal1 straps; the n-well filled between them (both tiers' wells
+                # reach 0.4 um beyond their rails) but round the lower tier's n-well islands
+                lo, hi = sorted((y_shared, y_shared + gap))
+                x_e = min(prev.x_end, t.x_end)
+                xs = 0.0
+                while xs + 0.5 <= x_e:
+                    top.box("Metal1", xs, lo, xs + 0.5, hi)
+                    xs += 5.0
+                lower = prev if gap > 0 else t
+                pieces, cur = [], -0.3
+                for a, b in sorted(lower.well_gaps):
+                    if a > cur:
+                        pieces.append((cur, a))
+                    cur = max(cur, b)
+                pieces.append((cur, x_e + 0.3))
+                for a, b in pieces:
+                    if b > a:
+                        top.box("NWell", a, lo, b, hi)
         f = flip
         y_of.append(lambda y, b=ybase, f=f: b - y if f else b + y)
         top.cell.insert(db.CellInstArray(t.cell.cell.cell_index(), db.Trans(0, flip, 0, um(ybase))))
-    for n, xl in lanes.items():
+    for n, xl in lane_list(lanes):
         ks = [k for k, t in enumerate(drawn) if n in t.nets]
         if len(ks) < 2:
             raise ValueError(f"{name}: lane of {n} joins {len(ks)} tier(s)")
@@ -1060,36 +1097,70 @@ LOOP_T1 = {
 }
 
 
-# The comparator, mirror-symmetric about the input quad at its axis (comparator design notes, "Drawn cell"): the
-# input pair as the common-centroid quad in its own n-well (the kicked well nw) on the PMOS row's axis; the latch
-# (MN7/MH7 and their mirrors, MP7 and MPL) and the output gates next to the axis, so lp, ln and lt, the nets whose
-# extracted wire cost the most decision time, are short; stage 2 (each side's two devices side by side) and the
-# resets of ap/an and xp/xn outside them; the clock inverters and the dynamic bias's devices (tail source MPT,
-# replica MPD/MPG, well reset MPNW, foot reset MNF) split into two halves, one a side, at the row ends; the
-# reference MNB on the axis with a gap either side (its source and drain rise on one side of it); the MIM kicks in
-# a row under the VSS rail, centred on the axis. Mirrored nets share a track, or, where both cross the axis (the
-# latch), take tracks between VSS shields with a shield between them too. Nets mostly on NMOS terminals take the
-# tracks next to the NMOS row ("low"), the bias and latch supply nets those next to the PMOS row ("high").
-CMP = {
-    "n_left": ["MCKN", "MCDN", "MCEN", "MNF", "MR4", "MR2", "MN3A", "MN3B", "MNBS",
-               "MO1N", "MA5N", "MA2N", "MA1N", "MH7", "MN7"],
+# The comparator in two tiers, both mirror-symmetric about one axis (comparator design notes, "Drawn cell, second
+# cut"). Tier 0, the preamplifier and the bias: the input pair as the common-centroid quad in its own n-well (the
+# kicked well nw) on the PMOS row's axis; stage 2 (each side's two devices side by side) and the resets of ap/an
+# in the NMOS row under it; the clock inverters and the dynamic bias's devices (tail source MPT, replica MPD/MPG,
+# well reset MPNW, foot reset MNF) split into two halves, one a side, at the row ends; the reference MNB on the
+# axis with a gap either side; the MIM kicks in a row under the VSS rail, centred on the axis. Tier 1, drawn
+# upside down above it, the latch and the outputs in one place: the x precharge, the release devices, the
+# cross-coupled pair and its supply MPL next to the axis, the output gates outside them, so lp, ln and lt, whose
+# extracted wire cost the most decision time, are a few um long, and every PMOS riser is short (tier 0's PMOS row
+# is as tall as the quad). The tiers do not share their VDD rail: the quad's n-well island keeps the kit's
+# 1.8 um from tier 1's n-well (CMP_VDD_GAP). xp/xn, CLKC and clkb join the tiers on Metal5 lanes, xp's and
+# xn's mirrored about the axis. Mirrored nets share a track, or, where both cross the axis, take tracks between
+# VSS shields with a shield between them too. Nets mostly on NMOS terminals take the tracks next to the NMOS row
+# ("low"), the bias and latch supply nets those next to the PMOS row ("high").
+CMP_T0 = {
+    "n_left": ["MCKN", "MCDN", "MCEN", "MNF", "MR4", "MR2", "MN3A", "MN3B", "MNBS"],
     "n_mid": [("gap", 1.5), "MNB", ("gap", 1.5)],
-    "p_left": ["MCKP", "MCDP", "MCEP", "MPNW", "MPG", "MPD", "MPT", "MP3", "MO1P", "MA2P", "MA1P",
-               "MPL", "MP7!"],
+    "p_left": ["MCKP", "MCDP", "MCEP", "MPNW", "MPG", "MPD", "MPT"],
     "p_mid": [("gap", 2.2), ("quad", ["MP2A", "MP2B"], ["MP1A", "MP1B"]), ("gap", 2.2)],
-    "mirror": {"MO1N": "MO2N", "MA1N": "MA3N", "MA2N": "MA4N", "MA5N": "MA6N", "MNBS": "MNBS2",
-               "MH7": "MH8", "MN7": "MN8", "MR4": "MR3", "MR2": "MR1", "MN3A": "MN4A", "MN3B": "MN4B",
-               "MO1P": "MO2P", "MA1P": "MA3P", "MA2P": "MA4P", "MP3": "MP4", "MP7": "MP8"},
-    "split": ["MCKN", "MCDN", "MCEN", "MNF", "MCKP", "MCDP", "MCEP", "MPNW", "MPG", "MPD", "MPT", "MPL"],
-    "pairs": [("ap", "an"), ("xp", "xn"), ("lp", "ln"), ("outpb", "outnb"), ("na1", "na3"),
-              ("OUTP", "OUTN"), ("INN", "INP")],
+    "mirror": {"MNBS": "MNBS2", "MR4": "MR3", "MR2": "MR1", "MN3A": "MN4A", "MN3B": "MN4B"},
+    "split": ["MCKN", "MCDN", "MCEN", "MNF", "MCKP", "MCDP", "MCEP", "MPNW", "MPG", "MPD", "MPT"],
+    "pairs": [("ap", "an"), ("xp", "xn"), ("INN", "INP")],
     "caps_below": ["XCPF", "XCKT", "XCK", "XCNW", "XCKF"],
-    "low": ["ap", "xp", "fs", "nb", "nb2", "na1", "outpb"],
-    "high": ["lt", "g", "tail", "nw"],
+    "axis_min": 30.5,                            # the MIM row (wider than the tier) keeps XCPF's VSS stack on the rail
+    "low": ["ap", "xp", "fs", "nb", "nb2"],
+    "high": ["g", "tail", "nw"],
     "shield_mid": True,
 }
+CMP_T1 = {
+    "n_left": ["MO1N", "MA5N", "MA2N", "MA1N", "MH7", "MN7"],
+    "p_left": ["MO1P", "MA2P", "MA1P", "MP3", "MPL", "MP7!"],
+    "mirror": {"MO1N": "MO2N", "MA1N": "MA3N", "MA2N": "MA4N", "MA5N": "MA6N", "MH7": "MH8", "MN7": "MN8",
+               "MO1P": "MO2P", "MA1P": "MA3P", "MA2P": "MA4P", "MP3": "MP4", "MP7": "MP8"},
+    "split": ["MPL"],
+    "pairs": [("xp", "xn"), ("lp", "ln"), ("outpb", "outnb"), ("na1", "na3"), ("OUTP", "OUTN")],
+    "low": ["na1", "outpb"],
+    "high": ["lt"],
+    "shield_mid": True,
+}
+CMP_VDD_GAP = 2.2
+
+
+def cmp_lanes(devs, tiers):
+    """The comparator's Metal5 lanes: xp's at the mean of its terminals and xn's its mirror image, then CLKC's
+    and clkb's, each clear of the PMOS risers of both tiers (free_lanes)."""
+    axis = tiers[0]["axis"]
+    # the MIM row's Metal4 lanes climb to tier 0's tracks within 0.8 + 0.6 k um of the axis (plan_mims_below)
+    k = len(tiers[0]["caps_below"]) * 2
+    band = [(axis - 0.8 - 0.6 * k - 0.5, axis + 0.8 + 0.6 * k + 0.5)]
+    out = free_lanes(devs, tiers, {"xp": None}, band)
+    out["xn"] = round((2 * axis - out["xp"]) * 200) / 200
+    # CLKC and clkb, symmetric nets: a lane a side, mirror images, so xp and xn see the same clock wire
+    for net in ("CLKC", "clkb"):
+        out[net] = None
+        x = free_lanes(devs, tiers, out, band, {net: band[0][0]})[net]
+        x = min(x, 2 * axis - x)
+        out[net] = (x, round((2 * axis - x) * 200) / 200)
+    xs = sorted(x for _, x in lane_list(out))
+    if any(b - a < 0.7 for a, b in zip(xs, xs[1:])):
+        raise ValueError(f"comparator lanes too close: {out}")
+    return out
 
 
 if __name__ == "__main__":
-    draw_block("sharloop_comparator", "cells/comparator.spice", [CMP])
+    draw_block("sharloop_comparator", "cells/comparator.spice", [CMP_T0, CMP_T1], cmp_lanes, common_axis=True,
+               vdd_gap=CMP_VDD_GAP)
     draw_block("sharloop_loop", "cells/loop.spice", [LOOP_T0, LOOP_T1], LOOP_LANES)
