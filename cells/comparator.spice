@@ -117,18 +117,18 @@ MP3 xp CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2          ; precharges xp with
 MP4 xn CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2          ; as MP3
 
 * ---- stage 3: double-tail latch (held at VSS while xp/xn are high, released as they fall) -------
-MPL lt clkb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2          ; latch supply: regeneration current
-MP7 lp ln lt VDD sg13_lv_pmos w=3u l=0.13u ng=2             ; cross-coupled PMOS (weaker type: 2x NMOS)
-MP8 ln lp lt VDD sg13_lv_pmos w=3u l=0.13u ng=2             ; matched to MP7
-MN7 lp ln VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2          ; cross-coupled NMOS: holds the loser low
-MN8 ln lp VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2          ; matched to MN7
+MPL lt clkb VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4          ; latch supply: twice the pair's current path (8u, drawn cut 2)
+MP7 lp ln lt VDD sg13_lv_pmos w=6u l=0.13u ng=4             ; cross-coupled PMOS (weaker type: 2x NMOS); 6u against lp's ~12 fF of drawn wire
+MP8 ln lp lt VDD sg13_lv_pmos w=6u l=0.13u ng=4             ; matched to MP7
+MN7 lp ln VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2            ; cross-coupled NMOS: holds the loser low (3u with MP7)
+MN8 ln lp VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2            ; matched to MN7
 * Release devices: hold lp near VSS against MP7 until xp falls well below VDD, so the latch is
 * released by the x difference and not from a ratioed mid-rail state (design review L1).  1.25u:
 * with the larger stage 2 the x nodes carry more gain, so the latch may be released earlier (20 ps at
 * cold against 1.5u); at 1u the latch PMOS mismatch reached the input at 0.4 mV per mV and one sample
 * of ten drifted 0.58 mV (design notes, third cut).
-MH7 lp xp VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=2         ; release: holds lp until xp falls
-MH8 ln xn VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=2         ; matched to MH7
+MH7 lp xp VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2          ; release: holds lp until xp falls (2.5u: same ratio to MP7 as 1.25u to 3u)
+MH8 ln xn VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2          ; matched to MH7
 
 * ---- outputs: OUTP = lp and CLKC, so the outputs fall two gates after CLKC whatever the latch does --
 * NAND: strong series NMOS and a weak lp PMOS (low switching point: it flips early as lp rises,

@@ -672,7 +672,9 @@ def mirror_plan(devs, plan):
         wl = place_row(scratch, devs, left, kind, 0.0, 0.0)[1] if left else 0.0
         wm = place_row(scratch, devs, mid, kind, 0.0, 0.0)[1] if mid else 0.0
         rows[kind] = left + mid + [right(e) for e in reversed(left)]
-        widths[kind] = wl + wm / 2
+        # each placed device is followed by GAP, so the axis lies GAP / 2 left of the middle of the placed
+        # widths: there the middle device is centred and the right half is the left half's mirror image
+        widths[kind] = wl + (wm - GAP) / 2
     axis = X_START + max(widths.values())
     return {"n": rows["n"], "p": rows["p"], "x0_n": axis - widths["n"], "x0_p": axis - widths["p"],
             "axis": axis}
