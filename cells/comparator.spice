@@ -113,8 +113,8 @@ MNF fs clkb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2          ; fs to VSS in reset
 XCKF fs clkd2 cap_cmim w=6.2u l=6.2u                        ; ~59 fF, foot kick
 XCPF fs VSS cap_cmim w=10.3u l=10.3u                        ; ~161 fF, foot charge store
 * Precharge of xp/xn to VDD in reset (gate CLKC directly: no inverter delay on reset).
-MP3 xp CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2          ; precharges xp within the reset (2u: drawn load)
-MP4 xn CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2          ; as MP3
+MP3 xp CLKC VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2          ; precharges xp within the reset (4u: the drawn x node and MH7's 2.5u gate)
+MP4 xn CLKC VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2          ; as MP3
 
 * ---- stage 3: double-tail latch (held at VSS while xp/xn are high, released as they fall) -------
 MPL lt clkb VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4          ; latch supply: twice the pair's current path (8u, drawn cut 2)
