@@ -37,10 +37,10 @@
 * of wire on clkb, 33 on clkd and 36 on clkd2, besides the kick MIMs each drives.
 MCKN clkb CLKC VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4     ; clkb fall starts the tail (critical edge): XCK + XCNW (210 fF) + 60 fF wire
 MCKP clkb CLKC VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4    ; clkb rise: reset of stage 2 foot and latch, same load
-MCDN clkd clkb VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2     ; drives CKT (51 fF), clkd2's gates and 33 fF of wire
-MCDP clkd clkb VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4    ; twice the NMOS: the rising edge does the work
-MCEN clkd2 clkd VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2    ; clkd2 fall releases ap/an and kicks fs: CKF (59 fF) + 36 fF wire
-MCEP clkd2 clkd VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2    ; clkd2 rise: ap/an reset (not critical)
+MCDN clkd clkb VSS VSS sg13_lv_nmos w=9u l=0.13u ng=2     ; drives CKT (51 fF), clkd2's gates (twice as wide since drawn cut 2) and 25 fF of wire
+MCDP clkd clkb VDD VDD sg13_lv_pmos w=18u l=0.13u ng=4    ; twice the NMOS: the rising edge does the work
+MCEN clkd2 clkd VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4    ; clkd2 fall releases ap/an and kicks fs: CKF (59 fF) + 27 fF wire (8u: 20 ps at slow)
+MCEP clkd2 clkd VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4   ; clkd2 rise: ap/an reset (not critical); keeps the inverter's ratio
 
 * ---- stage 1 tail: current source MPT, mirrored from a replica that conducts only in compare --------
 * g is held at VDD in reset (MPG), so the tail is off and no current flows while CLKC is low.
@@ -94,17 +94,19 @@ MR3 an clkb VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=2        ; early reset of an:
 MR4 ap clkb VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=2        ; as MR3
 
 * ---- stage 2: NMOS pair on a foot kicked below VSS ----------------------------------------------
-* Two devices a side (drawn interdigitated).  l = 0.5u: above the steep part of the NMOS
-* reverse-short-channel curve and more current per width at 0.3 to 0.45 V than 0.13u.  W by Pelgrom
+* Two devices a side (drawn side by side).  l = 0.3u (0.5u before the drawn cell's second cut): above
+* the steep part of the NMOS reverse-short-channel curve; at the same gate area 5u/0.3u gives stage 2
+* 1.7 times the W/L, 34 ps at slow on the extraction (the area, not W/L, sets the drift: notes,
+* third cut, attempt c).  W by Pelgrom
 * area: the pair's threshold difference reaches the input divided by stage 1's gain, which is lower at
 * 0 V common mode than at 0.5 V (tt, from reset: 0.31 against 0.28 mV per mV of threshold), so this
-* pair set most of the offset drift.  2 x 3u a side (3 um^2, 2.25 mV sigma a side at 3.9 mV um): drift sigma from this
+* pair set most of the offset drift.  2 x 5u x 0.3u a side (3 um^2, 2.25 mV sigma a side at 3.9 mV um): drift sigma from this
 * pair 0.09 mV (0.16 with 2 x 2u); the gate capacitance on ap/an costs stage 1 about 25 ps at cold,
 * bought back by MH7/MH8 and the output NAND (design notes, third cut).
-MN3A xp ap fs VSS sg13_lv_nmos w=3u l=0.5u ng=2             ; stage-2 pair, P side, first half
-MN3B xp ap fs VSS sg13_lv_nmos w=3u l=0.5u ng=2             ; second half
-MN4A xn an fs VSS sg13_lv_nmos w=3u l=0.5u ng=2             ; N side, matched to MN3A
-MN4B xn an fs VSS sg13_lv_nmos w=3u l=0.5u ng=2             ; matched to MN3B
+MN3A xp ap fs VSS sg13_lv_nmos w=5u l=0.3u ng=2             ; stage-2 pair, P side, first half
+MN3B xp ap fs VSS sg13_lv_nmos w=5u l=0.3u ng=2             ; second half
+MN4A xn an fs VSS sg13_lv_nmos w=5u l=0.3u ng=2             ; N side, matched to MN3A
+MN4B xn an fs VSS sg13_lv_nmos w=5u l=0.3u ng=2             ; matched to MN3B
 * fs: at VSS in reset (MNF), left floating in compare and kicked down by clkd2's fall through CKF
 * (59 fF against about 240 fF on fs drawn, 38 fF of it wire: about -0.2 V); CPF holds the kick while
 * the x nodes discharge: with 60 fF the x nodes' extracted charge lifted fs to 0.3 V, where stage 2

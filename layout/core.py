@@ -1152,10 +1152,18 @@ def cmp_lanes(devs, tiers):
     out["xn"] = round((2 * axis - out["xp"]) * 200) / 200
     # CLKC and clkb, symmetric nets: a lane a side, mirror images, so xp and xn see the same clock wire
     for net in ("CLKC", "clkb"):
-        out[net] = None
-        x = free_lanes(devs, tiers, out, band, {net: band[0][0]})[net]
-        x = min(x, 2 * axis - x)
-        out[net] = (x, round((2 * axis - x) * 200) / 200)
+        start = band[0][0]
+        for _ in range(200):
+            out[net] = None
+            x = free_lanes(devs, tiers, out, band, {net: start})[net]
+            x = min(x, 2 * axis - x)
+            xr = round((2 * axis - x) * 200) / 200
+            # the mirror image must be a free place too (rounding to the grid can bring it to a riser)
+            out[net] = None
+            if free_lanes(devs, tiers, out, band, {net: xr})[net] == xr:
+                break
+            start = x - 0.05
+        out[net] = (x, xr)
     xs = sorted(x for _, x in lane_list(out))
     if any(b - a < 0.7 for a, b in zip(xs, xs[1:])):
         raise ValueError(f"comparator lanes too close: {out}")
