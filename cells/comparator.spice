@@ -94,19 +94,19 @@ MR3 an clkb VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=2        ; early reset of an:
 MR4 ap clkb VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=2        ; as MR3
 
 * ---- stage 2: NMOS pair on a foot kicked below VSS ----------------------------------------------
-* Two devices a side (drawn side by side).  l = 0.3u (0.5u before the drawn cell's second cut): above
-* the steep part of the NMOS reverse-short-channel curve; at the same gate area 5u/0.3u gives stage 2
-* 1.7 times the W/L, 34 ps at slow on the extraction (the area, not W/L, sets the drift: notes,
-* third cut, attempt c).  W by Pelgrom
+* Two devices a side (drawn side by side).  l = 0.5u: above the steep part of the NMOS
+* reverse-short-channel curve and more current per width at 0.3 to 0.45 V than 0.13u (5u/0.3u, the
+* same area, was 34 ps faster on the extraction but its offsets grew to 5.8 mV and the drift to
+* 0.44 mV: design notes, "Drawn cell, second cut").  W by Pelgrom
 * area: the pair's threshold difference reaches the input divided by stage 1's gain, which is lower at
 * 0 V common mode than at 0.5 V (tt, from reset: 0.31 against 0.28 mV per mV of threshold), so this
-* pair set most of the offset drift.  2 x 5u x 0.3u a side (3 um^2, 2.25 mV sigma a side at 3.9 mV um): drift sigma from this
+* pair set most of the offset drift.  2 x 3u a side (3 um^2, 2.25 mV sigma a side at 3.9 mV um): drift sigma from this
 * pair 0.09 mV (0.16 with 2 x 2u); the gate capacitance on ap/an costs stage 1 about 25 ps at cold,
 * bought back by MH7/MH8 and the output NAND (design notes, third cut).
-MN3A xp ap fs VSS sg13_lv_nmos w=5u l=0.3u ng=2             ; stage-2 pair, P side, first half
-MN3B xp ap fs VSS sg13_lv_nmos w=5u l=0.3u ng=2             ; second half
-MN4A xn an fs VSS sg13_lv_nmos w=5u l=0.3u ng=2             ; N side, matched to MN3A
-MN4B xn an fs VSS sg13_lv_nmos w=5u l=0.3u ng=2             ; matched to MN3B
+MN3A xp ap fs VSS sg13_lv_nmos w=3u l=0.5u ng=2             ; stage-2 pair, P side, first half
+MN3B xp ap fs VSS sg13_lv_nmos w=3u l=0.5u ng=2             ; second half
+MN4A xn an fs VSS sg13_lv_nmos w=3u l=0.5u ng=2             ; N side, matched to MN3A
+MN4B xn an fs VSS sg13_lv_nmos w=3u l=0.5u ng=2             ; matched to MN3B
 * fs: at VSS in reset (MNF), left floating in compare and kicked down by clkd2's fall through CKF
 * (59 fF against about 240 fF on fs drawn, 38 fF of it wire: about -0.2 V); CPF holds the kick while
 * the x nodes discharge: with 60 fF the x nodes' extracted charge lifted fs to 0.3 V, where stage 2
