@@ -37,10 +37,10 @@
 * of wire on clkb, 33 on clkd and 36 on clkd2, besides the kick MIMs each drives.
 MCKN clkb CLKC VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4     ; clkb fall starts the tail (critical edge): XCK + XCNW (210 fF) + 60 fF wire
 MCKP clkb CLKC VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4    ; clkb rise: reset of stage 2 foot and latch, same load
-MCDN clkd clkb VSS VSS sg13_lv_nmos w=9u l=0.13u ng=2     ; drives CKT (51 fF), clkd2's gates (twice as wide since drawn cut 2) and 25 fF of wire
-MCDP clkd clkb VDD VDD sg13_lv_pmos w=18u l=0.13u ng=4    ; twice the NMOS: the rising edge does the work
-MCEN clkd2 clkd VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4    ; clkd2 fall releases ap/an and kicks fs: CKF (59 fF) + 27 fF wire (8u: 20 ps at slow)
-MCEP clkd2 clkd VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4   ; clkd2 rise: ap/an reset (not critical); keeps the inverter's ratio
+MCDN clkd clkb VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2     ; drives CKT (51 fF), clkd2's gates and 33 fF of wire
+MCDP clkd clkb VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4    ; twice the NMOS: the rising edge does the work
+MCEN clkd2 clkd VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2    ; clkd2 fall releases ap/an and kicks fs: CKF (59 fF) + 36 fF wire
+MCEP clkd2 clkd VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2    ; clkd2 rise: ap/an reset (not critical)
 
 * ---- stage 1 tail: current source MPT, mirrored from a replica that conducts only in compare --------
 * g is held at VDD in reset (MPG), so the tail is off and no current flows while CLKC is low.
@@ -94,10 +94,8 @@ MR3 an clkb VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=2        ; early reset of an:
 MR4 ap clkb VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=2        ; as MR3
 
 * ---- stage 2: NMOS pair on a foot kicked below VSS ----------------------------------------------
-* Two devices a side (drawn side by side).  l = 0.5u: above the steep part of the NMOS
-* reverse-short-channel curve and more current per width at 0.3 to 0.45 V than 0.13u (5u/0.3u, the
-* same area, was 34 ps faster on the extraction but its offsets grew to 5.8 mV and the drift to
-* 0.44 mV: design notes, "Drawn cell, second cut").  W by Pelgrom
+* Two devices a side (drawn interdigitated).  l = 0.5u: above the steep part of the NMOS
+* reverse-short-channel curve and more current per width at 0.3 to 0.45 V than 0.13u.  W by Pelgrom
 * area: the pair's threshold difference reaches the input divided by stage 1's gain, which is lower at
 * 0 V common mode than at 0.5 V (tt, from reset: 0.31 against 0.28 mV per mV of threshold), so this
 * pair set most of the offset drift.  2 x 3u a side (3 um^2, 2.25 mV sigma a side at 3.9 mV um): drift sigma from this
