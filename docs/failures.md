@@ -479,6 +479,12 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
    - Runs: `signoff sim signoff/core.toml comparator --corner slow` (extracted) and the same deck with
      the schematic netlist, each waveform read at 0.5 to 2.8 ns (scratch decks in build/dbg, not kept);
      after the fix, the same bench at tt, slow and cold on commit af89cb8 (fin_tt, fin_slow, fin_cold).
+   - Second cut (comparator design notes, "Drawn cell, second cut"): the cell drawn in two tiers, the latch
+     and the outputs in one place next to the axis (lp 22.6 -> 13.2 fF, lt 17.1 -> 6.6), the latch, MPL and
+     MH7/MH8 twice as wide. Worst 0.547 / 0.905 / 0.987 ns at tt / slow / cold (row met at tt and cold, 13 ps
+     to spare at cold); 1 mV at slow, cm 0 to 0.3 V, 0.864 to 0.880 ns against the 0.45 budget (unmet); 20 mV
+     0.65 ns (main 0.86). Runs c6_tt, c6_slow, c6_cold, commit c631cde (`signoff sim signoff/core.toml
+     comparator --corner C -j 1 --out build/sim/NAME`).
 
 3. **The MIM row under the VSS rail shorted g and nw.**
    - Symptom: LVS failed after the kick MIMs were resized (XCKT, XCKF, XCPF back to smaller sizes): 26 nets
@@ -488,7 +494,8 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
      the rise of XCNW's terminal.
    - Fix: each terminal takes the side of the axis it lies on (`plan_mims_below`); LVS clean for every order of
      the row tried.
-   - Run: `signoff run signoff/core.toml --only drc,lvs` (local).
+   - Run: `signoff run signoff/core.toml --only drc,lvs` (local). Holds in the two-tier cell of c631cde (DRC
+     and LVS clean).
 
 4. **Kicks sized for the drawn cell overdrive the schematic.**
    - Symptom: with the kicks of commit cf9084c the schematic's history check fails (12, 3 and 7 of 24 wrong at
@@ -505,6 +512,10 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
      cell of cf9084c (a1s_hist_tt, a3s_hist_slow, a3s_hist_cold, a3s_noise_slow) and with the milder kicks
      (b_s_hist_tt, b_s_hist_slow, b_s_hist_cold, b_s_noise_slow); `comparator_offset --samples 10 -j 2` at tt
      on the cell of af89cb8 (fin_s_offset_tt); the extraction with the milder kicks (b_tt, b_slow, b_cold).
+   - Second cut: the kicks were not resized (g 0.52 V and nw 0.50 V 0.1 ns into compare at slow on the new
+     extraction), so this holds: the schematic of c631cde decides in 0.612 / 0.674 ns at slow / cold
+     (c6s_slow, c6s_cold) and its history reads 8 wrong at tt and 4 at slow (c6s_hist_tt, c6s_hist_slow).
+     The channel simulates the extraction (its configuration gives the layout key).
 
 5. **The extracted comparator leans on its last decision.**
    - Symptom: comparator_history on the extraction (scratch configuration with the comparator's layout key):
@@ -519,6 +530,11 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
      1.3 to 1.5 ns at 1 mV, and the second decision at 0.3 and 0.6 mV is not taken within the bench's 1.5 ns
      compare phase (the comparator's speed, item 2 and signoff/pending). Decision 1 at cold 1.470 ns against
      1.416 before (wider resets on ap/an).
+   - Second cut: with MH7/MH8's gates twice as wide the x nodes were 6.5 mV apart at the second CLKC rise
+     (scratch hprobe at slow, the same sign as the first decision; 9 wrong at slow, 7 at cold: t4_hist_slow,
+     t4_hist_cold). MP3/MP4 4u: every inner difference under 30 uV at the second CLKC rise, history 0 wrong at
+     tt, 4 at slow, 9 at cold (c6_hist_tt, t6_hist_slow, t6_hist_cold); what is left is an offset, not a
+     memory (item 16).
    - Runs: fin_x_hist_tt, a3x_hist_slow, a3x_hist_cold; scratch history decks on the extracted netlist
      (build/x, not kept). With the fix: `signoff sim signoff/sharloop.toml comparator_history --corner C` at tt, slow and
      cold, and `... comparator --corner cold`, on the channel configuration with both layout keys.
@@ -535,6 +551,10 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
    - Runs: `signoff sim <scratch copy of signoff/sharloop.toml> comparator_offset --corner tt --samples 10 -j 2`
      (a1x_offset_tt, commit cf9084c; fin_x_offset_tt, af89cb8) and `noise --corner slow` (a3x_noise_slow,
      a38dde2).
+   - Second cut (c631cde): drift 0.348 mV worst of 10 (sample 1, sigma 0.13, offsets -4.5 to +1.6 mV; c6_off_tt).
+     Noise still gives no figure at slow: 0.31 to 0.40 LSB as read over cm 0.55 to 0 V, with A1 at stage 2's
+     middle 0.64 to 0.90 at cm 0 to 0.4 V, under the bench's floor of 1 (c6_noise_slow); ap/an carry 19 fF of
+     wire (C1 36 fF), A1 at the end of stage 1's window 1.2 to 1.4, the gain to the x nodes about 6.
 
 7. **Placement by net alone moved the late branch of the start, not the spare.**
    - Symptom: the loop's second drawn cut (gates planned by net, the replica's MIM in line, ports at their
@@ -604,6 +624,59 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
     - Fix: none in this issue; every row it leaves unmet is on signoff/pending with its figure.
     - Runs: CI, .ci/run on a clean clone of commit fa002df; the r1 operating point at cold by hand at reltol
       1e-4 and 1e-3 (build/pre, not kept).
+    - Second cut of the drawn comparator (c631cde): 0.87 ns a decision at 1 mV and 0.65 ns at 20 mV at slow on
+      its block bench, against 1.35 and 0.86 ns; the channel benches are not rerun here (the lead's runs). At
+      about 0.5 ns less a decision, decisions_done stays short of +2 ns at slow and cold.
+
+12. **The first two-tier comparator decided one sign only.**
+    - Symptom: on the first extraction of the two-tier cell, +1 mV found no decision at any common mode at slow
+      and cold while -1 mV decided in 0.69 ns; the x nodes were 47 mV apart at their fall with 1 mV in.
+    - Cause: CLKC and clkb joined the tiers on one Metal5 lane each, right of the axis: xp-CLKC 1.34 fF against
+      xn-CLKC 0.58, xp-clkb 0.91 against xn-clkb 1.78; the clock edges kicked the x nodes apart.
+    - Fix: a lane a side for each symmetric net, mirror images (`cmp_lanes`): xp-CLKC 1.89 against 1.91 fF.
+    - Runs: t2_slow, t2_cold (`signoff sim signoff/core.toml comparator --corner C`), a scratch probe; after the
+      fix t3_slow.
+
+13. **The two-tier comparator's first draw failed DRC and LVS.**
+    - Symptom: V1.c1 at the MIM row's left end, M4.b twice near the axis; LVS: a floating bottom plate (XCPF)
+      and clkb merged with a well net.
+    - Cause: the MIM row (59.6 um) is wider than tier 0, so XCPF's VSS stack lay left of the VSS rail; the
+      Metal5 lanes were placed clear of the PMOS risers but not of the MIM row's Metal4 lanes. Later, a lane's
+      mirror image, rounded to the grid, came 0.50 um from a PMOS riser (the tier's check wants more).
+    - Fix: the axis at least 30.5 um (`axis_min`), the MIM lanes' band kept out of the lanes (`keep_out`), and
+      both lanes of a pair checked before they are taken.
+    - Run: `signoff run signoff/core.toml --only drc,lvs` (local); `make layout`.
+
+14. **Stage 2 at the same area and a shorter length moved the offsets.**
+    - Symptom: stage 2 at 2 x 5u/0.3u a side (3 um^2, as 2 x 3u/0.5u) with the clkd/clkd2 drivers grown: 34 ps
+      at slow, but offsets -5.2 to +5.8 mV (sigma 3.0) and drift 0.439 mV (sample 2) against 0.348.
+    - Cause: not separated from item 15 (the drivers' new fingers deal new draws); at 0.3u the length's own
+      variation (2 nm an instance) weighs more than at 0.5u.
+    - Fix: stage 2 back at 3u/0.5u.
+    - Run: c7_off_tt (`signoff sim signoff/sharloop.toml comparator_offset --corner tt --samples 10 -j 2`).
+
+15. **The drift row on the extraction follows the draws, not only the sizes.**
+    - Symptom: the cell of item 14 with stage 2 back at 3u/0.5u and only the drivers grown: drift 0.641 mV
+      (sample 6, 2 of 10 over 0.49), offsets -7.5 to +7.6 mV (sigma 5.0), against 0.348 mV and sigma 2.0 for
+      the same cell without the drivers' change.
+    - Cause: the extraction makes one device of each finger, and a sample's draws follow the devices' order;
+      the drivers' added fingers (MCEN, MCEP two -> four) deal all ten samples new draws. Ten samples of a
+      drift of sigma 0.13 to 0.23 mV put the worst at 0.35 to 0.64.
+    - Fix: the drivers back at their sizes (c631cde, whose extraction is that of the 0.348 run). The row has
+      no sizing margin on the extraction; a lower drift sigma is the only margin.
+    - Run: c9_off_tt, against c6_off_tt.
+
+16. **The extracted comparator's offset fails the history check at slow and cold (open).**
+    - Symptom: comparator_history 4 wrong at slow, 9 at cold (0 at tt): second decisions of +0.3 and +0.6 mV
+      taken for N; no inner node keeps memory (item 5).
+    - Cause: a systematic offset of about +0.2 to +0.45 mV at slow and +0.5 to +0.7 mV at cold, and 0.12 to
+      0.13 mV of the first decision's sign left on the plates. ap carries 0.56 fF more than an, inside the quad
+      (ap-INN 5.11 against an-INP 4.63 fF, ap-tail 7.67 against 7.52): stage 1's common-mode rise turns it into
+      2 to 3 mV on ap - an; the x nodes' imbalance partly cancels it, differently at slow and cold.
+    - Fix: not found. The quad's right half mirrored and its far sub-row turned by half a turn left ap/an at
+      +0.59 fF; a capacitor on an passes both corners only between about 0.38 and 0.40 fF (scratch rerun),
+      too narrow to draw.
+    - Runs: t6_hist_slow, t6_hist_cold, c6_hist_tt; t5_slow, c8_slow; scratch hprobe and rerun (build/x).
 
 ## Comparator, second cut without its wire loads
 

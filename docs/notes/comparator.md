@@ -511,6 +511,158 @@ decision row and history hold on the extraction, and do not let this branch's ki
 the channel while it simulates the schematic (drift 2.34 mV, history and noise fail there): merge the plan,
 hold the cell's sizes, or give the layout key at the same time.
 
+## Drawn cell, second cut (issue 6, parts 1 and 4: the speed on the extraction)
+
+Starting point: main at 9c41ae8 (the drawn cell of the section above, the cell of the third cut). Runs named
+`build/sim/NAME` are `signoff sim signoff/core.toml comparator --corner C -j 1 --out build/sim/NAME` (the
+extraction, capacitance only; `--schematic` where marked) or `signoff sim signoff/sharloop.toml BENCH --corner C
+-j 1 --out build/sim/NAME` for comparator_history, comparator_offset (`--samples 10 -j 2`, seeds 1 to 10) and
+noise, from the worktree's root. Scratch runs (build/x, not kept): `probe`, one decision of the comparator deck on
+an extracted netlist at slow or cold with inner nodes read at their edges (VDD/2, or 0.2 V for ap/an); `hprobe`,
+one run of the comparator_history deck with the inner nodes read at the second CLKC rise; `rerun`, a signoff run
+deck again with an edited netlist (device widths scaled, a gate moved or a capacitor added).
+
+### What changed, and why
+
+1. **Two tiers** (`layout/core.py`, CMP_T0 and CMP_T1). The first drawn cell was one tier 80 um wide: the PMOS row
+   was as tall as the quad, so every small PMOS device hung from the VDD rail with risers of about 30 um, and the
+   latch's halves sat either side of the quad. Tier 0 now holds the preamplifier, stage 2, the ap/an resets, the
+   clock inverters, the dynamic bias and the MIM row (as before, minus the latch and outputs); tier 1, drawn
+   upside down above it, holds the x precharge, the release devices, the cross-coupled pair, MPL and the output
+   gates, next to the axis. Both tiers share one axis (`draw_block(..., common_axis=True)`). The quad's n-well
+   island may not come within 1.8 um of tier 1's n-well, so the tiers do not share their VDD rail
+   (`vdd_gap=2.2`: the rails joined by Metal1 straps every 5 um, the n-well filled between them but round the
+   island). xp/xn, CLKC and clkb join the tiers on Metal5 lanes: xp's where its terminals are and xn's its
+   mirror image; CLKC and clkb one lane a side, mirror images, clear of the MIM row's Metal4 lanes
+   (`cmp_lanes`). Extracted wire (fF, main -> now): lp 22.6 -> 13.2, lt 17.1 -> 6.6, outpb 17.9 -> 8.3,
+   xp 13.7 -> 10.0, clkb 62.5 -> 51.1, CLKC 48.1 -> 41.0, fs 38.3 -> 29.6, g 27.5 -> 21.3, ap 23.6 -> 19.3.
+2. **The latch against its wire**: MP7/MP8 3u -> 6u, MN7/MN8 1.5u -> 3u, MPL 4u -> 8u, and the release devices
+   MH7/MH8 1.25u -> 2.5u (the same ratio to MP7, so the latch is released by the same fall of the x nodes and
+   decides on them, not on its own PMOS). Without MH7/MH8 grown the -1 mV run at slow gave no decision (probe).
+3. **The x precharge** MP3/MP4 2u -> 4u: with MH7/MH8's gates doubled, the x nodes were 6.5 mV apart at the start
+   of the second decision of the history bench at slow (hprobe), the same sign as the first decision; 4u leaves
+   15 uV.
+4. `mirror_plan` now puts the middle devices (the quad, MNB) on the axis: each placed device is followed by
+   GAP, so the old axis lay GAP/2 = 0.125 um right of the quad's centre and the right half was GAP nearer
+   the axis than the mirror of the left. Only the comparator uses it.
+5. Shared code changed only behind options whose defaults draw as before (`draw_block`'s `common_axis`,
+   `vdd_gap` and lanes given as a function or as a tuple of x a net; `free_lanes`' `keep_out` and `near`);
+   build/layout/sharloop_loop.gds is identical to main's (KLayout XOR, 0 differences).
+
+The kick MIMs and the bias were not resized: 0.1 ns into compare at slow g is at 0.52 V and nw at 0.50 V on the
+new extraction (probe, cm 0.3, +1 mV), the values the first drawn cut sized them for.
+
+### Where the time goes now (probe, slow, cm 0.3 V, times from CLKC at VDD/2)
+
+| step | 1 mV, extraction | 20 mV, extraction | 1 mV, main's extraction | 1 mV, main's schematic |
+|---|---|---|---|---|
+| clkb falls | 68 ps | 68 | 71 | 43 |
+| clkd2 falls (ap/an released) | 254 | 254 | 278 | 170 |
+| ap at 0.2 V | 388 | 364 | 470 | 174 |
+| x nodes at VDD/2 | 552 | 509 (xp) | 650 | 263 |
+| lp - ln = 0.1 V / 0.6 V | 647 / 802 | 453 / 525 | 940 / 1287 | 435 / 578 |
+| OUTP at VDD/2 | 880 | 655 | 1335 | 613 |
+
+At 1 mV stage 1's gain is about 2 to 3 when stage 2 takes its input (ap - an 2.5 to 3 mV at 1 mV in); the gain to
+the x nodes at the latch's release is about 6 (noise bench, below). The time is the latency of the clock chain
+and the bias (0.25 ns before ap/an are released), stage 1 and 2 (0.3 ns) and the latch (0.25 ns); at 20 mV the
+outputs take 0.13 ns after the latch.
+
+### Figures (commit c631cde; the cell's sizes are those of 92b4faa, its extraction identical: run c10_slow)
+
+| figure | limit / target | tt | slow | cold | run |
+|---|---|---|---|---|---|
+| delay_cm055_ns, extraction (row comparator_decision1_drawn) | 1.0 (tt, cold) | **0.547** | 0.905 | **0.987** | c6_tt, c6_slow, c6_cold |
+| decision at 1 mV, cm 0 / 0.1 / 0.2 / 0.3 V, +1 mV | 0.45 budget, 0.7 at most (slow) | 0.535 / 0.535 / 0.536 / 0.537 | 0.875 / 0.876 / 0.877 / 0.880 | 0.972 / 0.971 / 0.970 / 0.970 | as above |
+| the same, -1 mV | | 0.537 / 0.536 / 0.536 / 0.537 | 0.865 / 0.864 / 0.864 / 0.865 | 0.845 / 0.845 / 0.846 / 0.849 | as above |
+| decision at 20 mV, cm 0 / 0.3 / 0.55 V (either sign within 1 ps) | - | - | 0.649 / 0.655 / 0.688 | 0.639 / 0.655 / 0.722 | probe on the extraction of c6_slow |
+| main's extraction at 20 mV, cm 0.3 V | - | - | 0.863 | - | probe on the extraction of base_slow |
+| reset_ns | < 0.2 | 0.113 | 0.179 | 0.172 | as the delays |
+| energy_pj (CLKC high 2.5 ns) | 0.5 at tt (architecture) | **1.505** | 1.217 | 1.250 | as the delays |
+| kickback_lsb | < 0.25 | 0.019 | 0.016 | 0.016 | as the delays |
+| wrong_decisions | 0 | 0 | 0 | 0 | as the delays |
+| comparator_history, history_wrong | 0 | 0 | **4** | **9** | c6_hist_tt, t6_hist_slow, t6_hist_cold |
+| comparator_offset_drift, worst of 10 | 0.49 mV (tt) | 0.348 (sample 1; sigma 0.13; offsets -4.5 to +1.6 mV; undecided 0) | - | - | c6_off_tt |
+| offset_drift_seq_mv (after a decision), worst of 10 | - | 1.48 (sigma 0.54) | - | - | c6_off_tt |
+| comparator_noise | 0.4 LSB (slow) | - | **no figure**: 0.404 / 0.385 / 0.375 / 0.367 / 0.331 / 0.320 / 0.314 LSB at cm 0 to 0.55 V as read; A1 at stage 2's middle 0.64 to 0.90 at cm 0 to 0.4 V, under the bench's floor of 1 | - | c6_noise_slow |
+| schematic: delay_ns / delay_cm055_ns | - | - | 0.612 / 0.602 | 0.674 / 0.616 | c6s_slow, c6s_cold |
+| schematic: reset_ns / energy_pj | - | - | 0.156 / 0.883 | 0.151 / 0.868 | c6s_slow, c6s_cold |
+| schematic: history_wrong | 0 | 8 | 4 | - | c6s_hist_tt, c6s_hist_slow |
+| main's extraction: delay_ns / delay_cm055_ns / reset_ns / energy_pj | - | - | 1.349 / 1.349 / 0.232 / 1.175 | 1.526 / 1.470 / 0.224 / 1.184 | base_slow, base_cold |
+| main's schematic | - | - | 0.714 / 0.676 / 0.157 / 0.769 | - | base_s_slow |
+
+Extracted devices: 113 MOS and 5 MIM (main: 107 and 5); the extraction splits each finger into a device, and the
+latch's and MPL's fingers went from 2 to 4.
+
+### Mirrored nets (extracted wire capacitance, total to every other net, fF; c6_slow)
+
+| pair | P side | N side | difference |
+|---|---|---|---|
+| ap / an | 19.29 | 18.74 | +0.56 |
+| xp / xn | 10.01 | 10.17 | -0.16 |
+| lp / ln | 13.16 | 13.43 | -0.28 |
+| outpb / outnb | 8.26 | 8.32 | -0.06 |
+| na1 / na3 | 5.99 | 6.00 | -0.01 |
+| OUTP / OUTN | 3.17 | 3.16 | +0.00 |
+| INP / INN | 10.36 | 10.68 | -0.32 |
+
+ap/an's difference is inside the quad: ap-INN 5.11 fF against an-INP 4.63, ap-tail 7.67 against an-tail 7.52;
+every coupling outside it is within 0.03 fF.
+
+### Attempts (each on the extraction; runs as named)
+
+| # | what | result | run | verdict |
+|---|---|---|---|---|
+| 1 | two tiers, one lane each for CLKC and clkb | -1 mV 0.69 ns at slow, +1 mV no decision: xp-CLKC 1.34 fF against xn-CLKC 0.58, xp-clkb 0.91 against xn-clkb 1.78, +47 mV on the x nodes at their fall | t2_slow, probe | Design failures, Drawn core, item 12 |
+| 2 | two tiers, mirrored lanes | slow 0.98 / 1.30 ns (+1 / -1 mV, cm 0 to 0.55 V: worst 1.302), cold 1.138 (1.127 at 0.55 V), reset 0.180 / 0.172 | t3_slow, t3_cold | kept |
+| 3 | 2 with the latch, MPL and MH7/MH8 twice as wide | slow 0.86 to 0.90, cold 0.98 at 0.55 V; the latch alone twice as wide (MH7/MH8 kept) gave no decision at -1 mV | t4_slow, t4_cold; probe | kept |
+| 4 | 3 with the quad's right half drawn mirrored | ap/an +0.59 fF, INP/INN -0.49; slow 0.888, cold 0.972 | t5_slow, t5_cold | not kept (no better matched) |
+| 5 | 3 with MP3/MP4 4u | history at slow 9 -> 4 wrong, at cold 7 -> 9; tt 0 | t4_hist_*, t6_hist_slow, t6_hist_cold, c6_hist_tt | kept |
+| 6 | 5 with stage 2 at 5u/0.3u (same area) and the clkd/clkd2 drivers 1.5 and 2 times as wide | slow 0.817 to 0.832 at cm 0 to 0.3 V (0.850 at 0.55), cold 0.963; offsets -5.2 to +5.8 mV (sigma 3.0), drift 0.439 (sample 2) | c7_slow, c7_cold, c7_off_tt | not kept: drift margin |
+| 7 | 6 with stage 2 back at 3u/0.5u (drivers kept) | drift **0.641** (sample 6, 2 of 10 over), offsets -7.5 to +7.6 mV (sigma 5.0) | c9_off_tt | not kept; see below |
+| 8 | 6 with the quad's far sub-row turned by half a turn (Metal2 risers on both sides of the band) | ap/an +0.59, INP/INN -0.58; slow 0.873 (846 / 803 ps at +1 / -1 mV) | c8_slow, c8_cold | not kept |
+| 9 | release of ap/an on clkb (MR1/MR2 with MR3/MR4) | +1 mV -46 ps, -1 mV +37 ps (slow, cm 0.3): a systematic offset, no gain | probe | no |
+| 10 | output inverters twice as wide; NAND 1.5 times | nothing; -20 ps at 20 mV, -14 ps at 1 mV | probe | not taken |
+| 11 | tail source 1.3 times (more current); XCK 1.3 times (g lower, on attempt 6's stage 2) | nothing; -19 / -10 ps | probe | no |
+| 12 | the latch three times as wide (with MH7/MH8, MPL) | -36 / -57 ps against twice | probe | not taken (energy, offset) |
+| 13 | MNBS/MNBS2 off the x nodes | -8 / +3 ps | probe | no |
+| 14 | a capacitor on an (balance of ap/an) | history 0 wrong at slow with 0.3 and 0.35 fF, 1 with 0.4; at cold 3, 2, 0 with 0.3, 0.35, 0.4 fF: a window of about 0.02 fF | rerun on c7's extraction | not drawn: too narrow to hold |
+
+Attempt 7 shows how the drift row reads on the extraction: the extraction makes one device a finger, and a
+sample's draws follow the device order, so a layout change that adds fingers (the drivers of attempt 6) deals the
+ten samples new draws. The same sizes gave sigma 0.13 and 0.23 mV of drift with two different deals; the row
+takes the worst of ten, so its margin on the extraction is not a sizing margin.
+
+### Still unmet, best figures
+
+- **Decision at 1 mV, slow, cm 0 to 0.3 V: 0.864 to 0.880 ns** (best 0.817 to 0.832 in attempt 6, not kept)
+  against the 0.45 budget and the 0.7 ns the brief asks; main's extraction 1.32 to 1.39. At 20 mV 0.65 ns (main
+  0.86). What is left is latency: 0.25 ns of clock chain before ap/an are released, 0.3 ns of stage 1 and 2,
+  0.25 ns of latch, 0.08 to 0.13 ns of outputs.
+- **comparator_decision1_drawn** is met with little room: 0.987 ns at cold (0.547 at tt); the +1 mV run is 0.12 ns
+  slower than the -1 mV run at cold (systematic offset, below).
+- **History: 4 wrong at slow, 9 at cold** (0 at tt; main 0 at tt, 12 at slow and cold). No node keeps memory of
+  the first decision any more (hprobe: ap-an, xp-xn, lp-ln under 30 uV at the second CLKC rise); every wrong
+  run is a second decision of +0.3 or +0.6 mV taken for N: the extraction's systematic offset is about +0.5 to
+  +0.7 mV at cold (+0.2 to +0.45 at slow), and the first decision leaves 0.12 to 0.13 mV of its sign on the plates
+  (plates 0.17 and 0.42 mV for 0.3 mV). The offset is ap/an's 0.56 fF inside the quad (stage 1's common-mode
+  rise, 0.2 to 0.4 V in 0.2 ns, turns 3 % of capacitance into 2 to 3 mV on ap - an), partly cancelled by the
+  x nodes', and the two do not cancel alike at slow and cold (attempt 14).
+- **Noise: no figure at slow** (0.31 to 0.40 LSB as read; A1 at stage 2's middle under 1 at cm 0 to 0.4 V):
+  stage 1's gain on the extraction is 1.2 to 1.4 at the end of its window (C1 36 fF, of which 19 fF wire), and
+  the gain to the x nodes about 6: design review L1's 30 is not met on the extraction.
+- **Energy 1.505 pJ at tt** (main 1.47): the latch and MPL doubled; the kick MIMs are unchanged.
+- Mirrored nets: ap/an 0.56 fF apart (attempts 4 and 8 did not move it).
+
+### For the lead
+
+- The channel's configuration gives the comparator its layout key: every channel bench simulates this extraction.
+  decisions_done will gain about 0.5 ns a decision at slow (0.87 against 1.35 ns at 1 mV, 0.65 against 0.86 at
+  20 mV), not the 0.65 to 0.8 ns that +2 ns needs.
+- A comparator that meets 0.7 ns at slow on the extraction needs a preamplifier whose gain does not rest on the
+  common-mode rise of ap/an in the first 0.2 ns (its 0.25 ns of bias and release latency comes first), and a quad
+  whose drains are wired as mirror images; neither fits inside this issue's time.
+
 ## Design failures met on the way
 
 In the project's failure notes (Design failures, section Comparator).
