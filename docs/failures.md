@@ -675,8 +675,12 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
       2 to 3 mV on ap - an; the x nodes' imbalance partly cancels it, differently at slow and cold.
     - Fix: not found. The quad's right half mirrored and its far sub-row turned by half a turn left ap/an at
       +0.59 fF; a capacitor on an passes both corners only between about 0.38 and 0.40 fF (scratch rerun),
-      too narrow to draw.
-    - Runs: t6_hist_slow, t6_hist_cold, c6_hist_tt; t5_slow, c8_slow; scratch hprobe and rerun (build/x).
+      too narrow to draw. The cause of ap/an's 0.56 fF is the quad's exit lanes (A's tracks lie nearer the
+      first sub-row, so A's lanes are longer, beside INN's): lanes that all start at the band's first track
+      match ap/an within 0.04 fF, and the offset then turns negative (7 wrong at slow, 3 at cold), set by the
+      latch's nested tracks (lp/ln -0.28 fF); not kept.
+    - Runs: t6_hist_slow, t6_hist_cold, c6_hist_tt; t5_slow, c8_slow; q1_slow, q2_slow, q2_hist_slow,
+      q2_hist_cold, q3_slow, q3_cold; scratch hprobe and rerun (build/x).
 
 ## Comparator, second cut without its wire loads
 

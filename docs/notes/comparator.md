@@ -627,6 +627,8 @@ every coupling outside it is within 0.03 fF.
 | 12 | the latch three times as wide (with MH7/MH8, MPL) | -36 / -57 ps against twice | probe | not taken (energy, offset) |
 | 13 | MNBS/MNBS2 off the x nodes | -8 / +3 ps | probe | no |
 | 14 | a capacitor on an (balance of ap/an) | history 0 wrong at slow with 0.3 and 0.35 fF, 1 with 0.4; at cold 3, 2, 0 with 0.3, 0.35, 0.4 fF: a window of about 0.02 fF | rerun on c7's extraction | not drawn: too narrow to hold |
+| 15 | the quad's exit lanes all started at the band's first track (A's tracks lie nearer the first sub-row, so A's lanes were longer and ran beside INN's lane; the band's order swapped moved ap/an from +0.56 to -0.69 fF, run q1_slow) | ap/an -0.04 fF, INP/INN +0.29, xp/xn -0.20, lp/ln -0.28: every mirrored pair within 0.3 fF; but the offset turns negative: slow +1 / -1 mV 0.83 / 1.04 ns at cm 0, history 7 wrong at slow and 3 at cold | q2_slow, q2_hist_slow, q2_hist_cold | not kept: with ap/an matched, the latch's nested tracks (lp/ln, and xp's and xn's couplings to them) set the offset the other way |
+| 16 | 15 without MNBS/MNBS2 (the replica not cut; its stack loads xp and xn unequally) | the offset more negative: -1 mV undecided at cm 0 at slow; cold 0.846 / 0.981 ns at +1 / -1 mV | q3_slow, q3_cold | no |
 
 Attempt 7 shows how the drift row reads on the extraction: the extraction makes one device a finger, and a
 sample's draws follow the device order, so a layout change that adds fingers (the drivers of attempt 6) deals the
@@ -652,7 +654,11 @@ takes the worst of ten, so its margin on the extraction is not a sizing margin.
   stage 1's gain on the extraction is 1.2 to 1.4 at the end of its window (C1 36 fF, of which 19 fF wire), and
   the gain to the x nodes about 6: design review L1's 30 is not met on the extraction.
 - **Energy 1.505 pJ at tt** (main 1.47): the latch and MPL doubled; the kick MIMs are unchanged.
-- Mirrored nets: ap/an 0.56 fF apart (attempts 4 and 8 did not move it).
+- Mirrored nets: ap/an 0.56 fF apart in the committed cell. Attempt 15 found the cause (the quad's exit lanes)
+  and matches every pair within 0.3 fF, but then the latch's own imbalance (lp/ln's nested tracks across the
+  axis, -0.28 fF, and xp's and xn's couplings to them) sets an offset of the other sign, larger on this bench;
+  it is worth drawing together with a latch whose cross-coupling is drawn as mirror images (lp and ln
+  exchanging tracks at the axis), which did not fit in this issue.
 
 ### For the lead
 
