@@ -117,7 +117,7 @@ MP3 xp CLKC VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2          ; precharges xp with
 MP4 xn CLKC VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2          ; as MP3
 
 * ---- stage 3: double-tail latch (held at VSS while xp/xn are high, released as they fall) -------
-MPL lt clkb VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4          ; latch supply: twice the pair's current path (8u, drawn cut 2)
+MPL lt clkb VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4          ; latch supply: 8u with the cross-coupled pair twice as wide (drawn cell, second cut)
 MP7 lp ln lt VDD sg13_lv_pmos w=6u l=0.13u ng=4             ; cross-coupled PMOS (weaker type: 2x NMOS); 6u against lp's ~12 fF of drawn wire
 MP8 ln lp lt VDD sg13_lv_pmos w=6u l=0.13u ng=4             ; matched to MP7
 MN7 lp ln VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2            ; cross-coupled NMOS: holds the loser low (3u with MP7)
