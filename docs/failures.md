@@ -733,6 +733,25 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
     - Runs: t6_hist_slow, t6_hist_cold, c6_hist_tt; t5_slow, c8_slow; q1_slow, q2_slow, q2_hist_slow,
       q2_hist_cold, q3_slow, q3_cold; scratch hprobe and rerun (build/x).
 
+17. **The first drawn register loses the loop's spare (open; kept on branch reg, not merged).**
+    - Symptom: signoff/core.toml held loop_spare_drawn open because the loop's block bench also simulates the
+      register, which had no layout. The register drawn by layout/core.py (branch reg, commit b009f1b: five
+      tiers of two mirrored slices and a tier of its own gates, 99.4 x 99.2 um, DRC and LVS clean, 950 fF of
+      wire, 438 extracted devices) gives on the loop's bench, loop and register extracted: spare 4.816 / 0.084
+      / -0.371 ns at tt / slow / cold (limit 2.5), against 3.253 ns at slow with the same register's schematic
+      and 2.719 with main's; at fast the run stops with "timestep too small" at 77 ns (7.069 ns at reltol 1e-4).
+    - Cause: drawn wire as large as each node's device load on the capture chain: output rising to ACK falling
+      477 ps against 245 on the schematic (qpb and qnb 17 to 19 fF, act 9 to 11, ACK 32, foot 35, RST 70 fF).
+      Six plans and sizings were tried, from -1.22 ns to 0.084 ns at slow (the branch's loop design notes,
+      "Drawn register", and its failure items 12 to 15).
+    - Fix: none merged. With the register's extraction in the channel a decision at slow would lose about
+      0.25 ns more (about 2.5 ns of spare over a conversion) and the fast runs would risk the same abort, so
+      the channel and signoff/core.toml keep the register's schematic until a drawn register meets the row on
+      its own bench. The next levers: a compact slice row (neighbours sharing diffusion, local nets on Metal1
+      and Metal2) or one ACK footer a tier.
+    - Runs: `signoff sim signoff/core.toml loop --corner C -j 1` on branch reg at commit 3df3f60 (fin_ext_tt,
+      fin_ext_slow, fin_ext_cold, fin_ext_fast; fin_ext_fast_rt4 on a copy at reltol 1e-4; base_slow on main).
+
 ## Comparator, second cut without its wire loads
 
 1. **The noise bench gives no figure at slow.**
