@@ -7,12 +7,12 @@ differential input is swept in 0.02 LSB steps over +/-0.08 LSB about the mid-sca
 512, near 0 V), where decision 1 is the near-metastable one, and about the lower quarter-scale threshold (code
 255 to 256, near -0.5 V), where decision 2 is, right after a full-scale decision 1. Neither threshold sits
 where the ideal array puts it: the comparator's own offset moves the mid-scale one (on the drawn comparator
-by more than 0.08 LSB at fast), and its decision after a large one leans by a fraction of an LSB that depends
-on how long the loop resets it (more than 0.3 LSB at tt on the drawn comparator). So both are located first:
-pass 1 holds a coarse sweep in 0.15 LSB steps about each, from -0.45 to +0.45 LSB about 0 V and from -0.45 to
-+1.35 LSB about -0.5 V; pass 2 sweeps each in 0.02 LSB steps over +/-0.08 LSB about the midpoint of the
-coarse step where its code first rises to the code above the threshold (the deck finds both from pass 1's
-bits). A coarse sweep that does not rise within its range voids the run. 42 conversions. The inputs sit so
+by more than 0.45 LSB at fast on its second cut), and its decision after a large one leans by a fraction of an
+LSB that depends on how long the loop resets it (more than 0.3 LSB at tt on the drawn comparator's first cut).
+So both are located first: pass 1 holds a coarse sweep in 0.15 LSB steps about each, from -1.35 to +0.45 LSB
+about 0 V and from -0.45 to +1.35 LSB about -0.5 V; pass 2 sweeps each in 0.02 LSB steps over +/-0.08 LSB about
+the midpoint of the coarse step where its code first rises to the code above the threshold (the deck finds both
+from pass 1's bits). A coarse sweep that does not rise within its range voids the run. 48 conversions. The inputs sit so
 close to a threshold that one decision of each conversion is near-metastable.
 
 Written as the deck benches/r1.sp by `python3 -m measure.r1 deck benches/r1.sp` (make benches). Figures, over
@@ -75,7 +75,7 @@ COARSE_STEP = 0.15
 MID = 0.0        # mid-scale threshold (code 511 to 512) of the ideal array, differential volts
 QUARTER = -0.5   # lower quarter-scale threshold (code 255 to 256) of the ideal array
 # the two transitions: (name, ideal threshold in volts, code just above it, coarse sweep in LSB about it)
-SWEEPS = [("mid-scale", MID, 512, [round(-0.45 + COARSE_STEP * k, 2) for k in range(7)]),
+SWEEPS = [("mid-scale", MID, 512, [round(-1.35 + COARSE_STEP * k, 2) for k in range(13)]),
           ("quarter-scale", QUARTER, 256, [round(-0.45 + COARSE_STEP * k, 2) for k in range(13)])]
 READ_BEFORE = 50e-12  # codes are read from B this long before the capture edge
 ACK_EDGE = -1  # ACK is active low: its falling edge is the capture

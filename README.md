@@ -42,50 +42,54 @@ retiming block on sg13g2_stdcell.
 ## Results
 
 Two runs of the whole sign-off (`make test`, from `.ci/run` on a clean clone): **schematic**, CI of commit
-9dbb5c3 (the comparator's second cut, every block on its schematic); **drawn core**, CI of commit fa002df (the
-comparator's third cut with its kicks and resets sized for the drawn cell, the loop's drawn cut; both drawn by
-`layout/core.py` and simulated from their capacitance-only extractions in every channel bench, the other blocks
-on their schematics). Each cell gives tt / slow / cold / fast where the row runs there; "-" is a run that gave no
-figure (the reason is in `signoff/pending`). **Unmet** rows are on `signoff/pending`; the channel is not signed
-off. The drawn core's comparator is three times its decision budget at slow (1.3 to 1.5 ns against 0.45), so
-conversions do not finish at slow and cold: that is where most of the misses below come from.
+9dbb5c3 (the comparator's second cut, every block on its schematic); **drawn core**, CI of commit 9ce5525 (the
+comparator's second drawn cut, in two tiers with its latch against its wire, and the loop's drawn cut; both drawn
+by `layout/core.py` and simulated from their capacitance-only extractions in every channel bench, the other
+blocks on their schematics). Each cell gives tt / slow / cold / fast where the row runs there; "-" is a run that
+gave no figure (the reason is in `signoff/pending`). **Unmet** rows are on `signoff/pending`; the channel is not
+signed off. On the drawn core a decision takes about 2.0 ns at slow (the comparator 0.86 to 0.99 ns at 1 mV
+against its 0.45 ns budget, the loop and register 1.2 ns against 1.0), so nine of ten decisions are done at slow
+and cold when the next track phase starts: that is where most of the misses below come from. The first drawn cut
+(CI of commit fa002df) read decisions_done -5.32 and -4.58 ns at slow and cold (Design failures, Drawn core).
 
-| row (specification) | limit | schematic (9dbb5c3) tt / slow / cold / fast | drawn core (fa002df) tt / slow / cold / fast | state |
+| row (specification) | limit | schematic (9dbb5c3) tt / slow / cold / fast | drawn core (9ce5525) tt / slow / cold / fast | state |
 |---|---|---|---|---|
-| decisions_done: spare after the tenth decision | >= 2 ns | 8.09 / 2.42 / 2.40 / 10.38 | 4.04 / **-5.32** / **-4.58** / 8.51 | **unmet** |
-| dc_levels: 32 levels, endpoint fit | <= 2 LSB | 0.59 / 0.59 / 0.59 / 1.04 | 1.57 / **6.31** / **3.93** / 1.51 | **unmet** |
-| dc_levels_typical | <= 1 LSB at tt | 0.59 | **1.57** | **unmet** |
-| dc_levels_mismatch: 5 samples at tt | <= 1 LSB | 0.66, 0.64, 0.73, 0.78, 0.73 | **1.11, 1.62, 1.48, 1.89, 1.01** | **unmet** |
-| comparator_noise | <= 0.4 LSB rms at slow | no figure (bench's gain read at the wrong instant) | 0.249 | met |
+| decisions_done: spare after the tenth decision | >= 2 ns | 8.09 / 2.42 / 2.40 / 10.38 | 6.08 / **-1.69** / **-1.96** / 9.67 | **unmet** |
+| dc_levels: 32 levels, endpoint fit | <= 2 LSB | 0.59 / 0.59 / 0.59 / 1.04 | 0.53 / 1.20 / 1.52 / 0.84 | met |
+| dc_levels_typical | <= 1 LSB at tt | 0.59 | 0.53 | met |
+| dc_levels_mismatch: 5 samples at tt | <= 1 LSB | 0.66, 0.64, 0.73, 0.78, 0.73 | **-**, 0.50, 0.65, 0.37, 0.37 (sample 1 stopped: "timestep too small") | **unmet** |
+| comparator_noise | <= 0.4 LSB rms at slow | no figure (bench's gain read at the wrong instant) | **-** (stage 1's gain under the bench's floor) | **unmet** |
 | wake_first_code | <= 2 LSB | 0 / 0 / 0 / 0 | 0 / **-** / **-** / 0 | **unmet** |
-| wake_valid | <= 75 ns | 50.4 / 50.6 / 50.6 / 50.3 | 50.4 / **99.9** / **-** / 50.3 | **unmet** |
-| sleep_current | <= 5 uA at fast | 2.98 | 3.12 | met |
-| power (supply plus reference) | <= 1.0 mW at tt | 0.516 | 0.907 | met |
+| wake_valid | <= 75 ns | 50.4 / 50.6 / 50.6 / 50.3 | 50.4 / **99.9** / **99.9** / 50.3 | **unmet** |
+| sleep_current | <= 5 uA at fast | 2.98 | 3.14 | met |
+| power (supply plus reference) | <= 1.0 mW at tt | 0.516 | 0.902 | met |
 | sndr, model_agreement (model) | >= 55 dB; <= 1 LSB | not built | not built | **pending** |
 | retime_bench, retime_setup, retime_hold, retime_drc | 0; >= 0; >= 0; 0 | not built | not built | **pending** |
-| speed_60msps (stretch) | >= 1 ns at tt | 1.76 | **-1.84** | stretch, missed |
+| speed_60msps (stretch) | >= 1 ns at tt | 1.76 | **-0.30** | stretch, missed |
 | dnl (stretch, model) | <= 0.5 LSB | not built | not built | stretch |
 
-| project row (signoff/sharloop.toml) | limit | schematic (9dbb5c3) | drawn core (fa002df) | state |
+| project row (signoff/sharloop.toml) | limit | schematic (9dbb5c3) | drawn core (9ce5525) | state |
 |---|---|---|---|---|
-| carry_levels (carry bench since fa002df) | <= 2 LSB; 1 at tt | 0.63 / 0.88 / 0.88 / 0.97 | **1.00007** / **4.00** / **3.50** / 1.41 | **unmet** |
-| carry_decisions_done (new with the carry bench) | >= 2 ns | in decisions_done | 4.08 / **-4.48** / **-4.73** / 8.51 | **unmet** |
-| wake_valid_cleared (R4) | 0 | 0 / 0 / 0 / 0 | 0 / 0 / **-** / 0 | **unmet** (cold) |
-| top_plate_stress: VDD less the highest top plate | >= 0 V | 0.239 / 0.122 / 0.118 / 0.364 | 0.241 / 0.127 / **-** / 0.368 | **unmet** (cold) |
+| carry_levels (carry bench since fa002df) | <= 2 LSB; 1 at tt | 0.63 / 0.88 / 0.88 / 0.97 | 0.36 / 1.00 / **2.00024** / 0.63 | **unmet** (cold) |
+| carry_decisions_done (new with the carry bench) | >= 2 ns | in decisions_done | 6.09 / **-1.62** / **-1.49** / 9.67 | **unmet** |
+| wake_valid_cleared (R4) | 0 | 0 / 0 / 0 / 0 | 0 / 0 / 0 / 0 | met |
+| top_plate_stress: VDD less the highest top plate | >= 0 V | 0.239 / 0.122 / 0.118 / 0.364 | 0.241 / 0.123 / 0.119 / 0.366 | met |
 | retime_capture: D against B, VALID (R3) | 0 errors | 0 (tt, fast) | 0 (tt, fast) | met |
-| r1_pairs, r1_captures, r1_monotonic, r1_hold_margin (R1) | 0, 10, 0, >= 30 ps | tt 0, 10, 0, 303 ps; cold 0, 10, 0, 496; fast 0, 10, 0, 202 | tt **-**; cold **-**; fast 0, 10, 0, 284 ps | **unmet** |
-| comparator_decision1 (R6), 1 mV at 0.55 V | <= 1.0 ns | 0.521 / - / 0.876 / - | 0.785 / - / **1.470** / - | **unmet** |
-| comparator_history | 0 wrong | 0 / 0 / 0 | 0 / **12** / **12** | **unmet** |
-| comparator_offset_drift (R8), 10 samples | <= 0.49 mV | 0.018 to **0.558** | 0.018 to **1.126** | **unmet** |
-| bootstrap_stress (L5) | <= 1.65 V | 1.533 / 1.524 / 1.574 / 1.557 | 1.574 worst (block unchanged) | met |
+| r1_pairs, r1_captures, r1_monotonic, r1_hold_margin (R1) | 0, 10, 0, >= 30 ps | tt 0, 10, 0, 303 ps; cold 0, 10, 0, 496; fast 0, 10, 0, 202 | tt 0, 10, 0, 398 ps; cold **38**, **9**, 0, 658; fast **-** (see below) | **unmet** |
+| comparator_decision1 (R6), 1 mV at 0.55 V | <= 1.0 ns | 0.521 / - / 0.876 / - | 0.547 / - / 0.987 / - | met |
+| comparator_history | 0 wrong | 0 / 0 / 0 | 0 / **4** / **9** | **unmet** |
+| comparator_offset_drift (R8), 10 samples | <= 0.49 mV | 0.018 to **0.558** | 0 to 0.348 | met |
+| bootstrap_stress (L5) | <= 1.65 V | 1.533 / 1.524 / 1.574 / 1.557 | 1.533 / 1.524 / 1.574 / 1.557 | met |
 
-The drawn core alone (`signoff run signoff/core.toml`, on the same clean clone after its CI): DRC, LVS and
-extraction clean for both cells; comparator_decision1_drawn 0.785 ns at tt and **1.470** at cold (limit 1.0);
-loop_spare_drawn 2.72 ns at slow and 2.68 at cold (limit 2.5), met on its figure but held open by signoff
-because the loop's bench takes the register's schematic, which is not drawn. Verdict SIGNOFF OPEN. On their
-own block benches, the schematic comparator's third cut (no wire) reads noise 0.266 LSB at slow and offset
-drift 0.403 mV in the worst of ten samples (comparator design notes, "Third cut"). CPU: 331.8 CPU-minutes for
-the channel's sign-off on the drawn core (ledger by bench in docs/review.md, R7), against a budget of 200.
+r1 at fast in that CI gave no figure: the drawn comparator's mid-scale threshold lay below the bench's coarse
+sweep (-0.45 LSB); the sweep now starts at -1.35 LSB (Design failures, CI time, item 6).
+
+The drawn core alone (`signoff run signoff/core.toml`, in the same CI): DRC, LVS and extraction clean for both
+cells; comparator_decision1_drawn 0.547 ns at tt and 0.987 at cold (limit 1.0, met); loop_spare_drawn 2.72 ns
+at slow and 2.68 at cold (limit 2.5), met on its figure but held open by signoff because the loop's bench takes
+the register's schematic. A first drawn register (branch reg, not merged) leaves 0.084 ns at slow on that bench
+(Design failures, Drawn core, item 17). Verdict SIGNOFF OPEN. CPU: 381.1 CPU-minutes and 59 min 41 s of wall
+time for both sign-offs (ledger by bench in docs/review.md, R7), against a budget of 200 and 45.
 
 Layouts (generated by `make pictures`, layout/png.py): [comparator](docs/layout_comparator.png),
 [loop](docs/layout_loop.png).
@@ -100,7 +104,7 @@ fine sweeps about the end levels at the typical corner (about 18 CPU-minutes), p
 
 Run the tests, as CI does: the drawn core's GDS (`make layout`), the measurement tests (pytest), the
 sign-off of every row of the channel at its corners and mismatch samples (`signoff/sharloop.toml`), then the
-drawn core's own sign-off (`signoff/core.toml`); about 50 minutes for the first and 6 for the second on 8 cores:
+drawn core's own sign-off (`signoff/core.toml`); about 53 minutes for the first and 6 for the second on 8 cores:
 
     make test
 

@@ -460,7 +460,10 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
      found the mid-scale transition between -0.3 and -0.15 LSB and the quarter-scale one between +0.6 and +0.75
      LSB; both fine sweeps hold their step (511 to 512 at -0.185 LSB, 255 to 256 at +0.695 LSB); 0 pair errors,
      10 captures, 0 monotonic errors, hold margin 431 ps (rows r1_* met at tt); 25.4 CPU-minutes with the
-     machine shared (about 13.5 a corner before, 29 conversions).
+     machine shared (about 13.5 a corner before, 29 conversions). In CI of commit 9ce5525 (the comparator's
+     second drawn cut) tt and cold located both transitions, but at fast the mid-scale coarse sweep read 512 from
+     -0.45 LSB on, so the run gave no figure: that cut's mid-scale threshold at fast lies below -0.45 LSB. The
+     mid-scale coarse sweep now runs from -1.35 to +0.45 LSB (48 conversions).
    - Runs: CI of commit fa002df; `signoff sim signoff/sharloop.toml r1 --corner tt --samples 0 -j 1`
      (build/sim/r1_tt_new).
 

@@ -7,33 +7,33 @@ review table, this one, so they are entered here, each in our own words.
 
 Runs: the figures are those of CI, `.ci/run` on a clean clone of commit 7a136b3 (the first built channel's table of
 results) for the rows not updated since; rows R1 to R3, R6 to R8, L1 to L6 and V1 to V5 name their runs (CI of
-commit fa002df: the drawn core in every channel bench), unless a run is named; a bench named with a corner is `signoff sim signoff/sharloop.toml BENCH --corner C
+commit 9ce5525 or fa002df: the drawn core in every channel bench), unless a run is named; a bench named with a corner is `signoff sim signoff/sharloop.toml BENCH --corner C
 --samples 0` on the same sources. States: **met** (the test ran and holds), **open** (the test ran and misses;
 listed in signoff/pending), **partial** (part of the test is built), **not built** (listed in signoff/pending).
 
 | finding | test or run | result | state |
 |---|---|---|---|
-| R1: comparator reset before capture | bench r1 (comparator, loop and register, ideal array), 0.02 LSB steps about mid-scale and the lower quarter-scale threshold; rows r1_* at tt, fast and cold | schematic (CI of commit 9dbb5c3): 0, 10, 0 and hold 303 / 202 / 496 ps at tt / fast / cold. Drawn core (CI of commit fa002df (.ci/run on a clean clone, the drawn core in every channel bench)): fast 0 pair errors, 10 captures, 0 monotonic errors, hold 284 ps; tt no figure (the sweeps miss the transitions: codes 512 throughout the mid-scale window, 255 throughout the quarter-scale search); cold no figure (the deck's operating point fails) | open (signoff/pending, r1_*) |
+| R1: comparator reset before capture | bench r1 (comparator, loop and register, ideal array): pass 1 locates the mid-scale and lower quarter-scale transitions with coarse sweeps in 0.15 LSB steps, pass 2 sweeps each in 0.02 LSB steps (since commit e199151); rows r1_* at tt, fast and cold | drawn core (CI of commit 9ce5525): tt 0 pair errors, 10 captures, 0 monotonic errors, hold 398 ps; cold 38 pair errors and 9 captures (conversions end after nine decisions), 0 monotonic, hold 658 ps; fast no figure (the mid-scale threshold below the coarse sweep's -0.45 LSB; the sweep now starts at -1.35 LSB). Schematic (CI of commit 9dbb5c3): 0, 10, 0 and hold 303 / 202 / 496 ps at tt / fast / cold | open (signoff/pending, r1_pairs, r1_captures) |
 | R2: range and top-plate parasitics | carry bench (since commit fa002df; before, the levels bench): range points at +/-0.97 and +/-0.99 of full scale, range_fs and code_slope, every corner | drawn core (CI of commit fa002df (.ci/run on a clean clone, the drawn core in every channel bench)): code slope 1.033 at tt, 1.035 at fast (C_p 3.3 and 3.5% of the array, 3% allowed); range_fs 0.97 at slow and cold, 0 at tt and fast (no range point within 2 LSB of the line: the line itself is off by the comparator's misses, dc_levels 1.5 LSB); schematic (CI of 9dbb5c3): slope 1.026, range 0.97 at every corner | open (no row; the code slope over 3% is new with the drawn core) |
 | R3: capture, reset and start on one edge | power bench: D after each rising CLK against B, and VALID, at tt and fast (row retime_capture); levels and carry: start_margin_ns, first CLKC after RST released at the last slice and both switch gates off | drawn core (CI of commit fa002df (.ci/run on a clean clone, the drawn core in every channel bench)): 0 capture errors at tt and fast; start margin 0.384 / 0.625 / 0.617 / 0.266 ns at tt / slow / cold / fast (levels) | met |
 | R4: VALID cleared in power-down | wake bench at every corner: VALID while EN is low, captures flagged before a wake's first complete conversion (row wake_valid_cleared), EN dropped 100 ps before a capture edge and just after a rising CLK; the SystemVerilog bench | no stale VALID at any corner; the first flagged word right at tt, cold, fast; at slow no word is flagged (conversions unfinished); the SV bench is not built | partial (SV bench not built) |
 | R5: on-path delay spent twice | levels: settle_margin_ns, each step's driver input edge to the next CLKC rise less that step's settling time to 0.25 LSB from the array's block bench at slow | at least 0.34 ns (tt), 0.82 (slow), 0.68 (cold), 0.16 (fast) of margin; the slow corner's settling times are used at every corner | met |
-| R6: cold corner in the timing budget | comparator bench at tt and cold over common mode 0 to 0.55 V at 1 mV (row comparator_decision1); levels: first_rdy_ns at every corner | drawn core (CI of commit fa002df (.ci/run on a clean clone, the drawn core in every channel bench)): decision 1 at 0.55 V 0.785 ns (tt), 1.470 ns (cold, limit 1.0); CLK falling to first RDY 1.80 / 3.24 / 2.98 / 1.19 ns at tt / slow / cold / fast; schematic (CI of 9dbb5c3): 0.521 and 0.876 ns, first RDY 1.24 / 2.07 / 2.95 ns | open (comparator_decision1) |
-| R7: CI budget | .ci/run prints its CPU time and the ledger by bench (python3 -m measure.ledger: each run's minutes from its deck's write to its log's last write, one thread a run) | CI of commit fa002df (.ci/run on a clean clone, the drawn core in every channel bench): 331.8 CPU-minutes, 49 min 36 s of wall time for the channel's sign-off (the drawn core's sign-off did not run after its FAIL; alone, about 6 minutes). Ledger (minutes): levels 150.6 (nine runs, 14.0 to 17.8 each), carry 62.4 (four), r1 40.6, comparator_offset 23.1, wake 19.9, power 13.3, speed60 12.1, noise 2.9, bootstrap 2.7, comparator_history 2.4, comparator 1.3, sleep 0.7. One extracted levels run at slow: 14.0 minutes of wall time with seven other runs on the machine (the old 71-period deck on the drawn core: 22.5); not timed alone. CI of commit 9dbb5c3 (schematic): 249.8 | open (ci_cpu_budget) |
-| R8: offset drift and the DNL route | comparator_offset bench, 10 fixed-seed samples at tt (row comparator_offset_drift); levels over 5 mismatch samples (dc_levels_mismatch) | drawn core (CI of commit fa002df (.ci/run on a clean clone, the drawn core in every channel bench)): drift 0.018 to 1.126 mV, 4 of 10 over 0.49; mismatch levels 1.01 to 1.89 LSB; schematic third cut (comparator design notes): 0.403 mV worst | open |
+| R6: cold corner in the timing budget | comparator bench at tt and cold over common mode 0 to 0.55 V at 1 mV (row comparator_decision1); levels: first_rdy_ns at every corner | drawn core (CI of commit 9ce5525): decision 1 at 0.55 V 0.547 ns (tt), 0.987 ns (cold, limit 1.0); CLK falling to first RDY 1.56 / 2.55 / 2.66 / 1.02 ns at tt / slow / cold / fast (levels); schematic (CI of 9dbb5c3): 0.521 and 0.876 ns | met (comparator_decision1); decision 1 at slow and fast not run (pending: corners_of_review_runs) |
+| R7: CI budget | the .ci/run prints its CPU time and the ledger by bench (python3 -m measure.ledger: each run's minutes from its deck's write to its log's last write, one thread a run) | CI of commit 9ce5525: 381.1 CPU-minutes and 59 min 41 s of wall time for both sign-offs. Ledger (minutes): levels 137.7 (nine runs, 14.7 to 18.4; sample 1 stopped at 9.1), r1 69.6 (three runs of 42 conversions), carry 64.9, wake 27.3, loop 21.3 (drawn core), comparator_offset 21.4, power 13.8, speed60 13.5, noise 3.1, bootstrap 2.9, comparator_history 2.4, comparator 2.6 (both sign-offs), sleep 0.6. CI of commit fa002df: 331.8 (channel only); CI of commit 9dbb5c3 (schematic): 249.8. Why it stays over: Design failures, CI time, item 7 | open (ci_cpu_budget) |
+| R8: offset drift and the DNL route | comparator_offset bench, 10 fixed-seed samples at tt (row comparator_offset_drift); levels over 5 mismatch samples (dc_levels_mismatch) | drawn core (CI of commit 9ce5525): drift 0 to 0.348 mV over the ten samples (met); mismatch levels: sample 1 no figure (its transient stopped, "timestep too small"), samples 2 to 5 0.495, 0.653, 0.371, 0.371 LSB. The drift row follows the draws of the extraction's devices, not only the sizes (Design failures, Drawn core, item 15) | open (dc_levels_mismatch, sample 1) |
 | R9: register supply kept in power-down | design note: no block is supply-gated; the register, drivers and bootstraps stay powered, the loop's clock is gated by EN at its input instead; sleep at fast 2.78 uA; wake at cold with EN 30 ps before a track edge | first code 0 LSB from the settled one at cold; RST high through power-down (sleep bench), so the bottom plates sit at VREF; the bottom plates were not probed at the sampling instant | met by the wake result; the probe is not run |
 | Case 1: the 32 levels miss every major carry | levels pass 2: carry inputs at -3, -0.5 and +0.5 LSB from the real thresholds into codes 128 to 896, taken from the converter's own end codes (loading and offset included); rows carry_levels (2 LSB, every corner) and carry_levels_typical (1 LSB at tt) | 0.69 LSB (tt), 0.50 (slow), 1.00 (cold), 0.50 (fast) | fixed |
 | Case 2: late bottom-plate return lifts the top plate | CLKS = CLK and EN and RST delayed (the switch closes only after the plates are back at VREF); wake bench with a +0.9 V input and EN falling just after CLK rises, row top_plate_stress | highest top plate 0.97 V; headroom to VDD 0.235 V (tt), 0.118 (slow), 0.113 (cold), 0.355 (fast) | fixed |
 | Case 3: SNDR leaves out the sampling switch | bootstrap_sine block bench (the switches with their array loads at a near-Nyquist sine, -1 dBFS) exists: sample SNDR 81.6 dB at slow (bootstrap design notes); the model that must carry it is not built | not run in the sign-off | not built (pending: model) |
 | Case 4: the loop's supply may be gated | no supply gating: the loop stays powered and holds CLKS and CLKC low and RST high itself; the sleep and wake benches start from the operating point with EN low (the settled power-down state) | sleep 2.78 uA at fast with CLK running, RST high, CLKS and CLKC low throughout; wakes right at tt, cold, fast | already handled |
-| L1: offset moves with common mode | comparator third cut (stage 2 sized by its Pelgrom area, comparator design notes) and the drawn cell; comparator_offset bench, 10 fixed-seed samples at tt (row comparator_offset_drift) | schematic third cut: 0.403 mV worst of 10 (comparator design notes); drawn core (CI of commit fa002df): 1.126 mV, 4 of 10 over; after a decision of the opposite sign up to 2.31 mV on the schematic (not a row) | open |
-| L2: the loop's stages set the decision time | loop block bench (ideal comparator of the budget's delays); the drawn loop's extraction on it (signoff/core.toml, row loop_spare_drawn) | schematic: spare 4.82 ns at slow, 4.62 at cold; drawn loop: 2.72 and 2.68 (limit 2.5; loop design notes, "Drawn cell"); in the channel on the drawn core the comparator's 1.3 to 1.5 ns a decision sets the time (decisions_done -5.32 ns at slow, CI of commit fa002df) | open (decisions_done; loop_spare_drawn held open: the register is not drawn) |
-| L3: no room for extraction in decision 1 at cold | comparator bench at tt and cold (row comparator_decision1) on the drawn comparator; signoff/core.toml row comparator_decision1_drawn | drawn comparator: 0.785 ns at tt, 1.470 ns at cold (limit 1.0; CI of commit fa002df and the drawn core's sign-off on that clone); schematic third cut 0.865 ns at cold | open |
-| L4: noise leaves out the second stage | noise bench: .noise of the whole comparator over the integration window, stage 2 referred through stage 1's gain inside the figure; stage 2's gain now found by perturbation at the latch's decision (the bench read it at the instant the x difference crossed zero; comparator design notes, third cut) | drawn comparator: 0.249 LSB rms at slow (CI of commit fa002df); schematic third cut 0.266 | met |
+| L1: offset moves with common mode | comparator third cut (stage 2 sized by its Pelgrom area) and its drawn cell's second cut; comparator_offset bench, 10 fixed-seed samples at tt (row comparator_offset_drift) | drawn comparator, second cut (CI of commit 9ce5525): 0.348 mV worst of 10 (met); the gain ahead of the latch is about 6 to the x nodes at slow, not the 30 L1 names (comparator design notes, "Drawn cell, second cut"), so the drift holds by the pair areas rather than by gain | partial (drift met; gain open: pending comparator_budgets) |
+| L2: the loop's stages set the decision time | loop block bench (ideal comparator of the budget's delays); the drawn loop's extraction on it (signoff/core.toml, row loop_spare_drawn); the levels bench on the drawn core | drawn loop: 2.72 / 2.68 ns at slow / cold (limit 2.5); in the channel on the drawn core about 2.0 ns a decision at slow, decisions_done -1.69 / -1.96 ns at slow / cold (CI of commit 9ce5525); a first drawn register leaves 0.084 ns on the loop's bench (Design failures, Drawn core, item 17) | open (decisions_done; loop_spare_drawn held open: the register is not in the drawn core) |
+| L3: no room for extraction in decision 1 at cold | comparator bench at tt and cold (row comparator_decision1) on the drawn comparator; signoff/core.toml row comparator_decision1_drawn | drawn comparator, second cut: 0.547 ns at tt, 0.987 ns at cold (limit 1.0; CI of commit 9ce5525, both sign-offs); first drawn cut 1.470 ns (CI of commit fa002df) | met (13 ps to spare at cold) |
+| L4: noise leaves out the second stage | noise bench: .noise of the whole comparator over the integration window, stage 2 referred through stage 1's gain inside the figure, stage 2's gain found by perturbation at the latch's decision | drawn comparator, second cut: no figure at slow (CI of commit 9ce5525): stage 1's gain at stage 2's mid-window is under 1 (0.64 to 0.90), under the bench's floor; 0.31 to 0.40 LSB as read (comparator design notes); first drawn cut 0.249 LSB (CI of commit fa002df) | open (comparator_noise) |
 | L5: bootstrap overstress | bootstrap block bench at every corner, full-scale track start and hold start; row bootstrap_stress (1.65 V), bulk pairs of an inverted NMOS left out with their reason | 1.533 / 1.524 / 1.574 / 1.557 V at tt / slow / cold / fast (bootstrap design notes); within VDD stays its own check, missed (pending: bootstrap_within_vdd) | met (within VDD open) |
-| L6: CI time | .ci/run prints its CPU time and the ledger by bench; the carry inputs and range points left the levels deck (Design failures, CI time, item 3: 11.5 against 19.2 CPU-minutes a levels run, same codes at tt); a 1 ns largest step tried and reverted (item 2) | CI of commit fa002df: 331.8 CPU-minutes and 49 min 36 s of wall time for the channel's sign-off on the drawn core (R7 has the ledger); budget 200 and 45 minutes | open (ci_cpu_budget) |
-| V1: the CI budget did not add up | as L6 and R7 | not met: 331.8 CPU-minutes (CI of commit fa002df) | open |
-| V2: no margin for extraction | the comparator drawn first, its extraction on its block bench; the loop drawn, its extraction on its block bench (row loop_spare_drawn, 2.5 ns) | drawn loop 2.72 / 2.68 ns at slow / cold (met on its figure); drawn comparator 1.32 to 1.41 ns a decision at slow against 0.45 (Design failures, Drawn core, items 2 to 6): the extraction ratio of the comparator is about 1.9 at slow, and no time was found for it | open |
-| V3: the cold start below its floor | loop bench: first CLKC after CLK falls | schematic 0.77 ns; drawn loop 1.15 ns at cold (loop design notes, "Drawn cell"); in the channel on the drawn core first RDY 2.98 ns at cold (CI of commit fa002df) | open |
+| L6: CI time | .ci/run prints its CPU time and the ledger by bench; the carry inputs and range points left the levels deck (Design failures, CI time, item 3); a 1 ns largest step tried and reverted (item 2); KLU and tolerances tried on the drawn core (item 7) | CI of commit 9ce5525: 381.1 CPU-minutes and 59 min 41 s of wall time for both sign-offs (R7 has the ledger); budget 200 and 45 minutes | open (ci_cpu_budget) |
+| V1: the CI budget did not add up | as L6 and R7 | not met: 381.1 CPU-minutes (CI of commit 9ce5525) | open |
+| V2: no margin for extraction | the comparator drawn first, its extraction on its block bench; the loop drawn, its extraction on its block bench (row loop_spare_drawn, 2.5 ns) | drawn loop 2.72 / 2.68 ns at slow / cold (met on its figure); drawn comparator, second cut, 0.86 to 0.88 ns at 1 mV at slow against 0.45 (first cut 1.32 to 1.41): extraction ratio about 1.4 at slow (schematic 0.61 ns); the time was not found in this issue (Design failures, Drawn core, items 2 to 6 and 12 to 16) | open |
+| V3: the cold start below its floor | loop bench: first CLKC after CLK falls; levels: first_rdy_ns | schematic 0.77 ns; drawn loop 1.15 ns at cold (loop design notes, "Drawn cell"); in the channel on the drawn core first RDY 2.66 ns at cold, 2.55 at slow (levels, CI of commit 9ce5525) | open |
 | V4: L5 named the wrong transient | bootstrap bench at fast with the full-scale track start, and the hold start | as L5 | met |
 | V5: a comparator bias with no enable | no static bias: the replica conducts only while CLKC is high, the mirror gate is held at VDD in reset | sleep at fast 3.12 uA on the drawn core (CI of commit fa002df, limit 5) | met |
