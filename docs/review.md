@@ -15,10 +15,10 @@ listed in signoff/pending), **partial** (part of the test is built), **not built
 |---|---|---|---|
 | R1: comparator reset before capture | bench r1 (comparator, loop and register, ideal array): pass 1 locates the mid-scale and lower quarter-scale transitions with coarse sweeps in 0.15 LSB steps, pass 2 sweeps each in 0.02 LSB steps (since commit e199151); rows r1_* at tt, fast and cold | drawn core (CI of commit 9ce5525): tt 0 pair errors, 10 captures, 0 monotonic errors, hold 398 ps; cold 38 pair errors and 9 captures (conversions end after nine decisions), 0 monotonic, hold 658 ps; fast no figure (the mid-scale threshold below the coarse sweep's -0.45 LSB; the sweep now starts at -1.35 LSB). Schematic (CI of commit 9dbb5c3): 0, 10, 0 and hold 303 / 202 / 496 ps at tt / fast / cold | open (signoff/pending, r1_pairs, r1_captures) |
 | R2: range and top-plate parasitics | carry bench (since commit fa002df; before, the levels bench): range points at +/-0.97 and +/-0.99 of full scale, range_fs and code_slope, every corner | drawn core (CI of commit fa002df (.ci/run on a clean clone, the drawn core in every channel bench)): code slope 1.033 at tt, 1.035 at fast (C_p 3.3 and 3.5% of the array, 3% allowed); range_fs 0.97 at slow and cold, 0 at tt and fast (no range point within 2 LSB of the line: the line itself is off by the comparator's misses, dc_levels 1.5 LSB); schematic (CI of 9dbb5c3): slope 1.026, range 0.97 at every corner | open (no row; the code slope over 3% is new with the drawn core) |
-| R3: capture, reset and start on one edge | power bench: D after each rising CLK against B, and VALID, at tt and fast (row retime_capture); levels and carry: start_margin_ns, first CLKC after RST released at the last slice and both switch gates off | drawn core (CI of commit fa002df (.ci/run on a clean clone, the drawn core in every channel bench)): 0 capture errors at tt and fast; start margin 0.384 / 0.625 / 0.617 / 0.266 ns at tt / slow / cold / fast (levels) | met |
+| R3: capture, reset and start on one edge | power bench: D after each rising CLK against B, and VALID, at tt and fast (row retime_capture), and by hand at slow and cold; levels and carry: start_margin_ns, first CLKC after RST released at the last slice and both switch gates off | drawn core (CI of commit 9ce5525): 0 capture errors at tt and fast; start margin in the levels post logs. Power bench at slow and cold on main at commit 594ddc4 (`signoff sim signoff/sharloop.toml power --corner C --samples 0 -j 1`, build/sim/m3_power_slow and m3_power_cold): 9 of 9 capture edges wrong at slow and no figure at cold (bit 1 undecided at a capture edge): conversions end after nine decisions there (decisions_done) | met at tt and fast; open at slow and cold (pending: corners_of_review_runs)
 | R4: VALID cleared in power-down | wake bench at every corner: VALID while EN is low, captures flagged before a wake's first complete conversion (row wake_valid_cleared), EN dropped 100 ps before a capture edge and just after a rising CLK; the SystemVerilog bench | no stale VALID at any corner; the first flagged word right at tt, cold, fast; at slow no word is flagged (conversions unfinished); the SV bench is not built | partial (SV bench not built) |
 | R5: on-path delay spent twice | levels: settle_margin_ns, each step's driver input edge to the next CLKC rise less that step's settling time to 0.25 LSB from the array's block bench at slow | at least 0.34 ns (tt), 0.82 (slow), 0.68 (cold), 0.16 (fast) of margin; the slow corner's settling times are used at every corner | met |
-| R6: cold corner in the timing budget | comparator bench at tt and cold over common mode 0 to 0.55 V at 1 mV (row comparator_decision1); levels: first_rdy_ns at every corner | drawn core (CI of commit 9ce5525): decision 1 at 0.55 V 0.547 ns (tt), 0.987 ns (cold, limit 1.0); CLK falling to first RDY 1.56 / 2.55 / 2.66 / 1.02 ns at tt / slow / cold / fast (levels); schematic (CI of 9dbb5c3): 0.521 and 0.876 ns | met (comparator_decision1); decision 1 at slow and fast not run (pending: corners_of_review_runs) |
+| R6: cold corner in the timing budget | comparator bench at tt and cold over common mode 0 to 0.55 V at 1 mV (row comparator_decision1); levels: first_rdy_ns at every corner | drawn core (CI of commit 9ce5525): decision 1 at 0.55 V 0.547 ns (tt), 0.987 ns (cold, limit 1.0); 0.905 ns at slow and 0.395 at fast (comparator bench by hand on main at commit 594ddc4, build/sim/m3_comparator_slow and m3_comparator_fast); CLK falling to first RDY 1.56 / 2.55 / 2.66 / 1.02 ns at tt / slow / cold / fast (levels); schematic (CI of 9dbb5c3): 0.521 and 0.876 ns | met at every corner |
 | R7: CI budget | the .ci/run prints its CPU time and the ledger by bench (python3 -m measure.ledger: each run's minutes from its deck's write to its log's last write, one thread a run) | CI of commit 9ce5525: 381.1 CPU-minutes and 59 min 41 s of wall time for both sign-offs. Ledger (minutes): levels 137.7 (nine runs, 14.7 to 18.4; sample 1 stopped at 9.1), r1 69.6 (three runs of 42 conversions), carry 64.9, wake 27.3, loop 21.3 (drawn core), comparator_offset 21.4, power 13.8, speed60 13.5, noise 3.1, bootstrap 2.9, comparator_history 2.4, comparator 2.6 (both sign-offs), sleep 0.6. CI of commit fa002df: 331.8 (channel only); CI of commit 9dbb5c3 (schematic): 249.8. Why it stays over: Design failures, CI time, item 7 | open (ci_cpu_budget) |
 | R8: offset drift and the DNL route | comparator_offset bench, 10 fixed-seed samples at tt (row comparator_offset_drift); levels over 5 mismatch samples (dc_levels_mismatch) | drawn core (CI of commit 9ce5525): drift 0 to 0.348 mV over the ten samples (met); mismatch levels: sample 1 no figure (its transient stopped, "timestep too small"), samples 2 to 5 0.495, 0.653, 0.371, 0.371 LSB. The drift row follows the draws of the extraction's devices, not only the sizes (Design failures, Drawn core, item 15) | open (dc_levels_mismatch, sample 1) |
 | R9: register supply kept in power-down | design note: no block is supply-gated; the register, drivers and bootstraps stay powered, the loop's clock is gated by EN at its input instead; sleep at fast 2.78 uA; wake at cold with EN 30 ps before a track edge | first code 0 LSB from the settled one at cold; RST high through power-down (sleep bench), so the bottom plates sit at VREF; the bottom plates were not probed at the sampling instant | met by the wake result; the probe is not run |
