@@ -75,14 +75,16 @@ and cold when the next track phase starts: that is where most of the misses belo
 | wake_valid_cleared (R4) | 0 | 0 / 0 / 0 / 0 | 0 / 0 / 0 / 0 | met |
 | top_plate_stress: VDD less the highest top plate | >= 0 V | 0.239 / 0.122 / 0.118 / 0.364 | 0.241 / 0.123 / 0.119 / 0.366 | met |
 | retime_capture: D against B, VALID (R3) | 0 errors | 0 (tt, fast) | 0 (tt, fast) | met |
-| r1_pairs, r1_captures, r1_monotonic, r1_hold_margin (R1) | 0, 10, 0, >= 30 ps | tt 0, 10, 0, 303 ps; cold 0, 10, 0, 496; fast 0, 10, 0, 202 | tt 0, 10, 0, 398 ps; cold **38**, **9**, 0, 658; fast **-** (see below) | **unmet** |
+| r1_pairs, r1_captures, r1_monotonic, r1_hold_margin (R1) | 0, 10, 0, >= 30 ps | tt 0, 10, 0, 303 ps; cold 0, 10, 0, 496; fast 0, 10, 0, 202 | tt 0, 10, 0, 398 ps; cold **38**, **9**, 0, 658; fast 0, 10, 0, 268 ps (by hand, see below) | **unmet** |
 | comparator_decision1 (R6), 1 mV at 0.55 V | <= 1.0 ns | 0.521 / - / 0.876 / - | 0.547 / - / 0.987 / - | met |
 | comparator_history | 0 wrong | 0 / 0 / 0 | 0 / **4** / **9** | **unmet** |
 | comparator_offset_drift (R8), 10 samples | <= 0.49 mV | 0.018 to **0.558** | 0 to 0.348 | met |
 | bootstrap_stress (L5) | <= 1.65 V | 1.533 / 1.524 / 1.574 / 1.557 | 1.533 / 1.524 / 1.574 / 1.557 | met |
 
 r1 at fast in that CI gave no figure: the drawn comparator's mid-scale threshold lay below the bench's coarse
-sweep (-0.45 LSB); the sweep now starts at -1.35 LSB (Design failures, CI time, item 6).
+sweep (-0.45 LSB); the sweep now starts at -1.35 LSB (Design failures, CI time, item 6), and r1 at fast then
+reads 0 pair errors, 10 captures, 0 monotonic errors and 268 ps of hold margin (`signoff sim
+signoff/sharloop.toml r1 --corner fast --samples 0 -j 1` on main at commit 594ddc4; the threshold at -0.675 LSB).
 
 The drawn core alone (`signoff run signoff/core.toml`, in the same CI): DRC, LVS and extraction clean for both
 cells; comparator_decision1_drawn 0.547 ns at tt and 0.987 at cold (limit 1.0, met); loop_spare_drawn 2.72 ns

@@ -463,7 +463,9 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
      machine shared (about 13.5 a corner before, 29 conversions). In CI of commit 9ce5525 (the comparator's
      second drawn cut) tt and cold located both transitions, but at fast the mid-scale coarse sweep read 512 from
      -0.45 LSB on, so the run gave no figure: that cut's mid-scale threshold at fast lies below -0.45 LSB. The
-     mid-scale coarse sweep now runs from -1.35 to +0.45 LSB (48 conversions).
+     mid-scale coarse sweep now runs from -1.35 to +0.45 LSB (48 conversions); r1 at fast then found it at
+     -0.675 LSB and read 0 pair errors, 10 captures, 0 monotonic errors, hold margin 268 ps (`signoff sim
+     signoff/sharloop.toml r1 --corner fast --samples 0 -j 1` on commit 594ddc4, build/sim/m2_r1_fast).
    - Runs: CI of commit fa002df; `signoff sim signoff/sharloop.toml r1 --corner tt --samples 0 -j 1`
      (build/sim/r1_tt_new).
 

@@ -13,7 +13,7 @@ listed in signoff/pending), **partial** (part of the test is built), **not built
 
 | finding | test or run | result | state |
 |---|---|---|---|
-| R1: comparator reset before capture | bench r1 (comparator, loop and register, ideal array): pass 1 locates the mid-scale and lower quarter-scale transitions with coarse sweeps in 0.15 LSB steps, pass 2 sweeps each in 0.02 LSB steps (since commit e199151); rows r1_* at tt, fast and cold | drawn core (CI of commit 9ce5525): tt 0 pair errors, 10 captures, 0 monotonic errors, hold 398 ps; cold 38 pair errors and 9 captures (conversions end after nine decisions), 0 monotonic, hold 658 ps; fast no figure (the mid-scale threshold below the coarse sweep's -0.45 LSB; the sweep now starts at -1.35 LSB). Schematic (CI of commit 9dbb5c3): 0, 10, 0 and hold 303 / 202 / 496 ps at tt / fast / cold | open (signoff/pending, r1_pairs, r1_captures) |
+| R1: comparator reset before capture | bench r1 (comparator, loop and register, ideal array): pass 1 locates the mid-scale and lower quarter-scale transitions with coarse sweeps in 0.15 LSB steps, pass 2 sweeps each in 0.02 LSB steps (since commit e199151); rows r1_* at tt, fast and cold | drawn core (CI of commit 9ce5525): tt 0 pair errors, 10 captures, 0 monotonic errors, hold 398 ps; cold 38 pair errors and 9 captures (conversions end after nine decisions), 0 monotonic, hold 658 ps; fast no figure (the mid-scale threshold below the coarse sweep's -0.45 LSB); with the sweep from -1.35 LSB r1 at fast reads 0, 10, 0 and hold 268 ps (by hand on main at commit 594ddc4). Schematic (CI of commit 9dbb5c3): 0, 10, 0 and hold 303 / 202 / 496 ps at tt / fast / cold | open (signoff/pending, r1_pairs, r1_captures) |
 | R2: range and top-plate parasitics | carry bench (since commit fa002df; before, the levels bench): range points at +/-0.97 and +/-0.99 of full scale, range_fs and code_slope, every corner | drawn core (CI of commit fa002df (.ci/run on a clean clone, the drawn core in every channel bench)): code slope 1.033 at tt, 1.035 at fast (C_p 3.3 and 3.5% of the array, 3% allowed); range_fs 0.97 at slow and cold, 0 at tt and fast (no range point within 2 LSB of the line: the line itself is off by the comparator's misses, dc_levels 1.5 LSB); schematic (CI of 9dbb5c3): slope 1.026, range 0.97 at every corner | open (no row; the code slope over 3% is new with the drawn core) |
 | R3: capture, reset and start on one edge | power bench: D after each rising CLK against B, and VALID, at tt and fast (row retime_capture), and by hand at slow and cold; levels and carry: start_margin_ns, first CLKC after RST released at the last slice and both switch gates off | drawn core (CI of commit 9ce5525): 0 capture errors at tt and fast; start margin in the levels post logs. Power bench at slow and cold on main at commit 594ddc4 (`signoff sim signoff/sharloop.toml power --corner C --samples 0 -j 1`, build/sim/m3_power_slow and m3_power_cold): 9 of 9 capture edges wrong at slow and no figure at cold (bit 1 undecided at a capture edge): conversions end after nine decisions there (decisions_done) | met at tt and fast; open at slow and cold (pending: corners_of_review_runs)
 | R4: VALID cleared in power-down | wake bench at every corner: VALID while EN is low, captures flagged before a wake's first complete conversion (row wake_valid_cleared), EN dropped 100 ps before a capture edge and just after a rising CLK; the SystemVerilog bench | no stale VALID at any corner; the first flagged word right at tt, cold, fast; at slow no word is flagged (conversions unfinished); the SV bench is not built | partial (SV bench not built) |
