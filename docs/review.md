@@ -19,7 +19,7 @@ listed in signoff/pending), **partial** (part of the test is built), **not built
 | R4: VALID cleared in power-down | wake bench at every corner: VALID while EN is low, captures flagged before a wake's first complete conversion (row wake_valid_cleared), EN dropped 100 ps before a capture edge and just after a rising CLK; the SystemVerilog bench | no stale VALID at any corner; the first flagged word right at tt, cold, fast; at slow no word is flagged (conversions unfinished); the SV bench is not built | partial (SV bench not built) |
 | R5: on-path delay spent twice | levels: settle_margin_ns, each step's driver input edge to the next CLKC rise less that step's settling time to 0.25 LSB from the array's block bench at slow | at least 0.34 ns (tt), 0.82 (slow), 0.68 (cold), 0.16 (fast) of margin; the slow corner's settling times are used at every corner | met |
 | R6: cold corner in the timing budget | comparator bench at tt and cold over common mode 0 to 0.55 V at 1 mV (row comparator_decision1); levels: first_rdy_ns at every corner | drawn core (CI of commit 9ce5525): decision 1 at 0.55 V 0.547 ns (tt), 0.987 ns (cold, limit 1.0); 0.905 ns at slow and 0.395 at fast (comparator bench by hand on main at commit 594ddc4, build/sim/m3_comparator_slow and m3_comparator_fast); CLK falling to first RDY 1.56 / 2.55 / 2.66 / 1.02 ns at tt / slow / cold / fast (levels); schematic (CI of 9dbb5c3): 0.521 and 0.876 ns | met at every corner |
-| R7: CI budget | the .ci/run prints its CPU time and the ledger by bench (python3 -m measure.ledger: each run's minutes from its deck's write to its log's last write, one thread a run) | CI of commit 9ce5525: 381.1 CPU-minutes and 59 min 41 s of wall time for both sign-offs. Ledger (minutes): levels 137.7 (nine runs, 14.7 to 18.4; sample 1 stopped at 9.1), r1 69.6 (three runs of 42 conversions), carry 64.9, wake 27.3, loop 21.3 (drawn core), comparator_offset 21.4, power 13.8, speed60 13.5, noise 3.1, bootstrap 2.9, comparator_history 2.4, comparator 2.6 (both sign-offs), sleep 0.6. CI of commit fa002df: 331.8 (channel only); CI of commit 9dbb5c3 (schematic): 249.8. Why it stays over: Design failures, CI time, item 7 | open (ci_cpu_budget) |
+| R7: CI budget | the .ci/run prints its CPU time and the ledger by bench (python3 -m measure.ledger: each run's minutes from its deck's write to its log's last write, one thread a run) | CI of commit 9ce5525: 381.1 CPU-minutes and 59 min 41 s of wall time for both sign-offs. Ledger (minutes): levels 137.7 (nine runs, 14.7 to 18.4; sample 1 stopped at 9.1), r1 69.6 (three runs of 42 conversions), carry 64.9, wake 27.3, loop 21.3 (drawn core), comparator_offset 21.4, power 13.8, speed60 13.5, noise 3.1, bootstrap 2.9, comparator_history 2.4, comparator 2.6 (both sign-offs), sleep 0.6. CI of commit fa002df: 331.8 (channel only); CI of commit 9dbb5c3 (schematic): 249.8. Why it stays over: Design failures, CI time, item 7; CI of commit 700b4b1: 384.1 CPU-minutes, 62 min 51 s (r1 81.0 with 48 conversions a run) | open (ci_cpu_budget) |
 | R8: offset drift and the DNL route | comparator_offset bench, 10 fixed-seed samples at tt (row comparator_offset_drift); levels over 5 mismatch samples (dc_levels_mismatch) | drawn core (CI of commit 9ce5525): drift 0 to 0.348 mV over the ten samples (met); mismatch levels: sample 1 no figure (its transient stopped, "timestep too small"), samples 2 to 5 0.495, 0.653, 0.371, 0.371 LSB. The drift row follows the draws of the extraction's devices, not only the sizes (Design failures, Drawn core, item 15) | open (dc_levels_mismatch, sample 1) |
 | R9: register supply kept in power-down | design note: no block is supply-gated; the register, drivers and bootstraps stay powered, the loop's clock is gated by EN at its input instead; sleep at fast 2.78 uA; wake at cold with EN 30 ps before a track edge | first code 0 LSB from the settled one at cold; RST high through power-down (sleep bench), so the bottom plates sit at VREF; the bottom plates were not probed at the sampling instant | met by the wake result; the probe is not run |
 | Case 1: the 32 levels miss every major carry | levels pass 2: carry inputs at -3, -0.5 and +0.5 LSB from the real thresholds into codes 128 to 896, taken from the converter's own end codes (loading and offset included); rows carry_levels (2 LSB, every corner) and carry_levels_typical (1 LSB at tt) | 0.69 LSB (tt), 0.50 (slow), 1.00 (cold), 0.50 (fast) | fixed |
