@@ -15,7 +15,7 @@ CONFIG   := signoff/sharloop.toml
 CORE     := signoff/core.toml
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: sim test pytest layout pictures signoff signoff-core netlists benches clean
+.PHONY: sim test pytest layout pictures signoff signoff-core signoff-run signoff-core-run netlists benches clean
 
 sim: layout
 	signoff sim $(CONFIG) levels --corner tt --samples 0
@@ -24,15 +24,19 @@ sim: layout
 
 # both sign-offs run even when the first fails, so CI always prints both verdicts; the status is the worse one
 test: layout pytest
-	signoff run $(CONFIG); s=$$?; signoff run $(CORE) || s=$$?; exit $$s
+	$(MAKE) --no-print-directory signoff-run; s=$$?; $(MAKE) --no-print-directory signoff-core-run || s=$$?; exit $$s
 
 pytest:
 	$(PYTHON) -m pytest -q measure
 
-signoff: layout
+signoff: layout signoff-run
+
+signoff-core: layout signoff-core-run
+
+signoff-run:
 	signoff run $(CONFIG)
 
-signoff-core: layout
+signoff-core-run:
 	signoff run $(CORE)
 
 layout:

@@ -123,10 +123,10 @@ MP8 ln lp lt VDD sg13_lv_pmos w=6u l=0.13u ng=4             ; matched to MP7
 MN7 lp ln VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2            ; cross-coupled NMOS: holds the loser low (3u with MP7)
 MN8 ln lp VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2            ; matched to MN7
 * Release devices: hold lp near VSS against MP7 until xp falls well below VDD, so the latch is
-* released by the x difference and not from a ratioed mid-rail state (design review L1).  1.25u:
-* with the larger stage 2 the x nodes carry more gain, so the latch may be released earlier (20 ps at
-* cold against 1.5u); at 1u the latch PMOS mismatch reached the input at 0.4 mV per mV and one sample
-* of ten drifted 0.58 mV (design notes, third cut).
+* released by the x difference and not from a ratioed mid-rail state (design review L1).  Their ratio
+* to MP7 is that of the third cut (1.25u to 3u: released 20 ps earlier at cold than 1.5u; at 1u the
+* latch PMOS mismatch reached the input at 0.4 mV per mV and one sample of ten drifted 0.58 mV, design
+* notes, third cut), kept as the latch doubled against its drawn wire (design notes, drawn cell, second cut).
 MH7 lp xp VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2          ; release: holds lp until xp falls (2.5u: same ratio to MP7 as 1.25u to 3u)
 MH8 ln xn VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2          ; matched to MH7
 

@@ -12,8 +12,8 @@ LSB that depends on how long the loop resets it (more than 0.3 LSB at tt on the 
 So both are located first: pass 1 holds a coarse sweep in 0.15 LSB steps about each, from -1.35 to +0.45 LSB
 about 0 V and from -0.45 to +1.35 LSB about -0.5 V; pass 2 sweeps each in 0.02 LSB steps over +/-0.08 LSB about
 the midpoint of the coarse step where its code first rises to the code above the threshold (the deck finds both
-from pass 1's bits). A coarse sweep that does not rise within its range voids the run. 48 conversions. The inputs sit so
-close to a threshold that one decision of each conversion is near-metastable.
+from pass 1's bits). A coarse sweep that does not rise within its range voids the run. 48 conversions. The
+inputs sit so close to a threshold that one decision of each conversion is near-metastable.
 
 Written as the deck benches/r1.sp by `python3 -m measure.r1 deck benches/r1.sp` (make benches). Figures, over
 both passes:
