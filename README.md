@@ -1,10 +1,10 @@
 # Sharloop
 
 Sharloop is a 10-bit, 40 MS/s asynchronous SAR ADC channel with dual-loop control, on IHP SG13G2
-low-voltage devices at 1.2 V (1.08 to 1.32 V, -40 to 85 C), within 1.0 mW: the sub-ADC of a time-interleaved
-receiver. Input 2.0 Vpp differential at 0.5 V common mode (1 LSB = 1.95 mV), reference 1.0 V, track phase 6 ns
-of the 25 ns period, offset-binary code D[9:0] with a VALID flag in the sample-clock domain, and a power-down
-input EN. Top-plate sampling through bootstrapped switches, monotonic switching of a 512-unit cap_cmim array
+low-voltage devices at 1.2 V (1.08 to 1.32 V, -40 to 85 C), within 1.0 mW at the typical corner: the sub-ADC of
+a time-interleaved receiver. Input 2.0 Vpp differential at 0.5 V common mode (1 LSB = 1.95 mV), reference 1.0 V,
+track phase 6 ns of the 25 ns period, offset-binary code D[9:0] with a VALID flag in the sample-clock domain, and
+a power-down input EN. Top-plate sampling through bootstrapped switches, monotonic switching of a 512-unit cap_cmim array
 a side, a PMOS-input three-stage dynamic comparator, dual-loop asynchronous control (the comparator's reset
 runs beside the array's settling, both started by the register's ACK), a dynamic-latch SAR register, and a
 retiming block on sg13g2_stdcell.
@@ -54,13 +54,13 @@ and cold when the next track phase starts: that is where most of the misses belo
 
 | row (specification) | limit | schematic (9dbb5c3) tt / slow / cold / fast | drawn core (9ce5525) tt / slow / cold / fast | state |
 |---|---|---|---|---|
-| decisions_done: spare after the tenth decision | >= 2 ns | 8.09 / 2.42 / 2.40 / 10.38 | 6.08 / **-1.69** / **-1.96** / 9.67 | **unmet** |
-| dc_levels: 32 levels, endpoint fit | <= 2 LSB | 0.59 / 0.59 / 0.59 / 1.04 | 0.53 / 1.20 / 1.52 / 0.84 | met |
+| decisions_done: spare after the tenth decision | >= 2 ns | 8.09 / 2.42 / 2.40 / 10.38 | 6.08 / **-1.69** / **-1.96** / 9.67 (slow and cold extrapolated from nine decisions at their mean period: the tenth never comes) | **unmet** |
+| dc_levels: 32 levels, endpoint fit | <= 2 LSB | 0.59 / 0.59 / 0.59 / 1.04 | 0.53 / 1.20 (nine-decision codes, not flagged VALID) / 1.52 (nine-decision codes, not flagged VALID) / 0.84 | met |
 | dc_levels_typical | <= 1 LSB at tt | 0.59 | 0.53 | met |
 | dc_levels_mismatch: 5 samples at tt | <= 1 LSB | 0.66, 0.64, 0.73, 0.78, 0.73 | **-**, 0.50, 0.65, 0.37, 0.37 (sample 1 stopped: "timestep too small") | **unmet** |
 | comparator_noise | <= 0.4 LSB rms at slow | no figure (bench's gain read at the wrong instant) | **-** (stage 1's gain under the bench's floor) | **unmet** |
 | wake_first_code | <= 2 LSB | 0 / 0 / 0 / 0 | 0 / **-** / **-** / 0 | **unmet** |
-| wake_valid | <= 75 ns | 50.4 / 50.6 / 50.6 / 50.3 | 50.4 / **99.9** / **99.9** / 50.3 | **unmet** |
+| wake_valid | <= 75 ns | 50.4 / 50.6 / 50.6 / 50.3 | 50.4 / **never** / **never** / 50.3 (at slow and cold VALID never rises: no conversion completes) | **unmet** |
 | sleep_current | <= 5 uA at fast | 2.98 | 3.14 | met |
 | power (supply plus reference) | <= 1.0 mW at tt | 0.516 | 0.902 | met |
 | sndr, model_agreement (model) | >= 55 dB; <= 1 LSB | not built | not built | **pending** |
@@ -71,7 +71,7 @@ and cold when the next track phase starts: that is where most of the misses belo
 | project row (signoff/sharloop.toml) | limit | schematic (9dbb5c3) | drawn core (9ce5525) | state |
 |---|---|---|---|---|
 | carry_levels (carry bench since fa002df) | <= 2 LSB; 1 at tt | 0.63 / 0.88 / 0.88 / 0.97 | 0.36 / 1.00 / **2.00024** / 0.63 | **unmet** (cold) |
-| carry_decisions_done (new with the carry bench) | >= 2 ns | in decisions_done | 6.09 / **-1.62** / **-1.49** / 9.67 | **unmet** |
+| carry_decisions_done (new with the carry bench) | >= 2 ns | in decisions_done | 6.09 / **-1.62** / **-1.49** / 9.67 (slow and cold extrapolated, as decisions_done) | **unmet** |
 | wake_valid_cleared (R4) | 0 | 0 / 0 / 0 / 0 | 0 / 0 / 0 / 0 | met |
 | top_plate_stress: VDD less the highest top plate | >= 0 V | 0.239 / 0.122 / 0.118 / 0.364 | 0.241 / 0.123 / 0.119 / 0.366 | met |
 | retime_capture: D against B, VALID (R3) | 0 errors | 0 (tt, fast) | 0 (tt, fast) | met |

@@ -442,7 +442,8 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
      110 ns at tt took 84 s with KLU and 78 s with Sparse.)
    - Fix: the wake and r1 decks set `.options klu` beside the sign-off options (KLU breaks .noise, so not in the
      sign-off options). Wake at cold then ran: wake_valid_cleared 0 (met), top_plate_stress 0.118 V of headroom
-     (met), wake_valid 99.9 ns and no first code (conversions unfinished: the comparator's speed, Drawn core).
+     (met); VALID never rose and no first code was printed (no conversion completed: the comparator's speed,
+     Drawn core), so the bench printed its 99.9 ns window as wake_valid, a lower bound.
    - Runs: the CI's run.sp of wake and r1 at cold by hand (build/x, not kept); `signoff sim
      signoff/sharloop.toml wake --corner cold --samples 0 -j 1` on main with the option (build/sim/wake_cold_klu,
      7.1 CPU-minutes).
@@ -809,3 +810,19 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
      cost 75 to 85 ps at cold (notes, Third cut, 5). Needs a tail returned to one state in every reset or
      a sharper clkd2 (dynamic bias).
    - Runs: build/sim/off_tt_c3; scratch sens, seqw and cmpq at tt and cold.
+
+## Documents
+
+1. **Four statements of the README and the pending list read the slow and cold corners, and power, wrongly.**
+   - Symptom: the README's opening put "within 1.0 mW" after the supply and temperature ranges, though the
+     power row binds at tt alone; wake_valid read 99.9 ns at slow and cold where VALID never rises; dc_levels
+     read met there without saying that its codes come from nine decisions and are not flagged VALID;
+     decisions_done's -1.69 and -1.96 ns read as measured.
+   - Cause: bench figures copied into the documents without what stands behind them: wake's window printed as
+     a lower bound when VALID never rises, levels' spare extrapolated from nine decisions at their mean
+     period (measure/levels.py, "spare_ns"), and the power row's corner.
+   - Fix: the README's opening says "at the typical corner"; the results table and pending say that VALID
+     never rises at slow and cold, mark dc_levels' slow and cold cells as nine-decision codes not flagged VALID,
+     and mark decisions_done's and carry_decisions_done's slow and cold figures as extrapolated.
+   - Runs: none new; read from CI of commit 9ce5525 as the documents already cite it, and from measure/levels.py
+     and measure/wake.py.

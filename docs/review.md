@@ -16,7 +16,7 @@ listed in signoff/pending), **partial** (part of the test is built), **not built
 | R1: comparator reset before capture | bench r1 (comparator, loop and register, ideal array): pass 1 locates the mid-scale and lower quarter-scale transitions with coarse sweeps in 0.15 LSB steps, pass 2 sweeps each in 0.02 LSB steps (since commit e199151); rows r1_* at tt, fast and cold | drawn core (CI of commit 9ce5525): tt 0 pair errors, 10 captures, 0 monotonic errors, hold 398 ps; cold 38 pair errors and 9 captures (conversions end after nine decisions), 0 monotonic, hold 658 ps; fast no figure (the mid-scale threshold below the coarse sweep's -0.45 LSB); with the sweep from -1.35 LSB r1 at fast reads 0, 10, 0 and hold 268 ps (by hand on main at commit 594ddc4). Schematic (CI of commit 9dbb5c3): 0, 10, 0 and hold 303 / 202 / 496 ps at tt / fast / cold | open (signoff/pending, r1_pairs, r1_captures) |
 | R2: range and top-plate parasitics | carry bench (since commit fa002df; before, the levels bench): range points at +/-0.97 and +/-0.99 of full scale, range_fs and code_slope, every corner | drawn core (CI of commit fa002df (.ci/run on a clean clone, the drawn core in every channel bench)): code slope 1.033 at tt, 1.035 at fast (C_p 3.3 and 3.5% of the array, 3% allowed); range_fs 0.97 at slow and cold, 0 at tt and fast (no range point within 2 LSB of the line: the line itself is off by the comparator's misses, dc_levels 1.5 LSB); schematic (CI of 9dbb5c3): slope 1.026, range 0.97 at every corner | open (no row; the code slope over 3% is new with the drawn core) |
 | R3: capture, reset and start on one edge | power bench: D after each rising CLK against B, and VALID, at tt and fast (row retime_capture), and by hand at slow and cold; levels and carry: start_margin_ns, first CLKC after RST released at the last slice and both switch gates off | drawn core (CI of commit 9ce5525): 0 capture errors at tt and fast; start margin in the levels post logs. Power bench at slow and cold on main at commit 594ddc4 (`signoff sim signoff/sharloop.toml power --corner C --samples 0 -j 1`, build/sim/m3_power_slow and m3_power_cold): 9 of 9 capture edges wrong at slow and no figure at cold (bit 1 undecided at a capture edge): conversions end after nine decisions there (decisions_done) | met at tt and fast; open at slow and cold (pending: corners_of_review_runs)
-| R4: VALID cleared in power-down | wake bench at every corner: VALID while EN is low, captures flagged before a wake's first complete conversion (row wake_valid_cleared), EN dropped 100 ps before a capture edge and just after a rising CLK; the SystemVerilog bench | no stale VALID at any corner; the first flagged word right at tt, cold, fast; at slow no word is flagged (conversions unfinished); the SV bench is not built | partial (SV bench not built) |
+| R4: VALID cleared in power-down | wake bench at every corner: VALID while EN is low, captures flagged before a wake's first complete conversion (row wake_valid_cleared), EN dropped 100 ps before a capture edge and just after a rising CLK; the SystemVerilog bench | drawn core (CI of commit 9ce5525): no stale VALID at any corner (wake_valid_cleared 0); the first flagged word right at tt and fast; at slow and cold VALID never rises, because no conversion completes (pending: wake_valid); the SV bench is not built | partial (SV bench not built) |
 | R5: on-path delay spent twice | levels: settle_margin_ns, each step's driver input edge to the next CLKC rise less that step's settling time to 0.25 LSB from the array's block bench at slow | at least 0.34 ns (tt), 0.82 (slow), 0.68 (cold), 0.16 (fast) of margin; the slow corner's settling times are used at every corner | met |
 | R6: cold corner in the timing budget | comparator bench at tt and cold over common mode 0 to 0.55 V at 1 mV (row comparator_decision1); levels: first_rdy_ns at every corner | drawn core (CI of commit 9ce5525): decision 1 at 0.55 V 0.547 ns (tt), 0.987 ns (cold, limit 1.0); 0.905 ns at slow and 0.395 at fast (comparator bench by hand on main at commit 594ddc4, build/sim/m3_comparator_slow and m3_comparator_fast); CLK falling to first RDY 1.56 / 2.55 / 2.66 / 1.02 ns at tt / slow / cold / fast (levels); schematic (CI of 9dbb5c3): 0.521 and 0.876 ns | met at every corner |
 | R7: CI budget | the .ci/run prints its CPU time and the ledger by bench (python3 -m measure.ledger: each run's minutes from its deck's write to its log's last write, one thread a run) | CI of commit 9ce5525: 381.1 CPU-minutes and 59 min 41 s of wall time for both sign-offs. Ledger (minutes): levels 137.7 (nine runs, 14.7 to 18.4; sample 1 stopped at 9.1), r1 69.6 (three runs of 42 conversions), carry 64.9, wake 27.3, loop 21.3 (drawn core), comparator_offset 21.4, power 13.8, speed60 13.5, noise 3.1, bootstrap 2.9, comparator_history 2.4, comparator 2.6 (both sign-offs), sleep 0.6. CI of commit fa002df: 331.8 (channel only); CI of commit 9dbb5c3 (schematic): 249.8. Why it stays over: Design failures, CI time, item 7; CI of commit 700b4b1: 384.1 CPU-minutes, 62 min 51 s (r1 81.0 with 48 conversions a run) | open (ci_cpu_budget) |
@@ -27,7 +27,7 @@ listed in signoff/pending), **partial** (part of the test is built), **not built
 | Case 3: SNDR leaves out the sampling switch | bootstrap_sine block bench (the switches with their array loads at a near-Nyquist sine, -1 dBFS) exists: sample SNDR 81.6 dB at slow (bootstrap design notes); the model that must carry it is not built | not run in the sign-off | not built (pending: model) |
 | Case 4: the loop's supply may be gated | no supply gating: the loop stays powered and holds CLKS and CLKC low and RST high itself; the sleep and wake benches start from the operating point with EN low (the settled power-down state) | sleep 2.78 uA at fast with CLK running, RST high, CLKS and CLKC low throughout; wakes right at tt, cold, fast | already handled |
 | L1: offset moves with common mode | comparator third cut (stage 2 sized by its Pelgrom area) and its drawn cell's second cut; comparator_offset bench, 10 fixed-seed samples at tt (row comparator_offset_drift) | drawn comparator, second cut (CI of commit 9ce5525): 0.348 mV worst of 10 (met); the gain ahead of the latch is about 6 to the x nodes at slow, not the 30 L1 names (comparator design notes, "Drawn cell, second cut"), so the drift holds by the pair areas rather than by gain | partial (drift met; gain open: pending comparator_budgets) |
-| L2: the loop's stages set the decision time | loop block bench (ideal comparator of the budget's delays); the drawn loop's extraction on it (signoff/core.toml, row loop_spare_drawn); the levels bench on the drawn core | drawn loop: 2.72 / 2.68 ns at slow / cold (limit 2.5); in the channel on the drawn core about 2.0 ns a decision at slow, decisions_done -1.69 / -1.96 ns at slow / cold (CI of commit 9ce5525); a first drawn register leaves 0.084 ns on the loop's bench (Design failures, Drawn core, item 17) | open (decisions_done; loop_spare_drawn held open: the register is not in the drawn core) |
+| L2: the loop's stages set the decision time | loop block bench (ideal comparator of the budget's delays); the drawn loop's extraction on it (signoff/core.toml, row loop_spare_drawn); the levels bench on the drawn core | drawn loop: 2.72 / 2.68 ns at slow / cold (limit 2.5); in the channel on the drawn core about 2.0 ns a decision at slow, decisions_done -1.69 / -1.96 ns at slow / cold, extrapolated from nine decisions (CI of commit 9ce5525); a first drawn register leaves 0.084 ns on the loop's bench (Design failures, Drawn core, item 17) | open (decisions_done; loop_spare_drawn held open: the register is not in the drawn core) |
 | L3: no room for extraction in decision 1 at cold | comparator bench at tt and cold (row comparator_decision1) on the drawn comparator; signoff/core.toml row comparator_decision1_drawn | drawn comparator, second cut: 0.547 ns at tt, 0.987 ns at cold (limit 1.0; CI of commit 9ce5525, both sign-offs); first drawn cut 1.470 ns (CI of commit fa002df) | met (13 ps to spare at cold) |
 | L4: noise leaves out the second stage | noise bench: .noise of the whole comparator over the integration window, stage 2 referred through stage 1's gain inside the figure, stage 2's gain found by perturbation at the latch's decision | drawn comparator, second cut: no figure at slow (CI of commit 9ce5525): stage 1's gain at stage 2's mid-window is under 1 (0.64 to 0.90), under the bench's floor; 0.31 to 0.40 LSB as read (comparator design notes); first drawn cut 0.249 LSB (CI of commit fa002df) | open (comparator_noise) |
 | L5: bootstrap overstress | bootstrap block bench at every corner, full-scale track start and hold start; row bootstrap_stress (1.65 V), bulk pairs of an inverted NMOS left out with their reason | 1.533 / 1.524 / 1.574 / 1.557 V at tt / slow / cold / fast (bootstrap design notes); within VDD stays its own check, missed (pending: bootstrap_within_vdd) | met (within VDD open) |
