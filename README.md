@@ -54,8 +54,8 @@ and cold when the next track phase starts: that is where most of the misses belo
 
 | row (specification) | limit | schematic (9dbb5c3) tt / slow / cold / fast | drawn core (9ce5525) tt / slow / cold / fast | state |
 |---|---|---|---|---|
-| decisions_done: spare after the tenth decision | >= 2 ns | 8.09 / 2.42 / 2.40 / 10.38 | 6.08 / **-1.69** / **-1.96** / 9.67 (slow and cold extrapolated from nine decisions at their mean period: the tenth never comes) | **unmet** |
-| dc_levels: 32 levels, endpoint fit | <= 2 LSB | 0.59 / 0.59 / 0.59 / 1.04 | 0.53 / 1.20 (nine-decision codes, not flagged VALID) / 1.52 (nine-decision codes, not flagged VALID) / 0.84 | met |
+| decisions_done: spare after the tenth decision | >= 2 ns | 8.09 / 2.42 / 2.40 / 10.38 | 6.08 / **-1.69** / **-1.96** / 9.67 (slow and cold extrapolated from nine decisions at their mean period: the tenth never comes before the next track phase) | **unmet** |
+| dc_levels: 32 levels, endpoint fit | <= 2 LSB | 0.59 / 0.59 / 0.59 / 1.04 | 0.53 / 1.20 / 1.52 / 0.84 (slow and cold: nine-decision codes, not flagged VALID) | met |
 | dc_levels_typical | <= 1 LSB at tt | 0.59 | 0.53 | met |
 | dc_levels_mismatch: 5 samples at tt | <= 1 LSB | 0.66, 0.64, 0.73, 0.78, 0.73 | **-**, 0.50, 0.65, 0.37, 0.37 (sample 1 stopped: "timestep too small") | **unmet** |
 | comparator_noise | <= 0.4 LSB rms at slow | no figure (bench's gain read at the wrong instant) | **-** (stage 1's gain under the bench's floor) | **unmet** |
