@@ -487,6 +487,18 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
      devices with fewer fingers) or fewer periods; ci_cpu_budget stays on the pending list with the ledger.
    - Runs: by hand in build/x (not kept).
 
+8. **On a slower CI host, r1 met signoff's 30-minute time-out.**
+   - Symptom: CI of commit a9c12cb (`.ci/run` on a clean clone, empty HOME) ended SIGNOFF FAIL: r1 gave no value
+     at tt, cold or fast ("ngspice had not finished after 30 minutes"), and r1_monotonic and r1_hold_margin have
+     no pending row. The same sources' benches read in CI of commit 700b4b1: r1 27 minutes a run, levels 15.
+   - Cause: the host. Every run took about 1.6 times its earlier time (levels 23 to 26 minutes a run, the
+     comparator 1.1 against 0.65; 570.5 CPU-minutes in all against 384.1): r1's first pass alone took 27.4
+     minutes at tt, and its second pass was stopped at 30, signoff's default time-out for a run.
+   - Fix: the four long benches (levels, carry, r1, speed60) may each run 90 minutes (signoff/sharloop.toml,
+     `minutes`), about twice their longest run on this host, so a row's figure does not hang on the host's
+     speed. The CPU they cost stays ci_cpu_budget's, on the pending list.
+   - Run: that CI (build/signoff/sharloop/spec/r1/tt/run.log; not kept).
+
 ## Drawn core
 
 1. **The first drawn loop lost its spare to wiring.**
