@@ -108,7 +108,8 @@ fine sweeps about the end levels at the typical corner (about 18 CPU-minutes), p
 
 Run the tests, as CI does: the drawn core's GDS (`make layout`), the measurement tests (pytest), the
 sign-off of every row of the channel at its corners and mismatch samples (`signoff/sharloop.toml`), then the
-drawn core's own sign-off (`signoff/core.toml`); about 53 minutes for the first and 6 for the second on 8 cores:
+drawn core's own sign-off (`signoff/core.toml`); about 53 minutes for the first and 6 for the second on 8 cores
+(90 min 39 s for both on a slower 8-core host, CI of commit 97e3f14):
 
     make test
 

@@ -495,9 +495,11 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
      comparator 1.1 against 0.65; 570.5 CPU-minutes in all against 384.1): r1's first pass alone took 27.4
      minutes at tt, and its second pass was stopped at 30, signoff's default time-out for a run.
    - Fix: the four long benches (levels, carry, r1, speed60) may each run 90 minutes (signoff/sharloop.toml,
-     `minutes`): about twice r1's run on this host, estimated at 47 minutes from its first pass (28 of its 48
-     conversions in 27.4 minutes), so a row's figure does not hang on the host's speed. The CPU they cost stays ci_cpu_budget's, on the pending list.
-   - Run: that CI (build/signoff/sharloop/spec/r1/tt/run.log; not kept).
+     `minutes`), so a row's figure does not hang on the host's speed. The CPU they cost stays ci_cpu_budget's,
+     on the pending list. CI of commit 97e3f14 on the same host: r1 took 37.6 to 39.0 minutes a run and read as
+     before (at cold 44 pair errors and 9 captures; 0 monotonic errors; hold margin 268 ps at fast); both
+     verdicts SIGNOFF OPEN.
+   - Runs: those two CIs (build/signoff/sharloop/spec/r1/tt/run.log of each; not kept).
 
 ## Drawn core
 
