@@ -1,13 +1,13 @@
 # Sharloop
 
-Sharloop is a 10-bit, 40 MS/s asynchronous SAR ADC channel with dual-loop control, on IHP SG13G2
-low-voltage devices at 1.2 V (1.08 to 1.32 V, -40 to 85 C), within 1.0 mW at the typical corner: the sub-ADC of
-a time-interleaved receiver. Input 2.0 Vpp differential at 0.5 V common mode (1 LSB = 1.95 mV), reference 1.0 V,
+Sharloop is a 10-bit, 40 MS/s asynchronous SAR ADC channel with dual-loop control, on IHP SG13G2 low-voltage
+devices at 1.2 V (1.08 to 1.32 V, -40 to 85 C), within 1.0 mW at the typical corner: the sub-ADC of a
+time-interleaved receiver. Input 2.0 Vpp differential at 0.5 V common mode (1 LSB = 1.95 mV), reference 1.0 V,
 track phase 6 ns of the 25 ns period, offset-binary code D[9:0] with a VALID flag in the sample-clock domain, and
-a power-down input EN. Top-plate sampling through bootstrapped switches, monotonic switching of a 512-unit cap_cmim array
-a side, a PMOS-input three-stage dynamic comparator, dual-loop asynchronous control (the comparator's reset
-runs beside the array's settling, both started by the register's ACK), a dynamic-latch SAR register, and a
-retiming block on sg13g2_stdcell.
+a power-down input EN. Top-plate sampling through bootstrapped switches, monotonic switching of a 512-unit
+cap_cmim array a side, a PMOS-input three-stage dynamic comparator, dual-loop asynchronous control (the
+comparator's reset runs beside the array's settling, both started by the register's ACK), a dynamic-latch SAR
+register, and a retiming block on sg13g2_stdcell.
 
 ## Block diagram
 
