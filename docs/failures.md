@@ -491,7 +491,7 @@ scratch decks under build/dev (not committed) named as in the comparator's desig
    - Symptom: CI of commit a9c12cb (`.ci/run` on a clean clone, empty HOME) ended SIGNOFF FAIL: r1 gave no value
      at tt, cold or fast ("ngspice had not finished after 30 minutes"), and r1_monotonic and r1_hold_margin have
      no pending row. The same sources' benches read in CI of commit 700b4b1: r1 27 minutes a run, levels 15.
-   - Cause: the host. Every run took about 1.6 times its earlier time (levels 23 to 26 minutes a run, the
+   - Cause: the host. Every run took 1.4 to 1.7 times its earlier time (levels 23 to 26 minutes a run, the
      comparator 1.1 against 0.65; 570.5 CPU-minutes in all against 384.1): r1's first pass alone took 27.4
      minutes at tt, and its second pass was stopped at 30, signoff's default time-out for a run.
    - Fix: the four long benches (levels, carry, r1, speed60) may each run 90 minutes (signoff/sharloop.toml,

@@ -19,7 +19,7 @@ listed in signoff/pending), **partial** (part of the test is built), **not built
 | R4: VALID cleared in power-down | wake bench at every corner: VALID while EN is low, captures flagged before a wake's first complete conversion (row wake_valid_cleared), EN dropped 100 ps before a capture edge and just after a rising CLK; the SystemVerilog bench | drawn core (CI of commit 9ce5525): no stale VALID at any corner (wake_valid_cleared 0); the first flagged word right at tt and fast; at slow and cold VALID never rises, because no conversion completes (pending: wake_valid); the SV bench is not built | partial (SV bench not built) |
 | R5: on-path delay spent twice | levels: settle_margin_ns, each step's driver input edge to the next CLKC rise less that step's settling time to 0.25 LSB from the array's block bench at slow | at least 0.34 ns (tt), 0.82 (slow), 0.68 (cold), 0.16 (fast) of margin; the slow corner's settling times are used at every corner | met |
 | R6: cold corner in the timing budget | comparator bench at tt and cold over common mode 0 to 0.55 V at 1 mV (row comparator_decision1); levels: first_rdy_ns at every corner | drawn core (CI of commit 9ce5525): decision 1 at 0.55 V 0.547 ns (tt), 0.987 ns (cold, limit 1.0); 0.905 ns at slow and 0.395 at fast (comparator bench by hand on main at commit 594ddc4, build/sim/m3_comparator_slow and m3_comparator_fast); CLK falling to first RDY 1.56 / 2.55 / 2.66 / 1.02 ns at tt / slow / cold / fast (levels); schematic (CI of 9dbb5c3): 0.521 and 0.876 ns | met at every corner |
-| R7: CI budget | the .ci/run prints its CPU time and the ledger by bench (python3 -m measure.ledger: each run's minutes from its deck's write to its log's last write, one thread a run) | CI of commit 9ce5525: 381.1 CPU-minutes and 59 min 41 s of wall time for both sign-offs. Ledger (minutes): levels 137.7 (nine runs, 14.7 to 18.4; sample 1 stopped at 9.1), r1 69.6 (three runs of 42 conversions), carry 64.9, wake 27.3, loop 21.3 (drawn core), comparator_offset 21.4, power 13.8, speed60 13.5, noise 3.1, bootstrap 2.9, comparator_history 2.4, comparator 2.6 (both sign-offs), sleep 0.6. CI of commit fa002df: 331.8 (channel only); CI of commit 9dbb5c3 (schematic): 249.8. Why it stays over: Design failures, CI time, item 7; CI of commit 700b4b1: 384.1 CPU-minutes, 62 min 51 s (r1 81.0 with 48 conversions a run) | open (ci_cpu_budget) |
+| R7: CI budget | the .ci/run prints its CPU time and the ledger by bench (python3 -m measure.ledger: each run's minutes from its deck's write to its log's last write, one thread a run) | CI of commit 97e3f14, on a host about 1.45 times slower than earlier CIs: 556.2 CPU-minutes and 90 min 39 s of wall time for both sign-offs. Ledger (minutes): levels 206.5 (nine runs, 22.3 to 24.6; sample 1 stopped at 14.3), r1 114.4 (three runs of 48 conversions, 37.6 to 39.0), carry 87.3, wake 35.3, loop 33.6 (drawn core), comparator_offset 27.2, power 18.3, speed60 17.6, noise 4.5, bootstrap 3.8, comparator 3.7 (both sign-offs), comparator_history 3.2, sleep 0.9. Earlier CIs: 384.1 (commit 700b4b1), 381.1 (9ce5525), 331.8 (fa002df, channel only), 249.8 (9dbb5c3, schematic). Why it stays over: Design failures, CI time, item 7 | open (ci_cpu_budget) |
 | R8: offset drift and the DNL route | comparator_offset bench, 10 fixed-seed samples at tt (row comparator_offset_drift); levels over 5 mismatch samples (dc_levels_mismatch) | drawn core (CI of commit 9ce5525): drift 0 to 0.348 mV over the ten samples (met); mismatch levels: sample 1 no figure (its transient stopped, "timestep too small"), samples 2 to 5 0.495, 0.653, 0.371, 0.371 LSB. The drift row follows the draws of the extraction's devices, not only the sizes (Design failures, Drawn core, item 15) | open (dc_levels_mismatch, sample 1) |
 | R9: register supply kept in power-down | design note: no block is supply-gated; the register, drivers and bootstraps stay powered, the loop's clock is gated by EN at its input instead; sleep at fast 2.78 uA; wake at cold with EN 30 ps before a track edge | first code 0 LSB from the settled one at cold; RST high through power-down (sleep bench), so the bottom plates sit at VREF; the bottom plates were not probed at the sampling instant | met by the wake result; the probe is not run |
 | Case 1: the 32 levels miss every major carry | levels pass 2: carry inputs at -3, -0.5 and +0.5 LSB from the real thresholds into codes 128 to 896, taken from the converter's own end codes (loading and offset included); rows carry_levels (2 LSB, every corner) and carry_levels_typical (1 LSB at tt) | 0.69 LSB (tt), 0.50 (slow), 1.00 (cold), 0.50 (fast) | fixed |
@@ -31,8 +31,8 @@ listed in signoff/pending), **partial** (part of the test is built), **not built
 | L3: no room for extraction in decision 1 at cold | comparator bench at tt and cold (row comparator_decision1) on the drawn comparator; signoff/core.toml row comparator_decision1_drawn | drawn comparator, second cut: 0.547 ns at tt, 0.987 ns at cold (limit 1.0; CI of commit 9ce5525, both sign-offs); first drawn cut 1.470 ns (CI of commit fa002df) | met (13 ps to spare at cold) |
 | L4: noise leaves out the second stage | noise bench: .noise of the whole comparator over the integration window, stage 2 referred through stage 1's gain inside the figure, stage 2's gain found by perturbation at the latch's decision | drawn comparator, second cut: no figure at slow (CI of commit 9ce5525): stage 1's gain at stage 2's mid-window is under 1 (0.64 to 0.90), under the bench's floor; 0.31 to 0.40 LSB as read (comparator design notes); first drawn cut 0.249 LSB (CI of commit fa002df) | open (comparator_noise) |
 | L5: bootstrap overstress | bootstrap block bench at every corner, full-scale track start and hold start; row bootstrap_stress (1.65 V), bulk pairs of an inverted NMOS left out with their reason | 1.533 / 1.524 / 1.574 / 1.557 V at tt / slow / cold / fast (bootstrap design notes); within VDD stays its own check, missed (pending: bootstrap_within_vdd) | met (within VDD open) |
-| L6: CI time | .ci/run prints its CPU time and the ledger by bench; the carry inputs and range points left the levels deck (Design failures, CI time, item 3); a 1 ns largest step tried and reverted (item 2); KLU and tolerances tried on the drawn core (item 7) | CI of commit 9ce5525: 381.1 CPU-minutes and 59 min 41 s of wall time for both sign-offs (R7 has the ledger); budget 200 and 45 minutes | open (ci_cpu_budget) |
-| V1: the CI budget did not add up | as L6 and R7 | not met: 381.1 CPU-minutes (CI of commit 9ce5525) | open |
+| L6: CI time | .ci/run prints its CPU time and the ledger by bench; the carry inputs and range points left the levels deck (Design failures, CI time, item 3); a 1 ns largest step tried and reverted (item 2); KLU and tolerances tried on the drawn core (item 7) | as R7; budget 200 CPU-minutes and 45 minutes of wall time | open (ci_cpu_budget) |
+| V1: the CI budget did not add up | as L6 and R7 | not met (R7) | open |
 | V2: no margin for extraction | the comparator drawn first, its extraction on its block bench; the loop drawn, its extraction on its block bench (row loop_spare_drawn, 2.5 ns) | drawn loop 2.72 / 2.68 ns at slow / cold (met on its figure); drawn comparator, second cut, 0.86 to 0.88 ns at 1 mV at slow against 0.45 (first cut 1.32 to 1.41): extraction ratio about 1.4 at slow (schematic 0.61 ns); the time was not found in this issue (Design failures, Drawn core, items 2 to 6 and 12 to 16) | open |
 | V3: the cold start below its floor | loop bench: first CLKC after CLK falls; levels: first_rdy_ns | schematic 0.77 ns; drawn loop 1.15 ns at cold (loop design notes, "Drawn cell"); in the channel on the drawn core first RDY 2.66 ns at cold, 2.55 at slow (levels, CI of commit 9ce5525) | open |
 | V4: L5 named the wrong transient | bootstrap bench at fast with the full-scale track start, and the hold start | as L5 | met |
